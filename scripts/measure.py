@@ -231,13 +231,21 @@ def integrated_noise(freq, density, low, high):
 
 def noise_shares(totals, groups):
     """Sum integrated device noise powers by block, from ngspice's noise2 plot."""
-    prefix = "onoise_total_"
-    devices = {name[len(prefix):]: value for name, value in totals.items()
-               if name.startswith(prefix)}
+    prefix = "onoise_total"
+    devices = {name[len(prefix) + 1:]: value for name, value in totals.items()
+               if name.startswith(prefix) and name[len(prefix):len(prefix) + 1] in ("_", ".")}
     if not devices:
         raise InputError("no per-device noise in the summary")
-    leaves = {name: value for name, value in devices.items()
-              if not any(name.startswith(other + "_") for other in devices if other != name)}
+
+    # drop the components (.id, .1overf, _thermal) of a device whose total is listed
+    def is_component(name):
+        for separator in (".", "_"):
+            parent = name.rpartition(separator)[0]
+            if parent and parent in devices:
+                return True
+        return False
+
+    leaves = {name: value for name, value in devices.items() if not is_component(name)}
     shares = {group: 0.0 for group in groups}
     shares["other"] = 0.0
     for name, value in leaves.items():
@@ -263,13 +271,13 @@ def command_ac(args):
 
 def command_psrr(args):
     signal = read_table(args.signal, ["vdb(out)"])
-    supply = read_table(args.supply, ["vdb(out)", "vdb(vcm)"])
+    supply = read_table(args.supply, ["vdb(out)", args.vcm_column])
     freq = first_column(signal)
     if len(freq) != len(first_column(supply)) or np.any(freq != first_column(supply)):
         raise InputError("the two sweeps differ in frequency")
     peak = bandpass_figures(freq, signal["vdb(out)"])
     worst, at = worst_in_band(freq, supply["vdb(out)"], args.low, args.high)
-    vcm, vcm_at = worst_in_band(freq, supply["vdb(vcm)"], args.low, args.high)
+    vcm, vcm_at = worst_in_band(freq, supply[args.vcm_column], args.low, args.high)
     print(f"passband_db = {peak['gain_db']:.5g}")
     print(f"supply_worst_db = {worst:.5g}")
     print(f"supply_worst_mhz = {at / 1e6:.5g}")
@@ -278,9 +286,21 @@ def command_psrr(args):
     print(f"vcm_worst_mhz = {vcm_at / 1e6:.5g}")
 
 
+def signal_frequency(args):
+    if args.frequency_from:
+        values = read_scalars(args.frequency_from)
+        if "fsig" not in values:
+            raise InputError(f"{args.frequency_from}: no fsig line")
+        return values["fsig"]
+    if args.frequency is None:
+        raise InputError("no frequency given")
+    return args.frequency
+
+
 def command_thd(args):
     table = read_table(args.file, ["v(out)"])
-    print(f"thd_pct = {thd(first_column(table), table['v(out)'], args.frequency):.4g}")
+    frequency = signal_frequency(args)
+    print(f"thd_pct = {thd(first_column(table), table['v(out)'], frequency):.4g}")
 
 
 def command_noise(args):
@@ -297,19 +317,19 @@ def command_noise(args):
 
 
 def command_function(args):
-    table = read_table(args.file, ["v(src)", "v(out)", "v(vdd)", "i(vsupply)"])
+    table = read_table(args.file, ["v(src)", "v(out)", "v(vdd)", "vsupply#branch"])
     time = first_column(table)
     figure = selectivity(time, table["v(src)"], table["v(out)"], args.pilot,
                          [args.low_tone, args.high_tone], args.window)
     chosen = time >= args.window
-    power = -np.mean(table["v(vdd)"][chosen] * table["i(vsupply)"][chosen])
+    power = -np.mean(table["v(vdd)"][chosen] * table["vsupply#branch"][chosen])
     print(f"selectivity_db = {figure:.4g}")
     print(f"power_mw = {power * 1e3:.4g}")
 
 
 def command_step(args):
     table = read_table(args.file, ["v(out)"])
-    ratio = ring_ratio(first_column(table), table["v(out)"], args.step_time, args.frequency)
+    ratio = ring_ratio(first_column(table), table["v(out)"], args.step_time, signal_frequency(args))
     print(f"ring_ratio = {ratio:.4g}")
 
 
@@ -325,13 +345,15 @@ def main(argv=None):
     psrr = sub.add_parser("psrr", help="rejection against the passband gain")
     psrr.add_argument("signal")
     psrr.add_argument("supply")
+    psrr.add_argument("--vcm-column", default="vdb(xdut.vcm)")
     psrr.add_argument("--low", type=float, default=1e5)
     psrr.add_argument("--high", type=float, default=2e7)
     psrr.set_defaults(run=command_psrr)
 
     distortion = sub.add_parser("thd", help="THD over whole periods")
     distortion.add_argument("file")
-    distortion.add_argument("frequency", type=float)
+    distortion.add_argument("frequency", type=float, nargs="?")
+    distortion.add_argument("--frequency-from")
     distortion.set_defaults(run=command_thd)
 
     noise = sub.add_parser("noise", help="integrated output noise")
@@ -352,7 +374,8 @@ def main(argv=None):
     step = sub.add_parser("step", help="ringing ratio after an input step")
     step.add_argument("file")
     step.add_argument("step_time", type=float)
-    step.add_argument("frequency", type=float)
+    step.add_argument("frequency", type=float, nargs="?")
+    step.add_argument("--frequency-from")
     step.set_defaults(run=command_step)
 
     args = parser.parse_args(argv)

@@ -18,7 +18,7 @@ xce e vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ Ce 0.3 pF, X- loop margin
 
 * VDTA III, biquad
 xbq e lp bp bp lp vcm ibbq vdd vss rufion_vdta_bq
-xrq bp bpc vss sky130_fd_pr__res_high_po_5p73 l=3.5 $ Q re-centring lead, about 200 ohm
+xrq bp bpc vss sky130_fd_pr__res_high_po_5p73 l=12 $ Q re-centring lead, about 200 ohm
 xc1 bpc vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C1 6 pF, sets fc with gm5
 xc2 lp vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C2 6 pF, equal to C1
 

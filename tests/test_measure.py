@@ -71,7 +71,7 @@ def test_psrr_worst_point(where):
     supply[index] = -22.0
     vcm[index] = -47.0
     signal_path = write_table(f"psrr_signal_{where}.txt", ["frequency", "vdb(out)"], [freq, signal])
-    supply_path = write_table(f"psrr_supply_{where}.txt", ["frequency", "vdb(out)", "vdb(vcm)"],
+    supply_path = write_table(f"psrr_supply_{where}.txt", ["frequency", "vdb(out)", "vdb(xdut.vcm)"],
                               [freq, supply, vcm])
     code, figures, _ = run("psrr", signal_path, supply_path)
     assert code == 0
@@ -148,7 +148,7 @@ def test_function_selectivity_and_power():
     output = 0.3 + tones(0.001, 0.016, 0.002)
     vdd = np.full_like(time, 1.8)
     current = np.full_like(time, -1.0e-3)
-    path = write_table("function_tones.txt", ["time", "v(src)", "v(out)", "v(vdd)", "i(vsupply)"],
+    path = write_table("function_tones.txt", ["time", "v(src)", "v(out)", "v(vdd)", "vsupply#branch"],
                        [time, source, output, vdd, current])
     code, figures, _ = run("function", path, "--window", "20e-6")
     assert code == 0
@@ -168,7 +168,10 @@ def test_ring_ratio(q):
     omega = 2 * math.pi * frequency
     signal = 0.3 + np.where(time >= start, 0.01 * np.exp(-omega * after / (2 * q)) * np.sin(omega * after), 0)
     path = write_table(f"step_q{q}.txt", ["time", "v(out)"], [time, signal])
-    code, figures, _ = run("step", path, str(start), str(frequency))
+    frequency_file = os.path.join(CASES, f"step_q{q}_frequency.txt")
+    with open(frequency_file, "w") as handle:
+        handle.write(f"fsig = {frequency}\n")
+    code, figures, _ = run("step", path, str(start), "--frequency-from", frequency_file)
     assert code == 0
     assert figures["ring_ratio"] == pytest.approx(math.exp(-math.pi / q), rel=0.03)
 

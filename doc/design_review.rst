@@ -1,0 +1,94 @@
+Rufion design review
+====================
+
+The plan was read against the specification before any circuit was drawn, by readers who had no part in it. Each finding below was worked out by hand, with its failing case. A second reading of the plan added four cases (R1 to R4). The table keeps the failing case, its severity, the fix taken in this design and the run that covers it. A run named as ``bench.figure`` is a bench of ``signoff/rufion.toml`` and runs at every corner unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 1
+     - A folded-cascode unit has a noise factor of 5 to 8, not 2.25, so 4 pF capacitors give about 240 uVrms at tt against 200 uVrms.
+     - serious
+     - C1 = C2 = 6 pF with 154 uS units, k-stage units of twice that gm, fold sources and output mirror run below half the input gm.
+     - ``noise.output_uvrms`` with each block's share printed (``noise.share_*``)
+   * - 2
+     - C1 and C2 return to vss while every transconductor and Rb return to vcm, so vcm reaches bp 3.2 times at fc. A vcm only 30 dB below vdd costs 10 dB of rejection.
+     - serious
+     - vdd to vcm of -45 dB or better from 100 kHz to 20 MHz, 15 pF or more of MIM bypass on vcm.
+     - ``psrr.vcm_db`` (project row), vcm share in ``noise``
+   * - 3
+     - A vcm replica that stacks a PMOS source on an NMOS tail source has no DC point, so a 1 % current difference moves vcm by 0.1 V.
+     - serious
+     - One current source in the vcm stack. The tail replica is a MOS device, not a resistor (see R2).
+     - ``headroom.margin_mv`` (project row)
+   * - 4
+     - The constant-gm bias holds gm while mobility falls, so every overdrive grows about 2.2 times from -40 C to 105 C. At ss, 105 C and 1.62 V the stack does not close by about 0.2 V.
+     - serious
+     - ss_hot is a locked corner. The first cut closes its stack, and the headroom bench prints the smallest margin.
+     - every row at ss_hot, ``headroom.margin_mv``
+   * - 5
+     - The k-stage X- loops close on parasitics with 27 to 44 degrees of margin. Loading them adds lag that the Q enhancement turns into Q.
+     - serious
+     - Ce and Cf of MIM on e and fb, a res_high_po lead resistor in series with C1.
+     - ``stability.phase_margin_deg``, ``ac.q``, ``kratio.product_phase_deg``
+   * - 6
+     - The supply budget summed to -18.97 dB against -19 dB and ignored the follower's gain of 0.8, so rejection came to 20.5 to 23 dB against 25 dB.
+     - serious
+     - Linear sum against the gain at out, with vcm at -45 dB and tighter transconductor and buffer lines.
+     - ``psrr.rejection_db``
+   * - 7
+     - A reference with 30 %/V supply sensitivity, on a 100 us ramp at ff_hot, reaches its 2 % band 15 us after vdd crosses 1.62 V.
+     - serious
+     - Reference sensitivity of 6 %/V or less with long devices and a cascode on the M1 branch, start-up read at 5 %.
+     - ``startup.time_us`` at 1, 10 and 100 us ramps, ``reference.sensitivity_pct_per_v`` (project row)
+   * - 8
+     - Q is twice as sensitive to the VDTA III X- unit as to the loop product, so sigma(Q)/Q is 3.4 times the unit sigma and reads above 5 % in about a fifth of 30-sample runs.
+     - serious
+     - Unit sigma of 1 % or less from device area, VDTA III Z and X- units to be drawn common-centroid.
+     - ``q_mismatch`` (30 samples at tt)
+   * - 9
+     - A phase margin read on the VDTA III X- loop inside the filter means nothing, because the Q-enhanced loop has right-half-plane poles.
+     - minor
+     - Each X- loop is measured on its VDTA alone, the Q loop through Q, the loop product and the step.
+     - ``stability.phase_margin_deg``, ``kratio.product``, ``step.ring_ratio``
+   * - 10
+     - M2's body effect makes gm(M1) R about 0.8, so a 10 kohm R lands tt 20 % low and uses up the trim range.
+     - minor
+     - R is set from the simulated product so that tt lands near the middle of the codes.
+     - ``ac.trim_code`` from 1 to 6 (project row)
+   * - 11
+     - The largest internal swing is 79 mV peak at the VDTA III Z input, not 70 mV.
+     - minor
+     - Swings corrected in the THD budget.
+     - ``thd.thd_pct``
+   * - 12
+     - At ss_cold the PMOS cascode bias leaves its NMOS sink 0.09 to 0.14 V, under its saturation voltage.
+     - minor
+     - Each block makes its own cascode gates from its 10 uA bias current, sized for 50 mV margin.
+     - ``headroom.margin_mv``
+   * - R1
+     - A reference stuck at zero current ends at leakage level, and a start-up time judged against the trace's own end value passes.
+     - serious
+     - The final value comes from a separate operating point of the running reference with nodesets. A trace that does not end within 5 % of it reads as the whole simulated time.
+     - ``startup.time_us``
+   * - R2
+     - An untrimmed resistor replica of the tail moves 2.1 times over corners while the tail's saturation voltage moves 1.26 times, so vcm is 0.27 V high at ss_hot.
+     - serious
+     - The tail replica in rufion_mirrors is a MOS device whose drop follows the tail's overdrive.
+     - ``headroom.margin_mv``, vcm printed by ``headroom``
+   * - R3
+     - After trimming, the input overdrive is lowest at ff and -40 C, where THD can reach 1.3 % while the four CI corners pass.
+     - serious
+     - THD run at ff, -40 C, 1.98 V and low R and C as a gated row.
+     - ``thd_fast_cold`` (project row, ff_hot taken to -40 C)
+   * - R4
+     - No run holds the filter rows on the extracted core, so 50 fF of extra layout load at each mirror gate can move Q from 2.75 to 2.96 unseen.
+     - serious
+     - Not built yet. The drawn core must replace the schematic VDTAs and mirrors in every filter bench.
+     - pending (``drawn_core``)

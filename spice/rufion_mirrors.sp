@@ -1,0 +1,77 @@
+* rufion_mirrors: wide-swing cascoded PMOS mirror bank with triode-replica vcm generator
+.subckt rufion_mirrors nref pref ibk1 ibk2 ibbq ibsf vcm vdd vss
+
+* filter pref
+* Every copy takes its gate through a 500 kohm and 4 pF low-pass to vdd, so the reference's
+* noise and ripple above 80 kHz never reach the blocks or vcm.
+xrpf pref pfilt vss sky130_fd_pr__res_high_po_0p35 l=540 $ about 500 kohm, gates draw no current
+xcpf pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF to vdd holds VSG at high frequency
+
+* make the NT-diode voltage
+* Leave XMTR without a cascode, so that vnt and vcp are set by pref alone.
+* A cascode on vcp here closed a loop with a zero-current state, which a supply ramp at ss_cold settled in.
+XMTR vnt pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit, 5 uA
+XMTD vnt vnt vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half NT at half current, so vnt equals a block's NT diode
+
+* bias the cascodes
+* XMBP holds the copies at about 70 mV (ss_cold) to 130 mV (ss_hot) above vdsat.
+* Its length trades copy margin at ss_cold against the margin of XMVK at ss_hot, so retune it only against the headroom bench.
+XMBP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak diode, VSG of a cascode plus one copy vdsat and margin
+XMBN vcp vnt vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter NT, 2.5 uA, low vdsat because vcp sits near 0.2 V at ss_cold
+
+* copy pref to the outputs
+* Tie each cascode body to its source in its own n-well. The lower cascode VSG is what leaves XMBN its margin at 1.62 V.
+XMK1A sk1 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMK1B sk1 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMK1C ibk1 vcp sk1 sk1 sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
+XMK2A sk2 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMK2B sk2 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMK2C ibk2 vcp sk2 sk2 sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
+XMBQA sbq pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMBQB sbq pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMBQC ibbq vcp sbq sbq sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
+XMSFA ssf pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMSFB ssf pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMSFC ibsf vcp ssf ssf sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
+
+* source the vcm current
+XMV1 svcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMV2 svcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMV3 svcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMV4 svcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMVK vcm vcp svcm svcm sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ output cascode density at 20 uA
+
+* replicate the input half
+* XMVR runs at 2.3 times the density of D, and the XQ units sit in triode at about 0.3 of the NT overdrive.
+* Both terms scale with overdrive, so the VDTA tails keep about 65 mV above vdsat at both ss corners.
+XMVR vcm vcm vr vr sky130_fd_pr__nfet_01v8 W=1.3 L=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ narrow D, body on the source in an isolated p-well as in the VDTA pairs
+XQ1 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode
+XQ2 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode
+XQ3 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode
+XQ4 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode
+
+* bypass vcm
+XCV1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF, four give 15.5 pF
+XCV2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCV3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCV4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* add wire loads (estimates)
+* nref has no load inside, because every bias here is made from pref copies.
+cw_nref nref vss 5f $ estimate
+cw_pref pref vss 20f $ estimate
+cw_pfilt pfilt vss 10f $ estimate
+cw_ibk1 ibk1 vss 10f $ estimate
+cw_ibk2 ibk2 vss 10f $ estimate
+cw_ibbq ibbq vss 10f $ estimate
+cw_ibsf ibsf vss 10f $ estimate
+cw_vcm vcm vss 20f $ estimate
+cw_vcp vcp vss 10f $ estimate
+cw_vnt vnt vss 10f $ estimate
+cw_vr vr vss 5f $ estimate
+cw_sk1 sk1 vss 2f $ estimate
+cw_sk2 sk2 vss 2f $ estimate
+cw_sbq sbq vss 2f $ estimate
+cw_ssf ssf vss 2f $ estimate
+cw_svcm svcm vss 3f $ estimate
+.ends

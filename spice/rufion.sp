@@ -14,17 +14,18 @@ xrb4 rb3 vcm vss sky130_fd_pr__res_high_po_0p35 l=250
 
 * VDTA II, e = k2 (inac - fb)
 xk2 inac fb e e vcm ibk2 vdd vss rufion_vdta_k2
-xce e vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ Ce 0.3 pF, X- loop margin
+xce e vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Ce 0.8 pF, 52 degrees or more on the VDTA II X- loop
 
 * VDTA III, biquad
 xbq e lp bp bp lp vcm ibbq vdd vss rufion_vdta_bq
-xrq bp bpc vss sky130_fd_pr__res_high_po_5p73 l=12 $ Q re-centring lead, about 200 ohm
+xrq1 bp bpc vss sky130_fd_pr__res_high_po_5p73 l=7.5 $ lead on C1, cancels the units' excess phase
 xc1 bpc vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C1 6 pF, sets fc with gm5
-xc2 lp vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C2 6 pF, equal to C1
+xrq2 lp lpc vss sky130_fd_pr__res_high_po_5p73 l=7.5 $ equal lead on C2, keeps C1 and C2 alike
+xc2 lpc vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C2 6 pF, equal to C1
 
 * VDTA I, fb = k1 (lp - bp)
 xk1 lp bp fb fb vcm ibk1 vdd vss rufion_vdta_k1
-xcf fb vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ Cf 0.3 pF, X- loop margin
+xcf fb vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ Cf 1.6 pF, 52 degrees or more on the VDTA I X- loop
 
 * output
 xbuf bp out ibsf vdd vss rufion_buffer

@@ -44,7 +44,7 @@ XMVK vcm vcp svcm svcm sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.5
 * replicate the input half
 * XMVR runs at 2.3 times the density of D, and the XQ units sit in triode at about 0.3 of the NT overdrive.
 * Both terms scale with overdrive, so the VDTA tails keep about 65 mV above vdsat at both ss corners.
-XMVR vcm vcm vr vr sky130_fd_pr__nfet_01v8 W=1.3 L=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ narrow D, body on the source in an isolated p-well as in the VDTA pairs
+XMVR vcm vcm vr vr sky130_fd_pr__nfet_01v8 W=3.6 L=4 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ narrow D, body on the source in an isolated p-well as in the VDTA pairs
 XQ1 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode
 XQ2 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode
 XQ3 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode

@@ -144,7 +144,8 @@ def uniform(time, signal):
     steps = np.diff(time)
     if np.any(steps <= 0):
         raise InputError("time is not increasing")
-    if np.max(steps) - np.min(steps) > 1e-6 * np.mean(steps):
+    # allow for the rounding of printed times, nothing more
+    if np.max(steps) - np.min(steps) > 1e-3 * np.mean(steps):
         raise InputError("samples are not uniform; linearize before wrdata")
     return time, signal
 
@@ -177,6 +178,8 @@ def thd(time, signal, frequency, harmonics=9, periods=10):
 def selectivity(time, source, output, pilot, tones, window_start):
     time, source = uniform(time, source)
     chosen = time >= window_start - 1e-15
+    if np.count_nonzero(chosen) < 8:
+        raise InputError(f"record ends before the window at {window_start:g} s")
     base = min(tones + [pilot])
     t = time[chosen]
     span = int((t[-1] - t[0]) * base + 1e-6) / base

@@ -106,6 +106,15 @@ def test_thd_wrong_frequency_is_not_a_pass():
     assert code != 0 or figures["thd_pct"] > 50
 
 
+def test_thd_non_uniform_samples_fail():
+    frequency = 5e6
+    time = np.sort(np.random.default_rng(1).uniform(0, 12 / frequency, 2400))
+    signal = 0.02 * np.sin(2 * math.pi * frequency * time)
+    path = write_table("sine_non_uniform.txt", ["time", "v(out)"], [time, signal])
+    code, _, error = run("thd", path, str(frequency))
+    assert code != 0 and "not uniform" in error
+
+
 # Noise
 
 def test_noise_white_density():

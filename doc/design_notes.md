@@ -7,3 +7,37 @@ These notes keep each design failure met while the first cut was built, with its
 The plan routed six bias voltages (vbn, vbnc, vbp, vbpc, vbsf and vcm) from rufion_mirrors to every block. A gate voltage carried across the chip picks up the ground and supply drop between the blocks, and the cascode gates of one block do not suit another block's current. The mirror bank now sources one 10 uA current into an `ib` pin of each block, and each block makes its own tail, fold-source and cascode gates from an NT diode. Only vcm stays a voltage, because it is the common DC level of every VDTA input and output. The ports changed as shown in the README.
 
 VDTA III also brings out its X- output as `xn`, which the top level ties to `z`. The stability bench breaks the X- loop there, on the VDTA alone.
+
+## Reference
+
+The first injector ran from pref into nref with a strong sensor. At ss_cold a second stable state sat with nref and pref both at 0.56 V. The injector now runs from vdd into nref and the sensor is long, so that state is gone.
+
+The pull-up gate capacitance of the start-up sensor coupled nref up to about 0.5 V during a fast ramp. The sensor read that as a running reference, and start-up at ss_cold stalled for 10 to 40 us. A 0.8 pF MIM capacitor on nref holds it down during the ramp.
+
+A pfet of W = 0.42 um and L = 20 um stops the ss corner decks with a fatal BSIM parameter error (negative Pclm). The sensor pull-up uses W = 0.55 um instead.
+
+The current drifts with vdd because M2's drain follows vdd through the PMOS diode while M1's drain is fixed. The first cut measured 10.2 %/V at tt and code 4, and 23 to 87 %/V at code 7, where M2 comes within 17 mV of triode. A 690 kohm feed-forward resistor from vdd into nres cuts the drift at the low codes only.
+
+## Mirror bank and vcm
+
+The NT-diode branch was first cascoded from the same gate as the outputs. That closed a loop with a zero-current state, and a supply ramp at ss_cold settled in it. The NT-diode branch now has no cascode, so it and the cascode gate are set by pref alone.
+
+The vcm replica device first had its body on vss while the VDTA pairs have theirs on the tail. The tail margin then read about 30 mV higher than the real one. The replica body is now on its source, as in the pairs.
+
+At 1.62 V the vcm cascode ran out of headroom at ss_hot while the copies ran out at ss_cold. The cascodes are L = 1 um with their bodies on their sources, and the cascode bias diode is W = 2 um, L = 4.5 um.
+
+Reference noise reached the output through vcm and the block bias, 73 uVrms of the 318 uVrms measured at tt (noise bench). Every PR copy now takes its gate through a 500 kohm and 4 pF low-pass to vdd. The reference share fell to 2.5 uVrms and the vdd-to-vcm gain at 800 kHz improved from -33 dB to -38 dB.
+
+## VDTAs
+
+The PMOS cascode bias sink went into triode at ss_cold, because its W = 20 um, L = 0.5 um replica needed about 1.2 V of VSG. The cascodes are now W = 40 um, L = 0.35 um with a smaller fold-resistor drop.
+
+An output mirror of W = 4 um, L = 4 um sat below vdsat and put its pole near 55 MHz. W = 8 um, L = 2 um of the same area removed about 1.7 degrees of excess phase.
+
+The input device was first W = 3 um, L = 1 um. Its flicker noise dominated, and the output noise at tt was 318 uVrms. W = 12 um, L = 4 um at the same W/L brought it to 264 uVrms and THD at tt from 0.64 % to 0.37 %.
+
+Degenerating the NMOS output mirror with 30 kohm of res_high_po was tried for noise. It left the noise at 240 uVrms, raised Q at tt from 2.6 to 3.9 through the slower mirror pole and THD to 3.1 %, so it was taken out.
+
+## Top level
+
+The X- loops of VDTA I and II had 33 and 45 degrees of phase margin with 0.3 pF on fb and e. Cf = 1.6 pF and Ce = 0.8 pF give 58 and 60 degrees at tt. The extra lag, with the units' own excess phase of about 3.5 degrees, raised Q at tt to 3.3. Equal res_high_po leads of about 430 ohm in series with C1 and C2 bring Q back to 2.49. A single lead on C1 needed about 1 kohm and flattened the response above fc more.

@@ -1,0 +1,65 @@
+# Rufion
+
+Rufion is a tunable gm-C bandpass filter for the SKY130 process. It selects a 5 MHz pilot tone with a loaded Q of 2.5 from a monitor-photodiode signal, and runs from a 1.62 to 1.98 V rail that it shares with digital logic. The filter is the shadow bandpass with Q-improvement of Buakaew, Narksarp and Wongtaychatham (Shadow Bandpass Filter with Q-improvement, ICEAST 2019, sections II and III.B). VDTA III and two grounded 6 pF MIM capacitors form the biquad. VDTA I feeds back half the lowpass-minus-bandpass difference, and VDTA II applies unity gain to the input minus that feedback. This holds the loop product k1 k2 gm5/gm6 at one half with counts of identical transconductor units, which raises fc by the square root of 1.5 and Q to 2.45. A beta-multiplier constant-gm reference with a 3-bit trim biases every unit, and an NMOS source follower drives the 2 pF load.
+
+```
+             trim0..2
+                |
+          +-----v------+  nref, pref  +----------------+  ibk1 ibk2 ibbq ibsf (10 uA each), vcm
+          | rufion_ref |------------->| rufion_mirrors |-----------------------------------> blocks
+          +------------+              +----------------+
+in --Cc--+-- inac --> [VDTA II, k2 = 1] --e--> [VDTA III, biquad] --bp--+--> [rufion_buffer] --> out
+         |               ^ vn   Ce on e          C1 on bp, C2 on lp     |
+   Rb to vcm             | fb                      +--lp--+             |
+                         +-- [VDTA I, k1 = 1/2] <--------+---- bp ------+
+                           Cf on fb
+```
+
+The input is AC-coupled on chip by Cc (4 pF) and biased at vcm through Rb (1 Mohm of res_high_po), so the photodiode's DC level never reaches the filter. Every transconductor is a folded cascode with an NMOS input pair, and every ratio that sets the loop product is a count of identical units inside one VDTA. Equal res_high_po leads of about 430 ohm in series with C1 and C2 cancel the units' excess phase, which the Q enhancement would otherwise turn into Q.
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| in | input | monitor signal from a 1 kohm source, any DC level between the rails |
+| out | output | filtered pilot tone, drives 2 pF |
+| trim0, trim1, trim2 | input | reference trim code, CMOS levels on vdd, trim0 the least significant bit; a higher code gives a higher fc |
+| vdd | supply | 1.62 to 1.98 V, shared with digital logic |
+| vss | ground | |
+
+The blocks take their bias as currents rather than voltages. The mirror bank sources 10 uA into the `ib` pin of each block, and each block makes its own tail, fold-source and cascode gates from it, so only vcm crosses the chip as a bias voltage. The block ports are these:
+
+| cell | topology | ports |
+|---|---|---|
+| rufion_vdta_k1 | VDTA I, one Z and two X- units of 2x | vp vn z xn vcm ib vdd vss |
+| rufion_vdta_k2 | VDTA II, one Z and one X- unit of 2x | vp vn z xn vcm ib vdd vss |
+| rufion_vdta_bq | VDTA III, Z, X- and X+ units of 1x | vp vn z xn xp vcm ib vdd vss |
+| rufion_ref | beta-multiplier constant-gm reference, start-up, 3-bit trim | trim0 trim1 trim2 nref pref vdd vss |
+| rufion_mirrors | cascoded PMOS mirror bank and vcm generator | nref pref ibk1 ibk2 ibbq ibsf vcm vdd vss |
+| rufion_buffer | NMOS source follower | in out ib vdd vss |
+
+The X- output of each VDTA is its own pin (`xn`), tied to `z` at the top level, so that the stability bench can break that loop on the VDTA alone.
+
+## Use
+
+You need ngspice 45, Python 3 with NumPy and pytest (requirements.txt), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which must be installed on the machine. `signoff` runs every bench at the four corners of signoff/corners.toml with a 30-sample mismatch run for Q, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+    make            # signoff run on every configuration in signoff/, then the results table
+    make test       # the measurement tests, then the same sign-off (the CI command)
+
+One bench at one corner runs with `make sim BENCH=ac CORNER=tt`. `make vdta` types out the three VDTA netlists from spice/gen_vdta.py. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one block per file, the top level rufion.sp and the VDTA generator |
+| benches/ | ngspice testbenches, one per sign-off bench, and the shared trim search |
+| scripts/ | measure.py (fc, Q, rejection, THD, noise, selectivity, ringing from wrdata files) and headroom.py |
+| tests/ | pytest on synthetic records of known answer, and netlist rules |
+| signoff/ | rufion.toml, the locked limits and corners, and the pending list |
+| doc/ | design review and design notes |

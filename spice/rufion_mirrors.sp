@@ -2,9 +2,10 @@
 .subckt rufion_mirrors nref pref ibk1 ibk2 ibbq ibsf vcm vdd vss
 
 * filter pref
-* Every copy takes its gate through a 500 kohm and 4 pF low-pass to vdd, so the reference's
-* noise and ripple above 80 kHz never reach the blocks or vcm.
-xrpf pref pfilt vss sky130_fd_pr__res_high_po_0p35 l=540 $ about 500 kohm, gates draw no current
+* Every copy takes its gate through an 85 kohm and 4 pF low-pass to vdd. With the copies' gate
+* capacitance the node holds about 8 pF, so the reference's noise and ripple above about 250 kHz
+* never reach the blocks or vcm. A larger resistor stretched start-up at ss_cold beyond 10 us.
+xrpf pref pfilt vss sky130_fd_pr__res_high_po_0p35 l=90 $ about 85 kohm, gates draw no current
 xcpf pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF to vdd holds VSG at high frequency
 
 * make the NT-diode voltage

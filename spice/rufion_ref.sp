@@ -1,20 +1,29 @@
-* rufion_ref: beta-multiplier constant-gm reference with start-up and 3-bit trim
+* rufion_ref: cascoded beta-multiplier constant-gm reference with level-shifted PMOS diode, start-up and 3-bit trim
 .subckt rufion_ref trim0 trim1 trim2 nref pref vdd vss
 
-* M1 diode
-XM1 nref nref vss vss sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one D unit, so gm(D) tracks 1/R
+* M1 diode through its cascode
+XM1 n1d nref vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one D unit, so gm(D) tracks 1/R
+XMC1 nref ncas_n n1d vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same device and current as XMC2, so M1 and M2 see the same drain voltage
 
-* M2, K = 4
-XM2a pref nref nres vss sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D unit
-XM2b pref nref nres vss sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D unit
-XM2c pref nref nres vss sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D unit
-XM2d pref nref nres vss sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ D unit
+* M2, K = 4, and its cascode
+XM2a n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XM2b n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XM2c n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XM2d n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XMC2 nx ncas_n n2d vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide for a low vdsat, takes the swing of nx with vdd
 
-* PMOS diode on the resistor branch
-XM3a pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM3b pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM3c pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM3d pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+* PMOS diode, level-shifted
+* XM3 is a diode whose drain sits one XM8 VGS above its gate, which leaves XMC2 room to saturate at 1.62 V.
+* XM8 carries the sink current of XM7 into pref, and its body is tied to pref in an isolated p-well so the shift does not move with vdd.
+XM3a nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XM3b nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XM3c nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XM3d nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XM8 nx nx pref pref sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level shift, 0.4 to 0.6 V over corners
+xrs1 nx rs1 vss sky130_fd_pr__res_high_po_0p35 l=324 $ 900 kohm in all beside XM8, defines the shift before XM8 conducts
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p35 l=324
+xrs3 rs2 pref vss sky130_fd_pr__res_high_po_0p35 l=324
+XM7 pref nref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 % of I, so its drain, which follows vdd, barely moves the mirror ratio
 
 * PMOS mirror into M1
 XM4a ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
@@ -22,61 +31,60 @@ XM4b ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 p
 XM4c ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
 XM4d ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
 
-* cascode on the M1 branch
-XM5a nref pcas ncas vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short for a low VSG
-XM5b nref pcas ncas vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short for a low VSG
-XM5c nref pcas ncas vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short for a low VSG
-XM5d nref pcas ncas vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short for a low VSG
+* PMOS cascode on the M1 branch
+* The gate on pref holds XM4's VSD at VSG(XM3) less VSG(XM5), which does not move with vdd.
+XM5a nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
+XM5b nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
+XM5c nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
+XM5d nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
 
-* Bias the cascode gate from vdd through a long diode. Its high |VT| puts pcas near vss at ss_cold and
-* leaves the mirror about 0.3 V of VSD that follows vdd, where an NMOS sink would have no headroom.
-XM6 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for a VSG about 0.3 V above the PR unit
-xrb1 pcas rb1 vss sky130_fd_pr__res_high_po_0p35 l=110 $ 450 kohm in all, about 0.6 uA at tt
-xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrb4 rb3 vss vss sky130_fd_pr__res_high_po_0p35 l=110
-
-* Feed a small vdd-proportional current into nres. It cancels most of the current rise that M2's
-* output conductance causes as its drain follows vdd, and it tracks R because both are res_high_po.
-xrx1 vdd rx1 vss sky130_fd_pr__res_high_po_0p35 l=85 $ 690 kohm in all, sized for the least drift at codes 1 to 3
-xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po_0p35 l=85
-xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po_0p35 l=85
-xrx4 rx3 rx4 vss sky130_fd_pr__res_high_po_0p35 l=85
-xrx5 rx4 rx5 vss sky130_fd_pr__res_high_po_0p35 l=85
-xrx6 rx5 rx6 vss sky130_fd_pr__res_high_po_0p35 l=85
-xrx7 rx6 rx7 vss sky130_fd_pr__res_high_po_0p35 l=85
-xrx8 rx7 nres vss sky130_fd_pr__res_high_po_0p35 l=85
+* NMOS cascode bias
+XM9 ncas_n pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit, I/4
+XM10 ncas_n ncas_n vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=4 ad=0.25 as=0.25 pd=2.28 ps=2.28 $ narrow diode, VGS of a cascode plus M1's drain margin
+* Hold the cascodes on while the PMOS side is still off. Without this the loop can stall at ss_cold
+* with nref near 0.55 V, because the cascode gates then depend on the very current that is missing.
+xrc1 vdd rc1 vss sky130_fd_pr__res_high_po_0p35 l=380 $ 1.4 Mohm in all, about 0.5 uA at tt
+xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po_0p35 l=380
+xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po_0p35 l=380
+xrc4 rc3 ncas_n vss sky130_fd_pr__res_high_po_0p35 l=380
 
 * trim resistor
-xrm nres n3 vss sky130_fd_pr__res_high_po_1p41 l=12.6 $ fixed part, sets 20 uA at tt near code 4
-xr2 n3 n2 vss sky130_fd_pr__res_high_po_1p41 l=5.56 $ bit 2 segment
-xr1 n2 n1 vss sky130_fd_pr__res_high_po_1p41 l=2.17 $ bit 1 segment
-xr0 n1 vss vss sky130_fd_pr__res_high_po_1p41 l=0.5 $ bit 0 segment
+xrm nres n3 vss sky130_fd_pr__res_high_po_1p41 l=11.33 $ fixed part, with the segments sets about 25 uA at tt on code 4
+xr2 n3 n2 vss sky130_fd_pr__res_high_po_1p41 l=6.85 $ bit 2 segment
+xr1 n2 n1 vss sky130_fd_pr__res_high_po_1p41 l=3.43 $ bit 1 segment
+xr0 n1 vss vss sky130_fd_pr__res_high_po_1p41 l=1.71 $ bit 0 segment, binary steps of 1.71 um so the 8 codes are evenly spaced in R
 
 * trim switches
-XQ2 n3 trim2 n2 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, about 50 ohm on, near 1 % of R
-XQ1 n2 trim1 n1 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, about 50 ohm on, near 1 % of R
-XQ0 n1 trim0 vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, about 50 ohm on, near 1 % of R
+* The on resistance moves with the gate drive, which is vdd, so each switch is kept near 0.2 % of R.
+XQ2 n3 trim2 n2 vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=168 ps=168 $ about 6 ohm on
+XQ1 n2 trim1 n1 vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=168 ps=168 $ about 6 ohm on
+XQ0 n1 trim0 vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=168 ps=168 $ about 6 ohm on
 
 * start-up sense
-XQ7a st1 nref vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak pull-up, gate on nref so it nearly shuts off once running
-XQ7b st2 nref st1 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XQ7c st nref st2 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XQ8 st nref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so st falls only when nref nears its running level
+* st is high until a copy of M1's current beats a fixed weak pull-up. Sensing current and not the
+* level of nref keeps the injectors on through a low-current state in which nref sits near 0.5 V.
+XQ7a st1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak pull-up, 0.12 uA (ss_cold) to 0.34 uA (ff_hot)
+XQ7b st2 vss st1 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XQ7c st vss st2 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XQ8 st nref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/12 copy of M1, trips near 15 % of the running current at code 0
 
-* start-up injector
+* start-up injectors
 XQ9 vdd st nref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pushes nref up from vdd while the loop is off
+XQ10 pref st vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pref down, which XM7 alone does too slowly against the mirror filter
 
-* Hold nref down while vdd ramps. Without this capacitor the pull-up gates couple nref up to about
-* 0.5 V at ss_cold, the sensor reads that as running, and start-up stalls for several microseconds.
+* Hold nref down while vdd ramps, so that the loop starts from the injectors. With an earlier sensor
+* whose pull-up gates sat on nref, coupling raised nref to about 0.5 V at ss_cold and start-up stalled.
 xcnref nref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * wire loads
 cw_nref nref vss 10f $ estimate
 cw_pref pref vss 10f $ estimate
+cw_nx nx vss 5f $ estimate
+cw_n1d n1d vss 5f $ estimate
+cw_n2d n2d vss 5f $ estimate
+cw_ncas_n ncas_n vss 5f $ estimate
 cw_nres nres vss 5f $ estimate
 cw_ncas ncas vss 5f $ estimate
-cw_pcas pcas vss 5f $ estimate
 cw_st st vss 5f $ estimate
 cw_trim0 trim0 vss 5f $ estimate
 cw_trim1 trim1 vss 5f $ estimate

@@ -18,6 +18,20 @@ A pfet of W = 0.42 um and L = 20 um stops the ss corner decks with a fatal BSIM 
 
 The current drifts with vdd because M2's drain follows vdd through the PMOS diode while M1's drain is fixed. The first cut measured 10.2 %/V at tt and code 4, and 23 to 87 %/V at code 7, where M2 comes within 17 mV of triode. A 690 kohm feed-forward resistor from vdd into nres cuts the drift at the low codes only.
 
+The second cut replaced the feed-forward resistor. M1 and M2 now have NMOS cascodes on a common gate, M1's PMOS mirror has a cascode whose gate is the PMOS diode's own gate, and the PMOS diode's drain is shifted up by an NMOS diode (XM8) so that M2's cascode keeps room at 1.62 V. The reference bench then read 2.1 %/V at tt and 2.9 %/V at ss_cold, but 7.1 %/V at ss_hot (code 6, limit 6). The sink that biases the level shift (XM7) took 10 % of the loop current there, and its drain, which is pref and follows vdd, sat at 0.31 V, at the edge of triode at 1.62 V. Its current rose 10 % from 1.62 to 1.98 V and moved the loop's mirror ratio by 1 %. XM7 is now W = 0.42 um, L = 4 um, about 3 % of the loop current, with 900 kohm beside XM8 instead of 300 kohm. A dc sweep of the reference alone (copy of the reference bench's circuit, run by hand at the four corners) then gave 0.7 %/V at tt, 1.1 %/V at ss_cold, 1.3 %/V at ss_hot and 0.6 %/V at ff_hot. Because XM7 no longer adds to the diode side, the loop current fell by a fifth, and every trim segment was shortened by the same factor, 0.892, to bring it back.
+
+The trim segments were first 14.36, 6.34, 2.47 and 0.57 um, so the steps in R were uneven and the slow corners needed code 7. They are now binary (fixed part and 4, 2, 1 units of 1.71 um), so the 8 codes are evenly spaced in R.
+
+XM8's body is tied to its source, pref, so that the shift does not move with vdd. In layout it needs its own p-well, isolated in a deep n-well. This is a rule for the drawn core.
+
+## Start-up of the whole IP
+
+The start-up bench first held the reference alone. With the mirror bank behind it, the 500 kohm resistor of the pref filter and its 4 pF to vdd held the copies' gates near vdd for several microseconds after the reference started, and at ss_cold the whole IP never started at all: the filter capacitor pulled pref back up each time the injectors let go, and the reference fell back to zero. The bench now starts the whole IP, judged on a copy in the mirror bank after the filter, and takes the final value from a second copy solved on a steady supply with nodesets. A second injector (XQ10) now pulls pref down while st is high, and the filter resistor is 170 kohm.
+
+With those, the 1 us and 10 us ramps at ss_cold still took 11.8 and 11.2 us (limit 10). The sensor judged nref's level: its pull-up gates were on nref, and it tripped near nref = 0.55 V, while the loop, fighting the filter capacitor, sat in a low-current state with nref near 0.5 V for about 4 us before the sensor fired again. The sensor now compares a 1/12 copy of M1's current with a fixed pull-up of 0.12 to 0.34 uA, so it holds the injectors on until the loop carries about 15 % of its running current. The same ramps then took 8.1 and 6.8 us in a hand run of the bench's deck.
+
+Shrinking XM7 for the drift (above) brought the 1 us ramp at ss_cold back to 11.1 us. While pfilt is still high, the filter resistor feeds current into pref; once that current exceeds XM7's, XM8 turns off and the diode no longer sets pref, so the loop waits on the filter. Hand runs of the bench's deck at ss_cold with a 1 us ramp gave 9.9 us with XM7 at W = 0.84 um, 7.9 us with the filter resistor halved to 85 kohm, and 6.7 us with both, whose drift at ss_hot was 4.1 %/V. The filter resistor is now 85 kohm and XM7 stays at W = 0.42 um.
+
 ## Mirror bank and vcm
 
 The NT-diode branch was first cascoded from the same gate as the outputs. That closed a loop with a zero-current state, and a supply ramp at ss_cold settled in it. The NT-diode branch now has no cascode, so it and the cascode gate are set by pref alone.
@@ -26,7 +40,7 @@ The vcm replica device first had its body on vss while the VDTA pairs have their
 
 At 1.62 V the vcm cascode ran out of headroom at ss_hot while the copies ran out at ss_cold. The cascodes are L = 1 um with their bodies on their sources, and the cascode bias diode is W = 2 um, L = 4.5 um.
 
-Reference noise reached the output through vcm and the block bias, 73 uVrms of the 318 uVrms measured at tt (noise bench). Every PR copy now takes its gate through a 500 kohm and 4 pF low-pass to vdd. The reference share fell to 2.5 uVrms and the vdd-to-vcm gain at 800 kHz improved from -33 dB to -38 dB.
+Reference noise reached the output through vcm and the block bias, 73 uVrms of the 318 uVrms measured at tt (noise bench). Every PR copy then took its gate through a 500 kohm and 4 pF low-pass to vdd. The reference share fell to 2.5 uVrms and the vdd-to-vcm gain at 800 kHz improved from -33 dB to -38 dB. The resistor is now 85 kohm, for start-up (see Start-up of the whole IP).
 
 ## VDTAs
 

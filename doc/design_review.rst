@@ -30,7 +30,7 @@ The plan was read against the specification before any circuit was drawn, by rea
    * - 4
      - The constant-gm bias holds gm while mobility falls, so every overdrive grows about 2.2 times from -40 C to 105 C. At ss, 105 C and 1.62 V the stack does not close by about 0.2 V.
      - serious
-     - ss_hot is a locked corner. The first cut closes its stack, and the headroom bench prints the smallest margin.
+     - ss_hot is a locked corner, and the headroom bench prints the smallest margin there. The first cut does not close it yet. vcm reaches 1.30 V and the output cascodes of every VDTA are left with about 10 mV, so every ss_hot row is listed in signoff/pending.
      - every row at ss_hot, ``headroom.margin_mv``
    * - 5
      - The k-stage X- loops close on parasitics with 27 to 44 degrees of margin. Loading them adds lag that the Q enhancement turns into Q.
@@ -75,17 +75,17 @@ The plan was read against the specification before any circuit was drawn, by rea
    * - R1
      - A reference stuck at zero current ends at leakage level, and a start-up time judged against the trace's own end value passes.
      - serious
-     - The final value comes from a separate operating point of the running reference with nodesets. A trace that does not end within 5 % of it reads as the whole simulated time.
+     - The final value comes from a separate operating point of the running reference with nodesets. A trace that does not end within 5 % of it reads as the whole simulated time. The bench starts the whole IP, so the mirror bank's filter loads the reference as it does in use. An earlier reference that stayed off at ss_cold read 40 us on this bench.
      - ``startup.time_us``
    * - R2
      - An untrimmed resistor replica of the tail moves 2.1 times over corners while the tail's saturation voltage moves 1.26 times, so vcm is 0.27 V high at ss_hot.
      - serious
-     - The tail replica in rufion_mirrors is a MOS device whose drop follows the tail's overdrive.
+     - The tail replica in rufion_mirrors is a MOS device whose drop follows the tail's overdrive. The tail then keeps 125 mV (ss_cold) to 190 mV (ss_hot) above its saturation voltage, so the replica still gives more than the tail needs at ss_hot.
      - ``headroom.margin_mv``, vcm printed by ``headroom``
    * - R3
      - After trimming, the input overdrive is lowest at ff and -40 C, where THD can reach 1.3 % while the four CI corners pass.
      - serious
-     - THD run at ff, -40 C, 1.98 V and low R and C as a gated row.
+     - THD is run at ff, -40 C, 1.98 V and low R and C as a gated row. It reads 1.11 % there, so the row is listed in signoff/pending until the input overdrive is resized, which must be weighed against the headroom at ss_hot.
      - ``thd_fast_cold`` (project row, ff_hot taken to -40 C)
    * - R4
      - No run holds the filter rows on the extracted core, so 50 fF of extra layout load at each mirror gate can move Q from 2.75 to 2.96 unseen.

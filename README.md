@@ -19,7 +19,30 @@ The input is AC-coupled on chip by Cc (4 pF) and biased at vcm through Rb (1 Moh
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/rufion.toml` on the schematic of every block (no layout exists yet), at the four corners of signoff/corners.toml, after the trim code was set at 27 C and 1.80 V on each corner's process. The Q mismatch figure comes from 30 fixed-seed mismatch samples at tt in the same run. Rows that are not met are listed in signoff/pending. At ss_hot the VDTA stack does not fit in 1.62 V yet, so the filter does not work there, and the rows of that column are not met.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| centre frequency (MHz) | 4.0 to 6.0 | 4.84 | 5.08 | 3.91 | 4.81 |
+| Q | 2.1 to 2.9 | 2.51 | 2.23 | 0.98 | 2.78 |
+| Q mismatch, sigma over mean | at most 5 % | 1.83 % | | | |
+| supply rejection (dB) | at least 25 | 42.5 | 38.6 | 0.1 | 42.3 |
+| THD at 50 mVpp (%) | at most 1 | 0.31 | 0.49 | 1.77 | 0.22 |
+| THD at ff, -40 C, 1.98 V (%) | at most 1 | | | | 1.11 |
+| output noise, 1 to 10 MHz (uVrms) | at most 200 | 232 | 175 | 120 | 299 |
+| power (mW) | at most 2.4 | 2.21 | | | |
+| start-up, slowest of 1, 10 and 100 us ramps (us) | at most 10 | 5.7 | 7.9 | 7.5 | 9.6 |
+| loop product k1 k2 gm5/gm6 | at most 0.65 | 0.501 | 0.501 | 0.267 | 0.502 |
+| step ringing ratio | at most 0.9 | 0.28 | 0.24 | 0.08 | 0.32 |
+| X- loop phase margin (degrees) | at least 45 | 60.5 | 55.0 | 63.6 | 63.8 |
+| selectivity from a supply ramp (dB) | at least 15 | 21.0 | 19.3 | 10.8 | 21.7 |
+| reference drift, 1.62 to 1.98 V (%/V) | at most 6 | 0.84 | 1.28 | 1.99 | 0.67 |
+| smallest saturation margin (mV) | at least 50 | 85 | 40 | -243 | 68 |
+| vdd to vcm gain (dB) | at most -45 | -42.4 | -37.0 | -10.1 | -40.5 |
+| trim code | 1 to 6 | 4 | 6 | 6 | 1 |
+| Verilog-A model against transistors, fc (%) | at most 3 | not built | | | |
+
+The last four rows above the model are the project's own. THD at ff, -40 C, 1.98 V is a project row as well, run on the ff_hot corner taken to -40 C, because that is where the input overdrive is smallest after trimming.
 
 ## Pins
 

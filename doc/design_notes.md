@@ -32,6 +32,8 @@ With those, the 1 us and 10 us ramps at ss_cold still took 11.8 and 11.2 us (lim
 
 Shrinking XM7 for the drift (above) brought the 1 us ramp at ss_cold back to 11.1 us. While pfilt is still high, the filter resistor feeds current into pref; once that current exceeds XM7's, XM8 turns off and the diode no longer sets pref, so the loop waits on the filter. Hand runs of the bench's deck at ss_cold with a 1 us ramp gave 9.9 us with XM7 at W = 0.84 um, 7.9 us with the filter resistor halved to 85 kohm, and 6.7 us with both, whose drift at ss_hot was 4.1 %/V. The filter resistor is now 85 kohm and XM7 stays at W = 0.42 um.
 
+On code 7 at ff_hot the loop runs at about 120 uA, leaves its own headroom below 1.9 V, and its current rises 24 % from 1.62 to 1.98 V. On the 100 us ramp the current therefore settles only near the ramp's end, 9.6 us after the 1.62 V crossing (signoff run, schematic). The trimmed code at ff_hot is 1, where the drift is 0.7 %/V.
+
 ## Mirror bank and vcm
 
 The NT-diode branch was first cascoded from the same gate as the outputs. That closed a loop with a zero-current state, and a supply ramp at ss_cold settled in it. The NT-diode branch now has no cascode, so it and the cascode gate are set by pref alone.
@@ -55,3 +57,7 @@ Degenerating the NMOS output mirror with 30 kohm of res_high_po was tried for no
 ## Top level
 
 The X- loops of VDTA I and II had 33 and 45 degrees of phase margin with 0.3 pF on fb and e. Cf = 1.6 pF and Ce = 0.8 pF give 58 and 60 degrees at tt. The extra lag, with the units' own excess phase of about 3.5 degrees, raised Q at tt to 3.3. Equal res_high_po leads of about 430 ohm in series with C1 and C2 bring Q back to 2.49. A single lead on C1 needed about 1 kohm and flattened the response above fc more.
+
+## Open at ss_hot
+
+At ss, 105 C and 1.62 V the first cut does not work. The constant-gm bias raises the reference current from 23 uA at ss_cold to 39 uA at ss_hot on the same code, so every overdrive grows. The headroom bench reads vcm at 1.30 V there (1.04 V at ss_cold), while the top of the output window, vdd less the fold resistor's drop and the saturation voltages of the fold source (0.19 V) and the output cascode (0.25 V), sits near 1.0 V. The output cascodes are left with about 10 mV, the X- loops cannot hold their outputs at vcm, and the filter reads fc 3.9 MHz and Q 0.98 (signoff run, schematic). Three changes would each take part of the 0.3 to 0.45 V needed: a tail replica that gives the tail 60 mV of margin rather than 190 mV, wider output cascodes and fold sources, and a smaller fold resistor. A smaller input overdrive would take more, but THD at ff and -40 C, already 1.11 %, grows as the overdrive falls, so the two rows must be sized together.

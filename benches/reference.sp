@@ -19,7 +19,8 @@ xdut in out trim0 trim1 trim2 vdd 0 rufion
 cload out 0 2p
 
 * second reference on the same trim nets, copied by four PR units as the mirror bank does
-* The copy drain is held 1.3 V below vdd, near the PMOS diode's own VSD, so the copy adds no drift of its own.
+* The copy drain is held a fixed 1.3 V below vdd, so the copy adds no drift of its own, as the
+* cascodes of the mirror bank hold their copies' VSD fixed in use.
 xref trim0 trim1 trim2 nref pref vdd 0 rufion_ref
 xcopy1 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcopy2 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

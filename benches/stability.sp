@@ -1,13 +1,28 @@
 Rufion X- loop stability of the three VDTAs, each alone on its real z load
+.include ../spice/rufion.sp
 
 * Ce of 0.8 pF and Cf of 1.6 pF, sides in um
 .param ce_side=20 cf_side=28.3
 
-* supply and trim code 4
+* supply
 vsupply vdd 0 dc {vdd}
 
+* trim drive, set by the trim search
+rt0h trim0 vdd 1e9
+rt0l trim0 0 1
+rt1h trim1 vdd 1e9
+rt1l trim1 0 1
+rt2h trim2 vdd 1e9
+rt2l trim2 0 1
+
+* whole filter for the trim search only
+vsig src 0 dc 0.9 ac 1
+rsrc src in 1k
+xdut in out trim0 trim1 trim2 vdd 0 rufion
+cload out 0 2p
+
 * bias for the k2 loop
-xref2 0 0 vdd nref2 pref2 vdd 0 rufion_ref
+xref2 trim0 trim1 trim2 nref2 pref2 vdd 0 rufion_ref
 xmir2 nref2 pref2 ibs2 ibk2 ibq2 ibb2 vcm2 vdd 0 rufion_mirrors
 * Sink every spare mirror output in a buffer, because an open copy would pull its cascode into triode.
 xsink2 vcm2 sink2 ibs2 vdd 0 rufion_buffer
@@ -21,7 +36,7 @@ xce e 0 sky130_fd_pr__cap_mim_m3_1 w={ce_side} l={ce_side}
 xloadk2 e vcm2 bpl2 bpl2 vcm2 vcm2 ibq2 vdd 0 rufion_vdta_bq
 
 * bias for the k1 loop
-xref1 0 0 vdd nref1 pref1 vdd 0 rufion_ref
+xref1 trim0 trim1 trim2 nref1 pref1 vdd 0 rufion_ref
 xmir1 nref1 pref1 ibk1 ibl1 ibs1 ibb1 vcm1 vdd 0 rufion_mirrors
 xsink1 vcm1 sink1 ibs1 vdd 0 rufion_buffer
 xsinkb1 vcm1 sinkb1 ibb1 vdd 0 rufion_buffer
@@ -34,7 +49,7 @@ xcf fb 0 sky130_fd_pr__cap_mim_m3_1 w={cf_side} l={cf_side}
 xloadk1 vcm1 fb el1 el1 vcm1 ibl1 vdd 0 rufion_vdta_k2
 
 * bias for the biquad loop
-xref3 0 0 vdd nref3 pref3 vdd 0 rufion_ref
+xref3 trim0 trim1 trim2 nref3 pref3 vdd 0 rufion_ref
 xmir3 nref3 pref3 ibl3 ibs3 ibq3 ibb3 vcm3 vdd 0 rufion_mirrors
 xsink3 vcm3 sink3 ibs3 vdd 0 rufion_buffer
 
@@ -50,10 +65,13 @@ xloadbq vcm3 bp fbl3 fbl3 vcm3 ibl3 vdd 0 rufion_vdta_k1
 xbuf bp out3 ibb3 vdd 0 rufion_buffer
 cload3 out3 0 2p
 
+.include trim_search.inc
+
 .control
 set num_threads=1
 
 * series voltage injection
+alter vsig ac=0
 alter vinjk1 ac=1
 alter vinjk2 ac=1
 alter vinjbq ac=1

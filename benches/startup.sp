@@ -60,6 +60,16 @@ let late7 = 1e6 * (vecmax(time * outside7) - tcross)
 * count a trace that settled before the crossing as zero
 let time0 = (late0 + abs(late0)) / 2
 let time7 = (late7 + abs(late7)) / 2
+
+* fail a final value that solved into the zero-current state
+* Below 0.5 uA the nodesets did not hold, so the code reads as the whole simulated time.
+let whole = 1e6 * (time[length(time) - 1] - tcross)
+if abs(op1.final0) lt 0.5e-6
+  let time0 = whole
+end
+if abs(op1.final7) lt 0.5e-6
+  let time7 = whole
+end
 let length = length(time)
 let end0 = 1e6 * abs(cur0[length - 1])
 let end7 = 1e6 * abs(cur7[length - 1])

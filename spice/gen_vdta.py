@@ -62,13 +62,13 @@ def unit(cell, scale):
     lines.append("")
     lines.append(f"* input pair, {scale} D per side so gm tracks the reference, body on the tail in an isolated p-well to lower vcm")
     for k in range(1, scale + 1):
-        lines.append(mos(f"XMINP{k}", "folda", "inp", "tail", "tail", NFET, INPUT))
-        lines.append(mos(f"XMINN{k}", "foldb", "inn", "tail", "tail", NFET, INPUT))
+        lines.append(mos(f"XMINP{k}", "folda", "inp", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
+        lines.append(mos(f"XMINN{k}", "foldb", "inn", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
 
     lines.append("")
     lines.append(f"* tail, {4 * scale} NT units at 10 uA, {64 * scale} um2 for matching")
     for k in range(1, 4 * scale + 1):
-        lines.append(mos(f"XMT{k}", "tail", "vbt", "vss", "vss", NFET, TAIL))
+        lines.append(mos(f"XMT{k}", "tail", "vbt", "vss", "vss", NFET, TAIL, "NT unit"))
 
     lines.append("")
     lines.append(f"* fold sources, {3 * scale} units of 10 uA per side, W=40 for low vdsat, L=2 for matching")
@@ -76,22 +76,22 @@ def unit(cell, scale):
     lines.append("* resistor drop buys the noise that a long PMOS would need about 0.35 V of overdrive for.")
     for side in "ab":
         for k in range(1, 3 * scale + 1):
-            lines.append(mos(f"XMF{side.upper()}{k}", f"fold{side}", "vbp", f"src{side}{k}", "vdd", PFET, FOLD))
-            lines.append(res(f"XRF{side.upper()}{k}", "vdd", f"src{side}{k}", FOLD_RES))
+            lines.append(mos(f"XMF{side.upper()}{k}", f"fold{side}", "vbp", f"src{side}{k}", "vdd", PFET, FOLD, "fold unit, wide for low vdsat"))
+            lines.append(res(f"XRF{side.upper()}{k}", "vdd", f"src{side}{k}", FOLD_RES, "degeneration for noise"))
 
     lines.append("")
     lines.append("* PMOS cascodes, short and wide for low vdsat and a fast fold node")
     for k in range(1, scale + 1):
-        lines.append(mos(f"XMCA{k}", "diode", "vbpc", "folda", "vdd", PFET, PCASC))
-        lines.append(mos(f"XMCB{k}", "out", "vbpc", "foldb", "vdd", PFET, PCASC))
+        lines.append(mos(f"XMCA{k}", "diode", "vbpc", "folda", "vdd", PFET, PCASC, "short for a fast fold node"))
+        lines.append(mos(f"XMCB{k}", "out", "vbpc", "foldb", "vdd", PFET, PCASC, "short for a fast fold node"))
 
     lines.append("")
     lines.append("* wide-swing NMOS output mirror, 16 um2 mirror devices for matching, short cascodes for speed")
     for k in range(1, scale + 1):
-        lines.append(mos(f"XMNCA{k}", "diode", "vbnc", "mirra", "vss", NFET, NCASC))
-        lines.append(mos(f"XMNA{k}", "mirra", "diode", "vss", "vss", NFET, NMIRROR))
-        lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC))
-        lines.append(mos(f"XMNB{k}", "mirrb", "diode", "vss", "vss", NFET, NMIRROR))
+        lines.append(mos(f"XMNCA{k}", "diode", "vbnc", "mirra", "vss", NFET, NCASC, "short cascode for speed"))
+        lines.append(mos(f"XMNA{k}", "mirra", "diode", "vss", "vss", NFET, NMIRROR, "16 um2 for matching"))
+        lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC, "short cascode for speed"))
+        lines.append(mos(f"XMNB{k}", "mirrb", "diode", "vss", "vss", NFET, NMIRROR, "16 um2 for matching"))
 
     lines.append("")
     lines.append("* wire loads (estimates)")

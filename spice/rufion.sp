@@ -14,7 +14,7 @@ xrb4 rb3 vcm vss sky130_fd_pr__res_high_po_0p35 l=250
 
 * VDTA II, e = k2 (inac - fb)
 xk2 inac fb e e vcm ibk2 vdd vss rufion_vdta_k2
-xce e vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Ce 0.8 pF, 52 degrees or more on the VDTA II X- loop
+xce e vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Ce 0.8 pF, about 62 degrees on the VDTA II X- loop
 
 * VDTA III, biquad
 xbq e lp bp bp lp vcm ibbq vdd vss rufion_vdta_bq
@@ -25,7 +25,7 @@ xc2 lpc vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C2 6 pF, equal to C1
 
 * VDTA I, fb = k1 (lp - bp)
 xk1 lp bp fb fb vcm ibk1 vdd vss rufion_vdta_k1
-xcf fb vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ Cf 1.6 pF, 52 degrees or more on the VDTA I X- loop
+xcf fb vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ Cf 1.6 pF, about 60 degrees on the VDTA I X- loop
 
 * output
 xbuf bp out ibsf vdd vss rufion_buffer

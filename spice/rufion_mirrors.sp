@@ -15,7 +15,8 @@ XMTR vnt pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 p
 XMTD vnt vnt vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half NT at half current, so vnt equals a block's NT diode
 
 * bias the cascodes
-* XMBP holds the copies at about 70 mV (ss_cold) to 130 mV (ss_hot) above vdsat.
+* XMBP holds the block copies 74 mV (ss_cold) to 158 mV (ff_hot) above vdsat. At ss_hot the
+* vcm copies lose it, because vcm itself sits too high there.
 * Its length trades copy margin at ss_cold against the margin of XMVK at ss_hot, so retune it only against the headroom bench.
 XMBP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak diode, VSG of a cascode plus one copy vdsat and margin
 XMBN vcp vnt vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter NT, 2.5 uA, low vdsat because vcp sits near 0.2 V at ss_cold
@@ -44,7 +45,8 @@ XMVK vcm vcp svcm svcm sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.5
 
 * replicate the input half
 * XMVR runs at 2.3 times the density of D, and the XQ units sit in triode at about 0.3 of the NT overdrive.
-* Both terms scale with overdrive, so the VDTA tails keep about 65 mV above vdsat at both ss corners.
+* Both terms scale with overdrive, so the VDTA tails keep 125 mV (ss_cold) to 190 mV (ss_hot) above vdsat,
+* which is more than the tails need at ss_hot.
 XMVR vcm vcm vr vr sky130_fd_pr__nfet_01v8 W=3.6 L=4 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ narrow D, body on the source in an isolated p-well as in the VDTA pairs
 XQ1 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode
 XQ2 vr vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit in triode

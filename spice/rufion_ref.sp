@@ -49,7 +49,7 @@ xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po_0p35 l=380
 xrc4 rc3 ncas_n vss sky130_fd_pr__res_high_po_0p35 l=380
 
 * trim resistor
-xrm nres n3 vss sky130_fd_pr__res_high_po_1p41 l=11.33 $ fixed part, with the segments sets about 25 uA at tt on code 4
+xrm nres n3 vss sky130_fd_pr__res_high_po_1p41 l=11.33 $ fixed part, with the segments sets about 23 uA at tt on code 4
 xr2 n3 n2 vss sky130_fd_pr__res_high_po_1p41 l=6.85 $ bit 2 segment
 xr1 n2 n1 vss sky130_fd_pr__res_high_po_1p41 l=3.43 $ bit 1 segment
 xr0 n1 vss vss sky130_fd_pr__res_high_po_1p41 l=1.71 $ bit 0 segment, binary steps of 1.71 um so the 8 codes are evenly spaced in R
@@ -66,7 +66,7 @@ XQ0 n1 trim0 vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd
 XQ7a st1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak pull-up, 0.12 uA (ss_cold) to 0.34 uA (ff_hot)
 XQ7b st2 vss st1 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XQ7c st vss st2 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XQ8 st nref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/12 copy of M1, trips near 15 % of the running current at code 0
+XQ8 st nref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/12 copy of M1, trips at 15 to 20 % of the running current on code 0
 
 * start-up injectors
 XQ9 vdd st nref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pushes nref up from vdd while the loop is off

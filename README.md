@@ -34,7 +34,7 @@ Every figure below comes from one run of `signoff run signoff/rufion.toml` on th
 | start-up, slowest of 1, 10 and 100 us ramps (us) | at most 10 | 5.7 | 7.9 | 7.5 | 9.6 |
 | loop product k1 k2 gm5/gm6 | at most 0.65 | 0.501 | 0.501 | 0.267 | 0.502 |
 | step ringing ratio | at most 0.9 | 0.28 | 0.24 | 0.08 | 0.32 |
-| X- loop phase margin (degrees) | at least 45 | 60.5 | 55.0 | 63.6 | 63.8 |
+| X- loop phase margin (degrees) | at least 45 | 60.5 | 60.8 | 95.1 | 59.7 |
 | selectivity from a supply ramp (dB) | at least 15 | 21.0 | 19.3 | 10.8 | 21.7 |
 | reference drift, 1.62 to 1.98 V (%/V) | at most 6 | 0.84 | 1.28 | 1.99 | 0.67 |
 | smallest saturation margin (mV) | at least 50 | 85 | 40 | -243 | 68 |

@@ -58,6 +58,8 @@ Degenerating the NMOS output mirror with 30 kohm of res_high_po was tried for no
 
 The X- loops of VDTA I and II had 33 and 45 degrees of phase margin with 0.3 pF on fb and e. Cf = 1.6 pF and Ce = 0.8 pF give 58 and 60 degrees at tt. The extra lag, with the units' own excess phase of about 3.5 degrees, raised Q at tt to 3.3. Equal res_high_po leads of about 430 ohm in series with C1 and C2 bring Q back to 2.49. A single lead on C1 needed about 1 kohm and flattened the response above fc more.
 
+The stability bench first biased its VDTAs on code 4 at every corner, so ss_cold ran at less current than the filter does there and read 55.0 degrees. It now sets the trim code at 27 C and 1.80 V as the filter benches do, and reads 60.8 degrees at ss_cold and 59.7 degrees at ff_hot (signoff sim, schematic).
+
 ## Open at ss_hot
 
 At ss, 105 C and 1.62 V the first cut does not work. The constant-gm bias raises the reference current from 23 uA at ss_cold to 39 uA at ss_hot on the same code, so every overdrive grows. The headroom bench reads vcm at 1.30 V there (1.04 V at ss_cold), while the top of the output window, vdd less the fold resistor's drop and the saturation voltages of the fold source (0.19 V) and the output cascode (0.25 V), sits near 1.0 V. The output cascodes are left with about 10 mV, the X- loops cannot hold their outputs at vcm, and the filter reads fc 3.9 MHz and Q 0.98 (signoff run, schematic). Three changes would each take part of the 0.3 to 0.45 V needed: a tail replica that gives the tail 60 mV of margin rather than 190 mV, wider output cascodes and fold sources, and a smaller fold resistor. A smaller input overdrive would take more, but THD at ff and -40 C, already 1.11 %, grows as the overdrive falls, so the two rows must be sized together.

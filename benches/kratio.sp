@@ -20,7 +20,8 @@ cload out 0 2p
 
 * second bias chain on the same trim code for a VDTA III copy
 xref2 trim0 trim1 trim2 nref2 pref2 vdd 0 rufion_ref
-xmir2 nref2 pref2 ibl1 ibl2 ibq ibl4 vcm2 vdd 0 rufion_mirrors
+xmir2 nref2 pref2 ibl1 ibl2 ibq ibl4 ibl5 vcm2 vdd 0 rufion_mirrors
+xload5 ibl5 ibl5 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload1 vcm2 outl1 ibl1 vdd 0 rufion_buffer
 xload2 vcm2 outl2 ibl2 vdd 0 rufion_buffer
 xload4 vcm2 outl4 ibl4 vdd 0 rufion_buffer
@@ -79,6 +80,7 @@ echo "k1_phase_deg = $k1_deg"
 echo "k2 = $k2_mag"
 echo "k2_phase_deg = $k2_deg"
 echo "gm5_us = $&gm5_us"
+echo "gm5_phase_deg = $gm5_deg"
 echo "gm6_us = $&gm6_us"
 echo "gm_ratio = $&ratio_mag"
 echo "gm_ratio_phase_deg = $&ratio_deg"

@@ -1,8 +1,8 @@
 Rufion X- loop stability of the three VDTAs, each alone on its real z load
 .include ../spice/rufion.sp
 
-* Ce of 0.8 pF and Cf of 1.6 pF, sides in um
-.param ce_side=20 cf_side=28.3
+* Ce of 1.6 pF and Cf of 0.8 pF, sides in um
+.param ce_side=28.3 cf_side=20
 
 * supply
 vsupply vdd 0 dc {vdd}
@@ -23,8 +23,9 @@ cload out 0 2p
 
 * bias for the k2 loop
 xref2 trim0 trim1 trim2 nref2 pref2 vdd 0 rufion_ref
-xmir2 nref2 pref2 ibs2 ibk2 ibq2 ibb2 vcm2 vdd 0 rufion_mirrors
+xmir2 nref2 pref2 ibs2 ibk2 ibq2 ibb2 ibd2 vcm2 vdd 0 rufion_mirrors
 * Sink every spare mirror output in a buffer, because an open copy would pull its cascode into triode.
+xdiode2 ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink2 vcm2 sink2 ibs2 vdd 0 rufion_buffer
 xsinkb2 vcm2 sinkb2 ibb2 vdd 0 rufion_buffer
 
@@ -37,7 +38,8 @@ xloadk2 e vcm2 bpl2 bpl2 vcm2 vcm2 ibq2 vdd 0 rufion_vdta_bq
 
 * bias for the k1 loop
 xref1 trim0 trim1 trim2 nref1 pref1 vdd 0 rufion_ref
-xmir1 nref1 pref1 ibk1 ibl1 ibs1 ibb1 vcm1 vdd 0 rufion_mirrors
+xmir1 nref1 pref1 ibk1 ibl1 ibs1 ibb1 ibd1 vcm1 vdd 0 rufion_mirrors
+xdiode1 ibd1 ibd1 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink1 vcm1 sink1 ibs1 vdd 0 rufion_buffer
 xsinkb1 vcm1 sinkb1 ibb1 vdd 0 rufion_buffer
 
@@ -50,17 +52,24 @@ xloadk1 vcm1 fb el1 el1 vcm1 ibl1 vdd 0 rufion_vdta_k2
 
 * bias for the biquad loop
 xref3 trim0 trim1 trim2 nref3 pref3 vdd 0 rufion_ref
-xmir3 nref3 pref3 ibl3 ibs3 ibq3 ibb3 vcm3 vdd 0 rufion_mirrors
+xmir3 nref3 pref3 ibl3 ibs3 ibq3 ibb3 ibd3 vcm3 vdd 0 rufion_mirrors
+xdiode3 ibd3 ibd3 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsink3 vcm3 sink3 ibs3 vdd 0 rufion_buffer
 
-* biquad loop: bp loaded by C1 with its lead resistor, the vn input of VDTA I and the buffer
+* biquad loop: bp loaded by C1 with its triode lead, the vn input of VDTA I and the buffer
 * Hold xp on vcm, because lp closes the Q-enhancement loop, whose phase margin means nothing here.
 xbq vcm3 vcm3 bp xnb xpb vcm3 ibq3 vdd 0 rufion_vdta_bq
 vholdxp xpb vcm3 dc 0
 vinjbq xnb bp dc 0 ac 0
 iinjbq 0 bp dc 0 ac 0
-xrq bp bpc 0 sky130_fd_pr__res_high_po_5p73 l=7.5
-xc1 bpc 0 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+xc1a bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1b bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1c bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xq1 bpc ibd3 0 0 sky130_fd_pr__nfet_01v8 W=150 L=4 ad=43.5 as=43.5 pd=300.58 ps=300.58
 xloadbq vcm3 bp fbl3 fbl3 vcm3 ibl3 vdd 0 rufion_vdta_k1
 xbuf bp out3 ibb3 vdd 0 rufion_buffer
 cload3 out3 0 2p

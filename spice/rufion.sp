@@ -3,10 +3,13 @@
 
 * bias
 xref trim0 trim1 trim2 nref pref vdd vss rufion_ref
-xmir nref pref ibk1 ibk2 ibbq ibsf vcm vdd vss rufion_mirrors
+xmir nref pref ibk1 ibk2 ibbq ibsf iblead vcm vdd vss rufion_mirrors
 
 * input coupling
-xcc in inac sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, high-pass corner near 40 kHz with Rb
+* Cc is large against VDTA II's gate capacitance, which is nonlinear and would otherwise add second harmonic.
+xcc1 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cc, three of 1.85 pF, high-pass corner near 30 kHz with Rb
+xcc2 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc3 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrb1 inac rb1 vss sky130_fd_pr__res_high_po_0p35 l=250 $ Rb, four segments of 250 kohm to vcm
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 l=250
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 l=250
@@ -14,18 +17,35 @@ xrb4 rb3 vcm vss sky130_fd_pr__res_high_po_0p35 l=250
 
 * VDTA II, e = k2 (inac - fb)
 xk2 inac fb e e vcm ibk2 vdd vss rufion_vdta_k2
-xce e vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Ce 0.8 pF, about 62 degrees on the VDTA II X- loop
+xce e vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ Ce 1.6 pF, X- loop margin of VDTA II
 
 * VDTA III, biquad
 xbq e lp bp bp lp vcm ibbq vdd vss rufion_vdta_bq
-xrq1 bp bpc vss sky130_fd_pr__res_high_po_5p73 l=7.5 $ lead on C1, cancels the units' excess phase
-xc1 bpc vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C1 6 pF, sets fc with gm5
-xrq2 lp lpc vss sky130_fd_pr__res_high_po_5p73 l=7.5 $ equal lead on C2, keeps C1 and C2 alike
-xc2 lpc vss sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ C2 6 pF, equal to C1
+xc1a bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ C1, seven of 1.75 pF, sets fc with gm5
+xc1b bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1c bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc2a lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ C2, equal to C1
+xc2b lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc2c lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc2d lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc2e lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc2f lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc2g lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+
+* Q leads
+* A triode nfet at the grounded end of C1 and of C2 puts a zero at gds/C that cancels the units'
+* excess phase. Its gate comes from a D-density diode, so gds stays a fixed multiple of gm after trimming.
+XMLEAD iblead iblead vss vss sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half D at 10 uA, the input pair's density
+XQL1 bpc iblead vss vss sky130_fd_pr__nfet_01v8 W=180 L=4 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ about 20 gm, cancels about 3 degrees at fc
+XQL2 lpc iblead vss vss sky130_fd_pr__nfet_01v8 W=180 L=4 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ equal lead, keeps C1 and C2 alike
 
 * VDTA I, fb = k1 (lp - bp)
 xk1 lp bp fb fb vcm ibk1 vdd vss rufion_vdta_k1
-xcf fb vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ Cf 1.6 pF, about 60 degrees on the VDTA I X- loop
+xcf fb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Cf 0.8 pF, X- loop margin of VDTA I
 
 * output
 xbuf bp out ibsf vdd vss rufion_buffer
@@ -33,8 +53,10 @@ xbuf bp out ibsf vdd vss rufion_buffer
 * wire loads (estimates)
 cw_inac inac vss 20f $ estimate
 cw_e e vss 20f $ estimate
-cw_bp bp vss 30f $ estimate
-cw_lp lp vss 30f $ estimate
+cw_bp bp vss 40f $ estimate
+cw_lp lp vss 40f $ estimate
+cw_bpc bpc vss 20f $ estimate
+cw_lpc lpc vss 20f $ estimate
 cw_fb fb vss 20f $ estimate
 cw_vcm vcm vss 40f $ estimate
 cw_nref nref vss 10f $ estimate
@@ -43,4 +65,5 @@ cw_ibk1 ibk1 vss 10f $ estimate
 cw_ibk2 ibk2 vss 10f $ estimate
 cw_ibbq ibbq vss 10f $ estimate
 cw_ibsf ibsf vss 10f $ estimate
+cw_iblead iblead vss 10f $ estimate
 .ends

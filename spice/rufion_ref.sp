@@ -49,13 +49,24 @@ xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po_0p35 l=380
 xrc4 rc3 ncas_n vss sky130_fd_pr__res_high_po_0p35 l=380
 
 * trim resistor
-xrm nres n3 vss sky130_fd_pr__res_high_po_1p41 l=11.33 $ fixed part, with the segments sets about 23 uA at tt on code 4
-xr2 n3 n2 vss sky130_fd_pr__res_high_po_1p41 l=6.85 $ bit 2 segment
-xr1 n2 n1 vss sky130_fd_pr__res_high_po_1p41 l=3.43 $ bit 1 segment
-xr0 n1 vss vss sky130_fd_pr__res_high_po_1p41 l=1.71 $ bit 0 segment, binary steps of 1.71 um so the 8 codes are evenly spaced in R
+* Build every part from whole copies of one segment. Each res_high_po instance carries a fixed
+* head at its contacts, so segments of unequal length would step unevenly in R.
+xrm1 nres rm1 vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ unit segment, about 580 ohm at tt, fixed part is five units
+xrm2 rm1 rm2 vss sky130_fd_pr__res_high_po_1p41 l=1.31
+xrm3 rm2 rm3 vss sky130_fd_pr__res_high_po_1p41 l=1.31
+xrm4 rm3 rm4 vss sky130_fd_pr__res_high_po_1p41 l=1.31
+xrm5 rm4 n3 vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ eight units on code 4 give about 23 uA at tt, as the filter was trimmed
+xr2a n3 r2a vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ bit 2, four units
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_1p41 l=1.31
+xr2c r2b r2c vss sky130_fd_pr__res_high_po_1p41 l=1.31
+xr2d r2c n2 vss sky130_fd_pr__res_high_po_1p41 l=1.31
+xr1a n2 r1a vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ bit 1, two units
+xr1b r1a n1 vss sky130_fd_pr__res_high_po_1p41 l=1.31
+xr0 n1 vss vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ bit 0, one unit
+* Five fixed units leave tt on code 4, ss on 6 and ff on 2, and hold code 7 near 2.6 times the code 4 current.
 
 * trim switches
-* The on resistance moves with the gate drive, which is vdd, so each switch is kept near 0.2 % of R.
+* The on resistance moves with the gate drive, which is vdd, so each switch is kept near 1 % of one unit.
 XQ2 n3 trim2 n2 vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=168 ps=168 $ about 6 ohm on
 XQ1 n2 trim1 n1 vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=168 ps=168 $ about 6 ohm on
 XQ0 n1 trim0 vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=168 ps=168 $ about 6 ohm on
@@ -89,4 +100,6 @@ cw_st st vss 5f $ estimate
 cw_trim0 trim0 vss 5f $ estimate
 cw_trim1 trim1 vss 5f $ estimate
 cw_trim2 trim2 vss 5f $ estimate
+* XM8's p-well to deep n-well junction, estimated for a well 1.5 um past the device (18 um2, 17 um of edge)
+cw_pwell_xm8 pref vdd 14f $ estimate
 .ends rufion_ref

@@ -5,7 +5,7 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all signoff test sim vdta clean
+.PHONY: all signoff test sim vdta crossings clean
 
 all: signoff
 
@@ -31,6 +31,10 @@ test:
 
 sim:
 	signoff sim signoff/rufion.toml $(BENCH) --corner $(CORNER)
+
+# run the block and filter benches at the crossings, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build tests/cases/*.txt

@@ -1,16 +1,36 @@
 * Trim search shared by the filter benches
 * Expects vsupply, vsig (ac 1) and the trim drive resistors rt0h..rt2l in the deck.
+
+* The default -1 searches. Setting trim_force to a code from 0 to 7 (signoff --at trim_force=7 or a
+* corner's params) applies that code and skips the search. The control block reads it through vforce.
+.param trim_force = -1
+vforce force 0 dc {trim_force}
+
 .control
 set num_threads=1
 set corner_temp = $temp
 let corner_vdd = @vsupply[dc]
+let forced_value = @vforce[dc]
+
+* take a forced code in place of the search
+set best_code = 0
+set best_err = 1e12
+set search_codes = ( 0 1 2 3 4 5 6 7 )
+if forced_value gt -0.5
+  let forced_code = floor(forced_value + 0.5)
+  if forced_code gt 7 | forced_code lt 0 | abs(forced_value - forced_code) gt 1e-6
+    echo "Error: trim_force = $&forced_value is not a code from 0 to 7"
+    quit 1
+  end
+  set best_code = "$&forced_code"
+  set search_codes = ( )
+  echo "forcing trim code $best_code, search skipped"
+end
 
 * search every code at 27 C and 1.80 V
 option temp=27
 alter vsupply dc = 1.8
-set best_code = 0
-set best_err = 1e12
-foreach code 0 1 2 3 4 5 6 7
+foreach code $search_codes
   let bit0 = $code - 2 * floor($code / 2)
   let bit1 = floor($code / 2) - 2 * floor($code / 4)
   let bit2 = floor($code / 4)

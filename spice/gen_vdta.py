@@ -21,8 +21,8 @@ HALF_PCASC = (40, 0.35)
 NMIRROR = (2, 2)
 NCASC = (8, 0.5)
 HALF_NCASC = (4, 0.5)
-FOLD_REPLICA = (8, 1)
-MIRROR_REPLICA = (1, 4.5)
+FOLD_REPLICA = (7, 1)
+MIRROR_REPLICA = (1, 5)
 
 # every VDTA places the same unit, two D units per side
 SCALE = 2
@@ -132,7 +132,7 @@ def bias():
         mos("XMB7", "vbnc", "vbnc", "srcnc", "vss", NFET, HALF_NCASC, "half cascode at half current"),
         "* Set the mirror vds with a weak triode device on the same gate, so that it follows the mirror's",
         "* vdsat over corners. A resistor here left the ff_hot mirror 6 mV, because its drop follows R.",
-        mos("XQB8", "srcnc", "vbnc", "vss", "vss", NFET, MIRROR_REPLICA, "about 2.3 times weaker than a mirror device at its current"),
+        mos("XQB8", "srcnc", "vbnc", "vss", "vss", NFET, MIRROR_REPLICA, "about 2.5 times weaker than a mirror device at its current, for the signal peak"),
     ]
 
 

@@ -13,16 +13,16 @@ RES = "sky130_fd_pr__res_high_po_0p69"
 INPUT = (12, 4)
 TAIL = (8, 2)
 HALF_TAIL = (4, 2)
+QUARTER_TAIL = (2, 2)
 FOLD = (40, 1)
-HALF_FOLD = (20, 1)
 FOLD_RES = 2
 PCASC = (80, 0.35)
 HALF_PCASC = (40, 0.35)
 NMIRROR = (2, 2)
-NCASC = (8, 0.5)
-HALF_NCASC = (4, 0.5)
+NCASC = (24, 0.5)
+QUARTER_NCASC = (6, 0.5)
 FOLD_REPLICA = (7, 1)
-MIRROR_REPLICA = (1, 5)
+MIRROR_REPLICA = (0.42, 4.6)
 
 # every VDTA places the same unit, two D units per side
 SCALE = 2
@@ -93,9 +93,9 @@ def unit(cell):
     lines.append("")
     lines.append("* wide-swing NMOS output mirror")
     for k in range(1, SCALE + 1):
-        lines.append(mos(f"XMNCA{k}", "diode", "vbnc", "mirra", "vss", NFET, NCASC, "short cascode for speed"))
+        lines.append(mos(f"XMNCA{k}", "diode", "vbnc", "mirra", "vss", NFET, NCASC, "short and wide for a low VGS, which sets vbnc"))
         lines.append(mos(f"XMNA{k}", "mirra", "diode", "vss", "vss", NFET, NMIRROR, "narrow for low gm and noise"))
-        lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC, "short cascode for speed"))
+        lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC, "short and wide for a low VGS, which sets vbnc"))
         lines.append(mos(f"XMNB{k}", "mirrb", "diode", "vss", "vss", NFET, NMIRROR, "narrow for low gm and noise"))
 
     lines.append("")
@@ -126,13 +126,16 @@ def bias():
         mos("XQB9", "srcpc", "vbpc", "srcq", "vdd", PFET, FOLD_REPLICA, "weaker than a fold unit at its current"),
         res("XRB5", "vdd", "srcq", 2 * FOLD_RES, "fold resistor drop at half current"),
         "",
-        "* NMOS cascode gate, half current",
-        mos("XMB6", "vbnc", "vbp", "srcn", "vdd", PFET, HALF_FOLD, "half fold unit as a 5 uA source"),
-        res("XRB6", "vdd", "srcn", 2 * FOLD_RES),
-        mos("XMB7", "vbnc", "vbnc", "srcnc", "vss", NFET, HALF_NCASC, "half cascode at half current"),
+        "* NMOS cascode gate, quarter current",
+        "* Run the source at a quarter of the fold density, because vbnc sits within 0.3 V of vdd at ss_hot",
+        "* and a fold-density source would need 0.17 V of it.",
+        mos("XMB8", "vbl", "ib", "vss", "vss", NFET, QUARTER_TAIL, "quarter NT copy, 2.5 uA"),
+        mos("XMB9", "vbl", "vbl", "vdd", "vdd", PFET, FOLD, "fold-size diode at a quarter of the fold current"),
+        mos("XMB6", "vbnc", "vbl", "vdd", "vdd", PFET, FOLD, "copy of XMB9, low vdsat"),
+        mos("XMB7", "vbnc", "vbnc", "srcnc", "vss", NFET, QUARTER_NCASC, "cascode replica at its density"),
         "* Set the mirror vds with a weak triode device on the same gate, so that it follows the mirror's",
         "* vdsat over corners. A resistor here left the ff_hot mirror 6 mV, because its drop follows R.",
-        mos("XQB8", "srcnc", "vbnc", "vss", "vss", NFET, MIRROR_REPLICA, "about 2.5 times weaker than a mirror device at its current, for the signal peak"),
+        mos("XQB8", "srcnc", "vbnc", "vss", "vss", NFET, MIRROR_REPLICA, "weaker than a mirror device at its current, for the signal peak"),
     ]
 
 

@@ -5,13 +5,26 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all signoff test sim vdta crossings clean
+.PHONY: all signoff test sim vdta layout crossings clean
 
 all: signoff
 
 # regenerate the VDTA netlists from their generator
 vdta:
 	$(PYTHON) spice/gen_vdta.py
+
+# draw the VDTAs in Magic and write build/gds/CELL.gds
+LAYOUT_CELLS := rufion_vdta_bq rufion_vdta_k1 rufion_vdta_k2
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "== magic layout/$$cell.tcl"; \
+	  rm -rf build/mag/$$cell && mkdir -p build/mag/$$cell && \
+	  (cd build/mag/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl > magic.log 2>&1) || exit 1; \
+	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/mag/$$cell/magic.log"; exit 1; }; \
+	done
 
 # run every configuration and print its table
 signoff:

@@ -1,0 +1,550 @@
+# VDTA unit and bias layout
+
+# Every length is in um. Rows are horizontal bands shared by the bias
+# section and every unit, so a net that several blocks share runs on one
+# metal2 bus across the cell. Source and drain stems rise in metal1 to the
+# buses above their row, gate stems fall to the buses below it, and metal3
+# trunks join the buses of one net.
+
+namespace eval vdta {
+    variable cache
+    array set cache {}
+    variable count 0
+
+    # row centres
+    variable pair_y 0
+    variable nrow_y 22.5
+    variable prow_y 57.5
+    variable res_y 88.5
+
+    # buses of the input pair
+    variable pair_folda 11
+    variable pair_foldb 12
+    variable pair_tail 13
+    variable gate_inp -11
+    variable gate_inn -12
+
+    # buses of the NMOS row
+    variable gate_ib 15
+    variable gate_diode 16
+    variable gate_vbnc 17
+    variable n_bus {28 29 30 31 32 33}
+    variable vss_bus 29
+
+    # buses of the PMOS row
+    variable gate_vbp 35
+    variable gate_vbpc 36
+    variable p_bus {80 81 82 83}
+
+    # supply and ports
+    variable vdd_bus 94.5
+    variable tap_low 14
+    variable tap_high 34
+    variable ntap_y 79.1
+    variable port_y
+    array set port_y {vp 96.5 vn 97.5 z 98.5 xn 99.5 xp 100.5 vcm 101.5}
+}
+
+proc vdta::fmt {value} {
+    return [format "%.3fum" $value]
+}
+
+proc vdta::rect {layer x1 y1 x2 y2} {
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+proc vdta::via1 {x y} {
+    box [fmt [expr {$x - 0.16}]] [fmt [expr {$y - 0.16}]] [fmt [expr {$x + 0.16}]] [fmt [expr {$y + 0.16}]]
+    sky130::via1_draw
+}
+
+proc vdta::via2 {x y} {
+    box [fmt [expr {$x - 0.16}]] [fmt [expr {$y - 0.16}]] [fmt [expr {$x + 0.16}]] [fmt [expr {$y + 0.16}]]
+    sky130::via2_draw
+}
+
+# Draw a horizontal metal2 bus
+proc vdta::bus {x1 x2 y} {
+    rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Draw a metal3 trunk with a via2 on every listed bus
+proc vdta::trunk {x ys} {
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.23}] [expr {[lindex $ys 0] - 0.21}] [expr {$x + 0.23}] [expr {[lindex $ys end] + 0.21}]
+    foreach y $ys {
+        via2 $x $y
+    }
+}
+
+# Drop a via1 and via2 stack on a metal1 contact point
+proc vdta::stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# Generate a device once per size and place a copy of it
+proc vdta::device {name type width length x y args} {
+    variable cache
+    variable count
+    set key [list $type $width $length {*}$args]
+    if {![info exists cache($key)]} {
+        incr count
+        box 0 0 0 0
+        eval magic::gencell sky130::$type generated$count $args
+        set cache($key) [instance list celldef generated$count]
+        select cell generated$count
+        delete
+    }
+    box 0 0 0 0
+    getcell $cache($key) child 0 0 parent [fmt $x] [fmt $y]
+    identify $name
+}
+
+proc vdta::mos {name type width length x y} {
+    device $name sky130_fd_pr__$type $width $length $x $y \
+        w $width l $length nf 1 guard 0 topc 0 botc 1
+}
+
+# Strip tops and gate pads differ between the nfet and pfet generators
+proc vdta::strip_top {type width y} {
+    if {$type eq "pfet_01v8"} {
+        return [expr {$y + $width / 2.0 + 0.18}]
+    }
+    return [expr {$y + $width / 2.0 + 0.155}]
+}
+
+proc vdta::gate_top {type width y} {
+    if {$type eq "pfet_01v8"} {
+        return [expr {$y - $width / 2.0 - 0.025}]
+    }
+    return [expr {$y - $width / 2.0 - 0.005}]
+}
+
+# Run a strip up to its bus and drop a via1 there
+proc vdta::rise {x from y} {
+    rect metal1 [expr {$x - 0.22}] [expr {$from - 0.4}] [expr {$x + 0.22}] [expr {$y + 0.21}]
+    via1 $x $y
+}
+
+# Run a gate pad down to its bus
+proc vdta::fall {x from y} {
+    rect metal1 [expr {$x - 0.22}] [expr {$y - 0.21}] [expr {$x + 0.22}] $from
+    via1 $x $y
+}
+
+# Place one transistor and wire it to its buses
+proc vdta::wired_mos {name type width length x y left right gate} {
+    mos $name $type $width $length $x $y
+    set offset [expr {$length / 2.0 + 0.145}]
+    set top [strip_top $type $width $y]
+    if {$left ne ""} {
+        rise [expr {$x - $offset}] $top $left
+    }
+    if {$right ne ""} {
+        rise [expr {$x + $offset}] $top $right
+    }
+    fall $x [gate_top $type $width $y] $gate
+}
+
+# Place a high-resistance poly resistor with its ring and wire both ends
+proc vdta::resistor {name length x from} {
+    variable res_y
+    variable vdd_bus
+    device $name sky130_fd_pr__res_high_po_0p69 0.69 $length $x $res_y l $length viagb 0
+    set reach [expr {$length / 2.0}]
+    rect metal1 [expr {$x - 0.22}] [expr {$from - 0.4}] [expr {$x + 0.22}] [expr {$res_y - $reach}]
+    rect metal1 [expr {$x - 0.22}] [expr {$res_y + $reach}] [expr {$x + 0.22}] [expr {$vdd_bus + 0.21}]
+    via1 $x $vdd_bus
+}
+
+# Paint a substrate tap line with metal1 along its length
+proc vdta::ptap_line {x1 x2 y} {
+    box [fmt $x1] [fmt [expr {$y - 0.1}]] [fmt $x2] [fmt [expr {$y + 0.1}]]
+    sky130::subconn_draw
+    box [fmt [expr {$x1 + 0.1}]] [fmt [expr {$y - 0.085}]] [fmt [expr {$x2 - 0.1}]] [fmt [expr {$y + 0.085}]]
+    sky130::mcon_draw
+    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Paint an n-well tap line in local interconnect only
+proc vdta::ntap_line {x1 x2 y} {
+    rect nsc $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    rect li [expr {$x1 - 0.08}] [expr {$y - 0.1}] [expr {$x2 + 0.08}] [expr {$y + 0.1}]
+    rect nsd [expr {$x1 - 0.12}] [expr {$y - 0.225}] [expr {$x2 + 0.12}] [expr {$y + 0.225}]
+}
+
+# Paint an n-well tap column that joins the tap line in local interconnect
+proc vdta::ntap_column {x} {
+    variable prow_y
+    variable ntap_y
+    set bottom [expr {$prow_y - 20}]
+    rect nsc [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $ntap_y
+    rect li [expr {$x - 0.1}] [expr {$bottom - 0.08}] [expr {$x + 0.1}] $ntap_y
+    rect nsd [expr {$x - 0.225}] [expr {$bottom - 0.12}] [expr {$x + 0.225}] $ntap_y
+}
+
+# Contact the n-well tap line at one place and take it to vdd
+proc vdta::ntap_contact {x} {
+    variable ntap_y
+    variable vdd_bus
+    box [fmt [expr {$x - 0.3}]] [fmt [expr {$ntap_y - 0.085}]] [fmt [expr {$x + 0.3}]] [fmt [expr {$ntap_y + 0.085}]]
+    sky130::mcon_draw
+    rect metal1 [expr {$x - 0.3}] [expr {$ntap_y - 0.25}] [expr {$x + 0.3}] [expr {$ntap_y + 0.25}]
+    stack $x $ntap_y
+    trunk $x [list $ntap_y $vdd_bus]
+}
+
+# Draw one transconductor unit with its lower-left corner at x0
+#
+# Nets: inp, inn and out name the port buses that the unit's own inputs
+# and output join. The unit is 56 um wide.
+proc vdta::unit {prefix x0 inp inn out} {
+    variable pair_y
+    variable nrow_y
+    variable prow_y
+    variable res_y
+    variable pair_folda
+    variable pair_foldb
+    variable pair_tail
+    variable gate_inp
+    variable gate_inn
+    variable gate_ib
+    variable gate_diode
+    variable gate_vbnc
+    variable n_bus
+    variable vss_bus
+    variable gate_vbp
+    variable gate_vbpc
+    variable p_bus
+    variable vdd_bus
+    variable tap_low
+    variable tap_high
+    variable port_y
+
+    # device sizes
+    set input_w 12
+    set input_l 4
+    set tail_w 8
+    set tail_l 2
+    set fold_w 40
+    set fold_l 1
+    set fold_res_l 2
+    set pcasc_w 40
+    set pcasc_l 0.35
+    set ncasc_w 8
+    set ncasc_l 0.5
+    set mirror_w 2
+    set mirror_l 2
+
+    # pitches
+    set pair_pitch 5
+    set n_pitch 3
+    set p_pitch 2.4
+    set column_gap 1.6
+    set width 56
+
+    lassign $n_bus bus_tail bus_vss bus_mirra bus_mirrb bus_diode bus_out
+    lassign $p_bus bus_folda bus_foldb bus_pdiode bus_pout
+
+    # local buses
+    set left [expr {$x0 + 0.5}]
+    set right [expr {$x0 + $width - 0.5}]
+    foreach y [list $gate_inp $gate_inn $pair_folda $pair_foldb $pair_tail $gate_diode \
+                   $bus_tail $bus_mirra $bus_mirrb $bus_diode $bus_out \
+                   $bus_folda $bus_foldb $bus_pdiode $bus_pout] {
+        bus $left $right $y
+    }
+
+    # input pair, ABBA in its own p-well
+    set pair_x [expr {$x0 + 16.5}]
+    set pairs {
+        A folda tail inp
+        B tail foldb inn
+        B foldb tail inn
+        A tail folda inp
+    }
+    set bus_of [dict create folda $pair_folda foldb $pair_foldb tail $pair_tail \
+                    inp $gate_inp inn $gate_inn]
+    set index 0
+    set tail_stems {}
+    foreach {side net_left net_right gate} $pairs {
+        set x [expr {$pair_x + $index * $pair_pitch}]
+        incr index
+        wired_mos ${prefix}_in$index nfet_01v8 $input_w $input_l $x $pair_y \
+            [dict get $bus_of $net_left] [dict get $bus_of $net_right] [dict get $bus_of $gate]
+        set offset [expr {$input_l / 2.0 + 0.145}]
+        if {$net_left eq "tail"} {lappend tail_stems [expr {$x - $offset}]}
+        if {$net_right eq "tail"} {lappend tail_stems [expr {$x + $offset}]}
+    }
+    set pair_last [expr {$pair_x + 3 * $pair_pitch}]
+    set half [expr {$input_l / 2.0 + 0.29}]
+    set ring_x1 [expr {$pair_x - $half - 1.2}]
+    set ring_x2 [expr {$pair_last + $half + 1.2}]
+    set ring_y [expr {$input_w / 2.0 + 1.3}]
+
+    # tie the p-well ring to the tail where its stems cross
+    box [fmt $ring_x1] [fmt [expr {$pair_y - $ring_y}]] [fmt $ring_x2] [fmt [expr {$pair_y + $ring_y}]]
+    sky130::subconn_guard_draw
+    foreach x $tail_stems {
+        rect mcon [expr {$x - 0.085}] [expr {$pair_y + $ring_y - 0.085}] \
+            [expr {$x + 0.085}] [expr {$pair_y + $ring_y + 0.085}]
+    }
+
+    # deep n-well with its ring on vdd
+    set dnw_x1 [expr {$ring_x1 - 2.2}]
+    set dnw_y1 [expr {$pair_y - $ring_y - 2.2}]
+    box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$pair_y + $ring_y + 2.2}]]
+    sky130::deep_nwell_draw
+    set ring_tap_x [expr {$x0 + 12}]
+    set ring_tap_y [expr {$dnw_y1 - 0.03}]
+    box [fmt [expr {$ring_tap_x - 0.3}]] [fmt [expr {$ring_tap_y - 0.085}]] \
+        [fmt [expr {$ring_tap_x + 0.3}]] [fmt [expr {$ring_tap_y + 0.085}]]
+    sky130::mcon_draw
+    stack $ring_tap_x $ring_tap_y
+    trunk $ring_tap_x [list $ring_tap_y $vdd_bus]
+
+    # NMOS row, tail between the interdigitated mirror halves
+    set nrow {
+        nca ncasc diode mirra vbnc
+        ncb ncasc out mirrb vbnc
+        t tail tail vss ib
+        t tail vss tail ib
+        t tail tail vss ib
+        t tail vss tail ib
+        na mirror mirra vss diode
+        nb mirror mirrb vss diode
+        nb mirror vss mirrb diode
+        na mirror vss mirra diode
+        t tail tail vss ib
+        t tail vss tail ib
+        t tail tail vss ib
+        t tail vss tail ib
+        ncb ncasc mirrb out vbnc
+        nca ncasc mirra diode vbnc
+    }
+    set bus_of [dict create tail $bus_tail vss $bus_vss mirra $bus_mirra mirrb $bus_mirrb \
+                    diode $bus_diode out $bus_out ib $gate_ib vbnc $gate_vbnc]
+    set gate_bus [dict create ib $gate_ib vbnc $gate_vbnc diode $gate_diode]
+    set index 0
+    foreach {role kind net_left net_right gate} $nrow {
+        set x [expr {$x0 + 3 + $index * $n_pitch}]
+        incr index
+        wired_mos ${prefix}_${role}$index nfet_01v8 [set ${kind}_w] [set ${kind}_l] $x $nrow_y \
+            [dict get $bus_of $net_left] [dict get $bus_of $net_right] [dict get $gate_bus $gate]
+    }
+
+    # PMOS row, cascodes between the fold groups
+    set prow {
+        fa fold source folda
+        fb fold source foldb
+        fa fold source folda
+        fb fold source foldb
+        fa fold source folda
+        fb fold source foldb
+        ca pcasc folda pdiode
+        cb pcasc foldb pout
+        cb pcasc foldb pout
+        ca pcasc folda pdiode
+        ca pcasc folda pdiode
+        cb pcasc foldb pout
+        cb pcasc foldb pout
+        ca pcasc folda pdiode
+        fb fold source foldb
+        fa fold source folda
+        fb fold source foldb
+        fa fold source folda
+        fb fold source foldb
+        fa fold source folda
+    }
+    set bus_of [dict create folda $bus_folda foldb $bus_foldb pdiode $bus_pdiode pout $bus_pout]
+    set index 0
+    foreach {role kind net_left net_right} $prow {
+        set x [expr {$x0 + 2.5 + $index * $p_pitch + ($index >= 6) * $column_gap + ($index >= 14) * $column_gap}]
+        incr index
+        set name ${prefix}_${role}$index
+        if {$kind eq "fold"} {
+            wired_mos $name pfet_01v8 $fold_w $fold_l $x $prow_y "" [dict get $bus_of $net_right] $gate_vbp
+            set source_x [expr {$x - $fold_l / 2.0 - 0.145}]
+            resistor ${name}_r $fold_res_l $source_x [strip_top pfet_01v8 $fold_w $prow_y]
+        } else {
+            wired_mos $name pfet_01v8 $pcasc_w $pcasc_l $x $prow_y \
+                [dict get $bus_of $net_left] [dict get $bus_of $net_right] $gate_vbpc
+        }
+    }
+
+    # join the unit's nets between rows
+    trunk [expr {$x0 + 5}] [list $gate_inp $port_y($inp)]
+    trunk [expr {$x0 + 6}] [list $gate_inn $port_y($inn)]
+    trunk [expr {$x0 + 7}] [list $pair_folda $bus_folda]
+    trunk [expr {$x0 + 8}] [list $pair_foldb $bus_foldb]
+    trunk [expr {$x0 + 9}] [list $pair_tail $bus_tail]
+    trunk [expr {$x0 + 40}] [list $gate_diode $bus_diode $bus_pdiode]
+    trunk [expr {$x0 + 41}] [list $bus_out $bus_pout $port_y($out)]
+
+    # substrate taps and n-well contacts
+    set vss_x [expr {$x0 + 42}]
+    stack $vss_x $tap_low
+    stack $vss_x $tap_high
+    trunk $vss_x [list $tap_low $bus_vss $tap_high]
+    ntap_contact [expr {$x0 + 0.7}]
+
+    # Put n-well tap columns beside each PMOS group, because the tap lines
+    # alone leave the middle of the 40 um devices more than 15 um away (LU.3).
+    foreach x {0.7 16.66 37.14 53.5} {
+        ntap_column [expr {$x0 + $x}]
+    }
+}
+
+# Draw the bias section with its lower-left corner at x0; it is 25 um wide
+proc vdta::bias {x0} {
+    variable nrow_y
+    variable prow_y
+    variable gate_ib
+    variable gate_vbnc
+    variable n_bus
+    variable gate_vbp
+    variable gate_vbpc
+    variable p_bus
+    variable tap_low
+    variable tap_high
+    variable vdd_bus
+
+    # device sizes
+    set nt_w 8
+    set nt_l 2
+    set half_nt_w 4
+    set half_ncasc_w 4
+    set half_ncasc_l 0.5
+    set replica_n_w 1
+    set replica_n_l 5
+    set fold_w 40
+    set fold_l 1
+    set half_pcasc_w 40
+    set half_pcasc_l 0.35
+    set replica_p_w 7
+    set replica_p_l 1
+    set half_fold_w 20
+    set fold_res_l 2
+
+    set width 25
+    lassign $n_bus bus_ib bus_vss bus_vbp bus_vbpc bus_vbnc bus_srcnc
+    lassign $p_bus bus_pvbp bus_pvbpc bus_pvbnc bus_srcpc
+
+    # local buses
+    set left [expr {$x0 + 0.5}]
+    set right [expr {$x0 + $width - 0.5}]
+    foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $bus_srcnc \
+                   $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc] {
+        bus $left $right $y
+    }
+
+    # NMOS references
+    wired_mos XMB1 nfet_01v8 $nt_w $nt_l [expr {$x0 + 3}] $nrow_y $bus_ib $bus_vss $gate_ib
+    wired_mos XMB2 nfet_01v8 $nt_w $nt_l [expr {$x0 + 6.2}] $nrow_y $bus_vbp $bus_vss $gate_ib
+    wired_mos XMB4 nfet_01v8 $half_nt_w $nt_l [expr {$x0 + 9.4}] $nrow_y $bus_vbpc $bus_vss $gate_ib
+    wired_mos XMB7 nfet_01v8 $half_ncasc_w $half_ncasc_l [expr {$x0 + 12.2}] $nrow_y \
+        $bus_vbnc $bus_srcnc $gate_vbnc
+    wired_mos XQB8 nfet_01v8 $replica_n_w $replica_n_l [expr {$x0 + 16.5}] $nrow_y \
+        $bus_srcnc $bus_vss $gate_vbnc
+
+    # PMOS references and their degeneration
+    set x [expr {$x0 + 3}]
+    wired_mos XMB3 pfet_01v8 $fold_w $fold_l $x $prow_y "" $bus_pvbp $gate_vbp
+    resistor XRB3 $fold_res_l [expr {$x - $fold_l / 2.0 - 0.145}] [strip_top pfet_01v8 $fold_w $prow_y]
+    wired_mos XMB5 pfet_01v8 $half_pcasc_w $half_pcasc_l [expr {$x0 + 6}] $prow_y \
+        $bus_srcpc $bus_pvbpc $gate_vbpc
+    set x [expr {$x0 + 9}]
+    wired_mos XQB9 pfet_01v8 $replica_p_w $replica_p_l $x $prow_y "" $bus_srcpc $gate_vbpc
+    resistor XRB5 [expr {2 * $fold_res_l}] [expr {$x - $replica_p_l / 2.0 - 0.145}] \
+        [strip_top pfet_01v8 $replica_p_w $prow_y]
+    set x [expr {$x0 + 12}]
+    wired_mos XMB6 pfet_01v8 $half_fold_w $fold_l $x $prow_y "" $bus_pvbnc $gate_vbp
+    resistor XRB6 [expr {2 * $fold_res_l}] [expr {$x - $fold_l / 2.0 - 0.145}] \
+        [strip_top pfet_01v8 $half_fold_w $prow_y]
+
+    # join the bias nets between rows
+    trunk [expr {$x0 + 18}] [list $gate_ib $bus_ib]
+    trunk [expr {$x0 + 19}] [list $bus_vbp $gate_vbp $bus_pvbp]
+    trunk [expr {$x0 + 20}] [list $bus_vbpc $gate_vbpc $bus_pvbpc]
+    trunk [expr {$x0 + 21}] [list $gate_vbnc $bus_vbnc $bus_pvbnc]
+    set vss_x [expr {$x0 + 22}]
+    stack $vss_x $tap_low
+    stack $vss_x $tap_high
+    trunk $vss_x [list $tap_low $bus_vss $tap_high]
+    ntap_contact [expr {$x0 + 0.7}]
+    ntap_column [expr {$x0 + 0.7}]
+    ntap_column [expr {$x0 + 14.5}]
+}
+
+# Draw the whole VDTA: bias at the left, then each unit of units
+# ({name inp inn out} per unit), then the rails, wells and ports
+proc vdta::cell {cell ports units} {
+    variable gate_ib
+    variable gate_vbnc
+    variable vss_bus
+    variable gate_vbp
+    variable gate_vbpc
+    variable vdd_bus
+    variable tap_low
+    variable tap_high
+    variable ntap_y
+    variable port_y
+    variable prow_y
+
+    load $cell -silent
+    box 0 0 0 0
+
+    set bias_width 25
+    set unit_width 56
+    set gap 2
+    bias 0
+    set x [expr {$bias_width + $gap}]
+    foreach spec $units {
+        lassign $spec name inp inn out
+        unit $name $x $inp $inn $out
+        set x [expr {$x + $unit_width}]
+    }
+    set cell_width $x
+
+    # shared buses and tap lines
+    set left 0.2
+    set right [expr {$cell_width - 0.2}]
+    foreach y [list $gate_ib $gate_vbnc $vss_bus $gate_vbp $gate_vbpc $vdd_bus] {
+        bus $left $right $y
+    }
+    foreach port $ports {
+        if {[info exists port_y($port)]} {
+            bus $left $right $port_y($port)
+        }
+    }
+    ptap_line $left $right $tap_low
+    ptap_line $left $right $tap_high
+
+    # one n-well under every PMOS with its tap line at the top
+    rect nwell 0 [expr {$prow_y - 20.6}] $cell_width [expr {$ntap_y + 0.6}]
+    ntap_line 0.3 [expr {$cell_width - 0.3}] $ntap_y
+
+    # label the ports on their buses
+    set label_y [dict create ib $gate_ib vdd $vdd_bus vss $vss_bus]
+    set order 0
+    foreach port $ports {
+        incr order
+        if {[info exists port_y($port)]} {
+            set y $port_y($port)
+        } else {
+            set y [dict get $label_y $port]
+        }
+        set x [expr {1 + $order}]
+        box [fmt $x] [fmt [expr {$y - 0.1}]] [fmt [expr {$x + 0.2}]] [fmt [expr {$y + 0.1}]]
+        label $port c metal2
+        port make $order
+    }
+
+    # write the GDS before any DRC in this session
+    select top cell
+    writeall force
+    cif ostyle gdsii
+    gds write ../../gds/$cell.gds
+}

@@ -25,6 +25,7 @@ layout:
 	  (cd build/mag/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl > magic.log 2>&1) || exit 1; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/mag/$$cell/magic.log"; exit 1; }; \
 	done
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
 
 # run every configuration and print its table
 signoff:

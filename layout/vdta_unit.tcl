@@ -1,15 +1,12 @@
 # VDTA unit and bias layout
 
-# Every length is in um. Rows are horizontal bands shared by the bias
-# section and every unit, so a net that several blocks share runs on one
-# metal2 bus across the cell. Source and drain stems rise in metal1 to the
-# buses above their row, gate stems fall to the buses below it, and metal3
-# trunks join the buses of one net.
-
+# Rows and bus heights in um, shared by the bias and every unit
 namespace eval vdta {
     variable cache
     array set cache {}
     variable count 0
+    variable reach
+    array set reach {}
 
     # row centres
     variable pair_y 0
@@ -54,12 +51,20 @@ proc vdta::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Record every via on a bus row, so that local buses end at their last via
+proc vdta::touch {x y} {
+    variable reach
+    lappend reach([format %.3f $y]) $x
+}
+
 proc vdta::via1 {x y} {
+    touch $x $y
     box [fmt [expr {$x - 0.16}]] [fmt [expr {$y - 0.16}]] [fmt [expr {$x + 0.16}]] [fmt [expr {$y + 0.16}]]
     sky130::via1_draw
 }
 
 proc vdta::via2 {x y} {
+    touch $x $y
     box [fmt [expr {$x - 0.16}]] [fmt [expr {$y - 0.16}]] [fmt [expr {$x + 0.16}]] [fmt [expr {$y + 0.16}]]
     sky130::via2_draw
 }
@@ -67,6 +72,17 @@ proc vdta::via2 {x y} {
 # Draw a horizontal metal2 bus
 proc vdta::bus {x1 x2 y} {
     rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Draw a local bus from its first via to its last one inside x1 to x2
+proc vdta::local_bus {x1 x2 y} {
+    variable reach
+    set inside {}
+    foreach x $reach([format %.3f $y]) {
+        if {$x > $x1 && $x < $x2} {lappend inside $x}
+    }
+    set inside [lsort -real $inside]
+    bus [expr {[lindex $inside 0] - 0.3}] [expr {[lindex $inside end] + 0.3}] $y
 }
 
 # Draw a metal3 trunk with a via2 on every listed bus
@@ -78,7 +94,7 @@ proc vdta::trunk {x ys} {
     }
 }
 
-# Drop a via1 and via2 stack on a metal1 contact point
+# Stack via1 and via2
 proc vdta::stack {x y} {
     via1 $x $y
     via2 $x $y
@@ -107,7 +123,7 @@ proc vdta::mos {name type width length x y} {
         w $width l $length nf 1 guard 0 topc 0 botc 1
 }
 
-# Strip tops and gate pads differ between the nfet and pfet generators
+# Find the strip top and gate pad of a generated device
 proc vdta::strip_top {type width y} {
     if {$type eq "pfet_01v8"} {
         return [expr {$y + $width / 2.0 + 0.18}]
@@ -148,7 +164,7 @@ proc vdta::wired_mos {name type width length x y left right gate} {
     fall $x [gate_top $type $width $y] $gate
 }
 
-# Place a high-resistance poly resistor with its ring and wire both ends
+# Place and wire a fold resistor
 proc vdta::resistor {name length x from} {
     variable res_y
     variable vdd_bus
@@ -159,7 +175,7 @@ proc vdta::resistor {name length x from} {
     via1 $x $vdd_bus
 }
 
-# Paint a substrate tap line with metal1 along its length
+# Paint a substrate tap line
 proc vdta::ptap_line {x1 x2 y} {
     box [fmt $x1] [fmt [expr {$y - 0.1}]] [fmt $x2] [fmt [expr {$y + 0.1}]]
     sky130::subconn_draw
@@ -168,14 +184,14 @@ proc vdta::ptap_line {x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
-# Paint an n-well tap line in local interconnect only
+# Paint an n-well tap line
 proc vdta::ntap_line {x1 x2 y} {
     rect nsc $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     rect li [expr {$x1 - 0.08}] [expr {$y - 0.1}] [expr {$x2 + 0.08}] [expr {$y + 0.1}]
     rect nsd [expr {$x1 - 0.12}] [expr {$y - 0.225}] [expr {$x2 + 0.12}] [expr {$y + 0.225}]
 }
 
-# Paint an n-well tap column that joins the tap line in local interconnect
+# Paint an n-well tap column
 proc vdta::ntap_column {x} {
     variable prow_y
     variable ntap_y
@@ -185,7 +201,7 @@ proc vdta::ntap_column {x} {
     rect nsd [expr {$x - 0.225}] [expr {$bottom - 0.12}] [expr {$x + 0.225}] $ntap_y
 }
 
-# Contact the n-well tap line at one place and take it to vdd
+# Contact the n-well tap line
 proc vdta::ntap_contact {x} {
     variable ntap_y
     variable vdd_bus
@@ -196,10 +212,7 @@ proc vdta::ntap_contact {x} {
     trunk $x [list $ntap_y $vdd_bus]
 }
 
-# Draw one transconductor unit with its lower-left corner at x0
-#
-# Nets: inp, inn and out name the port buses that the unit's own inputs
-# and output join. The unit is 56 um wide.
+# Draw one transconductor unit at x0, with inp, inn and out on port buses
 proc vdta::unit {prefix x0 inp inn out} {
     variable pair_y
     variable nrow_y
@@ -247,15 +260,6 @@ proc vdta::unit {prefix x0 inp inn out} {
 
     lassign $n_bus bus_tail bus_vss bus_mirra bus_mirrb bus_diode bus_out
     lassign $p_bus bus_folda bus_foldb bus_pdiode bus_pout
-
-    # local buses
-    set left [expr {$x0 + 0.5}]
-    set right [expr {$x0 + $width - 0.5}]
-    foreach y [list $gate_inp $gate_inn $pair_folda $pair_foldb $pair_tail $gate_diode \
-                   $bus_tail $bus_mirra $bus_mirrb $bus_diode $bus_out \
-                   $bus_folda $bus_foldb $bus_pdiode $bus_pout] {
-        bus $left $right $y
-    }
 
     # input pair, ABBA in its own p-well
     set pair_x [expr {$x0 + 16.5}]
@@ -390,6 +394,13 @@ proc vdta::unit {prefix x0 inp inn out} {
     trunk $vss_x [list $tap_low $bus_vss $tap_high]
     ntap_contact [expr {$x0 + 0.7}]
 
+    # local buses
+    foreach y [list $gate_inp $gate_inn $pair_folda $pair_foldb $pair_tail $gate_diode \
+                   $bus_tail $bus_mirra $bus_mirrb $bus_diode $bus_out \
+                   $bus_folda $bus_foldb $bus_pdiode $bus_pout] {
+        local_bus $x0 [expr {$x0 + $width}] $y
+    }
+
     # Put n-well tap columns beside each PMOS group, because the tap lines
     # alone leave the middle of the 40 um devices more than 15 um away (LU.3).
     foreach x {0.7 16.66 37.14 53.5} {
@@ -397,7 +408,7 @@ proc vdta::unit {prefix x0 inp inn out} {
     }
 }
 
-# Draw the bias section with its lower-left corner at x0; it is 25 um wide
+# Draw the bias section at x0
 proc vdta::bias {x0} {
     variable nrow_y
     variable prow_y
@@ -431,14 +442,6 @@ proc vdta::bias {x0} {
     set width 25
     lassign $n_bus bus_ib bus_vss bus_vbp bus_vbpc bus_vbnc bus_srcnc
     lassign $p_bus bus_pvbp bus_pvbpc bus_pvbnc bus_srcpc
-
-    # local buses
-    set left [expr {$x0 + 0.5}]
-    set right [expr {$x0 + $width - 0.5}]
-    foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $bus_srcnc \
-                   $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc] {
-        bus $left $right $y
-    }
 
     # NMOS references
     wired_mos XMB1 nfet_01v8 $nt_w $nt_l [expr {$x0 + 3}] $nrow_y $bus_ib $bus_vss $gate_ib
@@ -475,11 +478,16 @@ proc vdta::bias {x0} {
     trunk $vss_x [list $tap_low $bus_vss $tap_high]
     ntap_contact [expr {$x0 + 0.7}]
     ntap_column [expr {$x0 + 0.7}]
+
+    # local buses
+    foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $bus_srcnc \
+                   $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc] {
+        local_bus $x0 [expr {$x0 + $width}] $y
+    }
     ntap_column [expr {$x0 + 14.5}]
 }
 
-# Draw the whole VDTA: bias at the left, then each unit of units
-# ({name inp inn out} per unit), then the rails, wells and ports
+# Draw a VDTA from its bias and units, each unit given as {name inp inn out}
 proc vdta::cell {cell ports units} {
     variable gate_ib
     variable gate_vbnc
@@ -542,7 +550,8 @@ proc vdta::cell {cell ports units} {
         port make $order
     }
 
-    # write the GDS before any DRC in this session
+    # Write the GDS before any DRC in this session, because a GDS written after
+    # drc(full) lost the resistor marker (86/20) in an earlier cell.
     select top cell
     writeall force
     cif ostyle gdsii

@@ -1,0 +1,30 @@
+## Layout of the VDTAs
+
+Each VDTA is drawn by a Magic Tcl script in `layout/` on the kit's generators, and `make layout` writes `build/gds/CELL.gds` and a picture in `doc/`. The bias section sits at the left and the units follow in one row, so every unit sees the same gradient. Inside a unit the input pair (ABBA, W = 12 um, L = 4 um per device) sits in its own p-well in a deep n-well, whose tap ring is tied to the tail. The NMOS row holds the tail in two groups of four around the interdigitated output mirror (ABBA) and its cascodes. The PMOS row holds the twelve fold sources as single 40 um fingers, each under its own res_high_po resistor, with the eight half cascodes (W = 40 um) between the two fold groups. Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net.
+
+Device sizes are variables at the top of `vdta::unit` and `vdta::bias`. The row heights are fixed, so they hold devices up to W = 12 um in the pair, 8 um in the NMOS row and 40 um in the PMOS row. A larger size needs the row centres at the top of `layout/vdta_unit.tcl` moved as well.
+
+| Cell | Units | Area (um2) | Wiring (fF) | Unit gm at tt, extracted (uS) | Worst corner (uS) |
+|---|---|---|---|---|---|
+| rufion_vdta_bq | 3 | 22240 | 3048 | 324.4 | 275.9 at ss_hot |
+| rufion_vdta_k1 | 2 | 15856 | 2104 | 324.4 | 275.9 at ss_hot |
+| rufion_vdta_k2 | 3 | 22240 | 3028 | 324.4 | 275.9 at ss_hot |
+
+The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS, against 276 to 378 uS over the four corners.
+
+The extracted node capacitance of one unit is larger than the estimates in `spice/gen_vdta.py`, as listed below. The fold nodes carry their twelve stems and two buses across the unit, next to the resistor stems.
+
+| Net | Extracted (fF) | Estimate (fF) |
+|---|---|---|
+| folda | 123 | 8 |
+| foldb | 121 | 8 |
+| diode | 74 | 3 |
+| tail | 88, of which 53 to vdd (p-well junction) | 100 |
+
+The schematic that LVS compares must hold no `cw_` line, because the extraction carries the real capacitors and an ideal element fails LVS. Until the generator drops them, `signoff run signoff/rufion_vdta_CELL.toml -D schematics=build/lvs` compares against a copy without those lines, made by `grep -v '^cw_' spice/CELL.sp > build/lvs/CELL.sp`.
+
+### Layout failures and fixes
+
+- Magic's `load` read the previous run's `rufion_vdta_bq.mag` from the working folder, so the second drawing was painted over the first. DRC then reported thousands of errors and LVS found every port shorted to the substrate. `make layout` now runs each cell in its own emptied folder `build/mag/CELL`.
+- The first cell failed LU.3 (p-diffusion more than 15 um from an n-tap) in 129 places, because the 40 um PMOS row had its n-tap line only at the top. Tap columns in local interconnect now run beside each PMOS group and join that line, with 1.6 um more space between the groups to hold them.
+- Trimming each local bus to its last via took the wiring of rufion_vdta_bq from 3172 fF to 3048 fF, and the fold nodes from 128 fF to 123 fF. The stems themselves make up most of what is left.

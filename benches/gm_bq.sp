@@ -20,5 +20,7 @@ set num_threads=1
 ac lin 1 5meg 5meg
 let gm_us = 1e6 * mag(i(vz))
 echo "gm_us = $&gm_us"
+let lag_deg = -180 / pi * cph(i(vz))
+echo "lag_deg = $&lag_deg"
 .endc
 .end

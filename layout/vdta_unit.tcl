@@ -258,8 +258,10 @@ proc vdta::unit {prefix x0 inp inn out} {
     set column_gap 1.6
     set width 56
 
-    lassign $n_bus bus_tail bus_vss bus_mirra bus_mirrb bus_diode bus_out
-    lassign $p_bus bus_folda bus_foldb bus_pdiode bus_pout
+    # Keep the diode buses and trunk away from the output, because every
+    # femtofarad there adds excess phase at 5 MHz.
+    lassign $n_bus bus_tail bus_vss bus_diode bus_mirra bus_mirrb bus_out
+    lassign $p_bus bus_pdiode bus_folda bus_foldb bus_pout
 
     # input pair, ABBA in its own p-well
     set pair_x [expr {$x0 + 16.5}]
@@ -309,24 +311,24 @@ proc vdta::unit {prefix x0 inp inn out} {
     stack $ring_tap_x $ring_tap_y
     trunk $ring_tap_x [list $ring_tap_y $vdd_bus]
 
-    # NMOS row, tail between the interdigitated mirror halves
+    # NMOS row, mirror and cascodes between the tail halves
     set nrow {
+        t tail tail vss ib
+        t tail vss tail ib
+        t tail tail vss ib
+        t tail vss tail ib
         nca ncasc diode mirra vbnc
         ncb ncasc out mirrb vbnc
-        t tail tail vss ib
-        t tail vss tail ib
-        t tail tail vss ib
-        t tail vss tail ib
         na mirror mirra vss diode
         nb mirror mirrb vss diode
         nb mirror vss mirrb diode
         na mirror vss mirra diode
-        t tail tail vss ib
-        t tail vss tail ib
-        t tail tail vss ib
-        t tail vss tail ib
         ncb ncasc mirrb out vbnc
         nca ncasc mirra diode vbnc
+        t tail tail vss ib
+        t tail vss tail ib
+        t tail tail vss ib
+        t tail vss tail ib
     }
     set bus_of [dict create tail $bus_tail vss $bus_vss mirra $bus_mirra mirrb $bus_mirrb \
                     diode $bus_diode out $bus_out ib $gate_ib vbnc $gate_vbnc]
@@ -379,13 +381,13 @@ proc vdta::unit {prefix x0 inp inn out} {
     }
 
     # join the unit's nets between rows
-    trunk [expr {$x0 + 5}] [list $gate_inp $port_y($inp)]
-    trunk [expr {$x0 + 6}] [list $gate_inn $port_y($inn)]
-    trunk [expr {$x0 + 7}] [list $pair_folda $bus_folda]
-    trunk [expr {$x0 + 8}] [list $pair_foldb $bus_foldb]
-    trunk [expr {$x0 + 9}] [list $pair_tail $bus_tail]
-    trunk [expr {$x0 + 40}] [list $gate_diode $bus_diode $bus_pdiode]
-    trunk [expr {$x0 + 41}] [list $bus_out $bus_pout $port_y($out)]
+    trunk [expr {$x0 + 19}] [list $gate_inp $port_y($inp)]
+    trunk [expr {$x0 + 20}] [list $gate_inn $port_y($inn)]
+    trunk [expr {$x0 + 22}] [list $pair_folda $bus_folda]
+    trunk [expr {$x0 + 24}] [list $pair_foldb $bus_foldb]
+    trunk [expr {$x0 + 26}] [list $gate_diode $bus_diode $bus_pdiode]
+    trunk [expr {$x0 + 28.5}] [list $pair_tail $bus_tail]
+    trunk [expr {$x0 + 31}] [list $bus_out $bus_pout $port_y($out)]
 
     # substrate taps and n-well contacts
     set vss_x [expr {$x0 + 42}]

@@ -6,20 +6,24 @@ Device sizes are variables at the top of `vdta::unit` and `vdta::bias`. The row 
 
 | Cell | Units | Area (um2) | Wiring (fF) | Unit gm at tt, extracted (uS) | Worst corner (uS) |
 |---|---|---|---|---|---|
-| rufion_vdta_bq | 3 | 22240 | 3048 | 324.4 | 275.9 at ss_hot |
-| rufion_vdta_k1 | 2 | 15856 | 2104 | 324.4 | 275.9 at ss_hot |
-| rufion_vdta_k2 | 3 | 22240 | 3028 | 324.4 | 275.9 at ss_hot |
+| rufion_vdta_bq | 3 | 22240 | 2984 | 324.5 | 276.0 at ss_hot |
+| rufion_vdta_k1 | 2 | 15856 | 2061 | 324.5 | 276.0 at ss_hot |
+| rufion_vdta_k2 | 3 | 22240 | 2964 | 324.5 | 276.0 at ss_hot |
 
-The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS, against 276 to 378 uS over the four corners.
+The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS, against 276 to 378 uS over the four corners. The same bench prints the phase lag of the output current at 5 MHz, which is 4.43 degrees on the schematic and 5.22 degrees on the extracted netlist at tt.
 
 The extracted node capacitance of one unit is larger than the estimates in `spice/gen_vdta.py`, as listed below. The fold nodes carry their twelve stems and two buses across the unit, next to the resistor stems.
 
 | Net | Extracted (fF) | Estimate (fF) |
 |---|---|---|
-| folda | 123 | 8 |
-| foldb | 121 | 8 |
-| diode | 74 | 3 |
-| tail | 88, of which 53 to vdd (p-well junction) | 100 |
+| folda | 120 | 8 |
+| foldb | 117 | 8 |
+| diode | 66 | 3 |
+| tail | 89, of which 53 to vdd (p-well junction) | 100 |
+
+Most of the fold and diode capacitance lies between the source and drain strips of the 40 um fingers, so it stays with the devices. Removing the extracted capacitors of one kind from the netlist shows where the extra lag comes from. The fold nets give 0.57 degrees and the diode net 0.38 degrees, while the tail and mirror nets give less than 0.03 degrees each.
+
+With the three extracted VDTAs in the filter (the other blocks still schematic), Q at tt rises from 2.49 to 2.68 and the trim search picks code 5 rather than 4, for fc 5.22 MHz against 4.72 MHz. Over 30 mismatch samples Q spans 2.62 to 2.74, inside the 2.1 to 2.9 window. The X- loop phase margins fall by less than 1.1 degrees, to 64.5 (k1) and 63.6 (k2).
 
 The schematic that LVS compares must hold no `cw_` line, because the extraction carries the real capacitors and an ideal element fails LVS. Until the generator drops them, `signoff run signoff/rufion_vdta_CELL.toml -D schematics=build/lvs` compares against a copy without those lines, made by `grep -v '^cw_' spice/CELL.sp > build/lvs/CELL.sp`.
 
@@ -27,4 +31,4 @@ The schematic that LVS compares must hold no `cw_` line, because the extraction 
 
 - Magic's `load` read the previous run's `rufion_vdta_bq.mag` from the working folder, so the second drawing was painted over the first. DRC then reported thousands of errors and LVS found every port shorted to the substrate. `make layout` now runs each cell in its own emptied folder `build/mag/CELL`.
 - The first cell failed LU.3 (p-diffusion more than 15 um from an n-tap) in 129 places, because the 40 um PMOS row had its n-tap line only at the top. Tap columns in local interconnect now run beside each PMOS group and join that line, with 1.6 um more space between the groups to hold them.
-- Trimming each local bus to its last via took the wiring of rufion_vdta_bq from 3172 fF to 3048 fF, and the fold nodes from 128 fF to 123 fF. The stems themselves make up most of what is left.
+- The first extraction gave 128 fF on each fold node and 89 fF on the diode node, and the unit lagged 5.38 degrees at 5 MHz against 4.43 on the schematic. Each local bus now ends at its last via, the mirror and its cascodes sit in the middle of the NMOS row, and the diode buses and trunk are kept away from the output. The cell wiring then fell from 3172 fF to 2984 fF and the lag to 5.22 degrees.

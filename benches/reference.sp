@@ -22,10 +22,10 @@ cload out 0 2p
 * The copy drain is held a fixed 1.3 V below vdd, so the copy adds no drift of its own, as the
 * cascodes of the mirror bank hold their copies' VSD fixed in use.
 xref trim0 trim1 trim2 nref pref vdd 0 rufion_ref
-xcopy1 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcopy2 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcopy3 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcopy4 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcopy1 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy2 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy3 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy4 copy pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vsense copy drain dc 0
 vdrain vdd drain dc 1.3
 

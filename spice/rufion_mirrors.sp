@@ -2,63 +2,67 @@
 .subckt rufion_mirrors nref pref ibk1 ibk2 ibbq ibsf iblead vcm vdd vss
 
 * filter pref
-* Every copy takes its gate through an 85 kohm and 4 pF low-pass to vdd. With the copies' gate
-* capacitance the node holds about 8 pF, so the reference's noise and ripple above about 250 kHz
-* never reach the blocks or vcm. A larger resistor stretched start-up at ss_cold beyond 10 us.
-xrpf pref pfilt vss sky130_fd_pr__res_high_po_0p35 l=90 $ about 85 kohm, gates draw no current
-xcpf1 pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, the pair holds VSG at high frequency
-xcpf2 pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcpf3 pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=7 $ 0.4 pF, brings the total to 4 pF
+* Every copy takes its gate through a 40 kohm low-pass to vdd. With the copies' gates the node holds
+* about 20 pF, so the reference's noise above about 200 kHz never reaches the blocks or vcm.
+* A larger resistor or more capacitance stretched start-up at ss_cold beyond 10 us.
+xrpf pref pfilt vss sky130_fd_pr__res_high_po_0p35 l=42 $ about 40 kohm, gates draw no current
+xcpf1 pfilt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, holds VSG at high frequency
 
 * make the NT-diode voltage
-* Leave XMTR without a cascode, so that vnt and vcp are set by pref alone.
-* A cascode on vcp here closed a loop with a zero-current state, which a supply ramp at ss_cold settled in.
-XMTR vnt pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit, 5 uA
+* Leave XMTR without a cascode. A cascode on vcp here stalled start-up at ss_cold.
+XMTR vnt pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit, 5 uA
 XMTD vnt vnt vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half NT at half current, so vnt equals a block's NT diode
 
+* filter the replica gates
+* XMTD's channel noise reached vcm through the triode replica and was 8 % of the output noise power at ff_hot.
+xrnt vnt vntf vss sky130_fd_pr__res_high_po_0p35 l=215 $ about 200 kohm, the gates draw no current
+xcnt vntf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, corner near 450 kHz
+
 * bias the cascodes
-* XMBP holds the block copies 74 mV (ss_cold) to 158 mV (ff_hot) above vdsat, but leaves XMBN
-* short of 50 mV at both slow corners. Its length trades copy margin against XMBN, so retune it only against the headroom bench.
-XMBP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak diode, VSG of a cascode plus one copy vdsat and margin
-XMBN vcp vnt vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter NT, 2.5 uA, low vdsat because vcp sits near 0.2 V at ss_cold
+* Sink XMBP's current with a device at a quarter of NT density, so that XMBN keeps its margin at
+* ss_hot where vcp falls to about 0.3 V. XMBP's length trades copy margin at ss_cold against XMBN at ss_hot.
+XMWR vnw pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit, 5 uA
+XMWD vnw vnw vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four NT units wide at 5 uA, low vdsat for XMBN
+XMBP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak diode, VSG of a cascode plus one copy vdsat and margin
+XMBN vcp vnw vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of XMWD, 1.25 uA
 
 * copy pref to the outputs
-* Tie each cascode body to its source in its own n-well. The lower cascode VSG is what leaves XMBN its margin at 1.62 V.
-XMK1A sk1 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMK1B sk1 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMK1C ibk1 vcp sk1 sk1 sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
-XMK2A sk2 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMK2B sk2 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMK2C ibk2 vcp sk2 sk2 sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
-XMBQA sbq pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMBQB sbq pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMBQC ibbq vcp sbq sbq sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
-XMSFA ssf pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMSFB ssf pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMSFC ibsf vcp ssf ssf sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
-XMLDA sld pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMLDB sld pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMLDC iblead vcp sld sld sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, low vdsat
+* Tie each cascode body to its source in its own n-well, to keep the cascode VSG low at 1.62 V.
+XMK1A sk1 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMK1B sk1 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMK1C ibk1 vcp sk1 sk1 sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide cascode, low VSG leaves room for XMBN
+XMK2A sk2 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMK2B sk2 pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMK2C ibk2 vcp sk2 sk2 sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide cascode, low VSG leaves room for XMBN
+XMBQA sbq pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMBQB sbq pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMBQC ibbq vcp sbq sbq sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide cascode, low VSG leaves room for XMBN
+XMSFA ssf pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMSFB ssf pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMSFC ibsf vcp ssf ssf sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide cascode, low VSG leaves room for XMBN
+XMLDA sld pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMLDB sld pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XMLDC iblead vcp sld sld sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide cascode, low VSG leaves room for XMBN
 
 * source the vcm current
 * Leave the vcm copies without a cascode. At ss_hot vdd - vcm is about 0.45 V and a PR copy alone needs 0.38 V of it.
-XMV1 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMV2 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMV3 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XMV4 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XMV1 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ PR density at twice the length, half the output conductance
+XMV2 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ PR density at twice the length, half the output conductance
+XMV3 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ PR density at twice the length, half the output conductance
+XMV4 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ PR density at twice the length, half the output conductance
 
 * replicate the input half
-* XMVR matches a D unit in size and current, with its body on vss. The body effect (about 57 mV at every corner)
-* and the xrq drop lift vr above vdsat of a tail, while XQ1..XQ3 sit just below saturation at 8/9 of their current.
-* Together they hold the VDTA tails 54 (tt) to 77 mV (ss_hot) above vdsat, so change xrq only against the headroom bench.
-XMVR vcm vcm vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit at 20 uA
-XQ1 vq vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
-XQ2 vq vnt vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
-XQ3 vq vnt vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter NT
-xrq vr vq vss sky130_fd_pr__res_high_po_0p69 l=2 $ about 1.2 kohm
+* XMVR is a D unit at 20 uA made 3/4 as wide, with its body on vss. Its extra VGS over the pair
+* follows the pair's overdrive, so the tail margin above vdsat stays within 66 to 90 mV over corners.
+* XQ1..XQ3 are 17/16 of a tail unit run at 10 uA per unit, in triode just below saturation.
+* A resistor in place of the width step followed R and the bias current and gave ss_hot 25 mV more than tt.
+XMVR vcm vcm vr vss sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 3/4 D unit at 20 uA
+XQ1 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
+XQ2 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
+XQ3 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth NT, sets how close to saturation
 
 * bypass vcm
-XCV1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, with the others 15.5 pF
+XCV1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, seventeen give 31 pF
 XCV2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -66,7 +70,15 @@ XCV5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCV9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=18 $ 1.1 pF
+XCV9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV11 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV13 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * add wire loads (estimates)
 * nref has no load inside, because every bias here is made from pref copies.
@@ -81,6 +93,8 @@ cw_iblead iblead vss 10f $ estimate
 cw_vcm vcm vss 20f $ estimate
 cw_vcp vcp vss 10f $ estimate
 cw_vnt vnt vss 10f $ estimate
+cw_vntf vntf vss 5f $ estimate
+cw_vnw vnw vss 5f $ estimate
 cw_vr vr vss 5f $ estimate
 cw_sk1 sk1 vss 2f $ estimate
 cw_sk2 sk2 vss 2f $ estimate

@@ -15,10 +15,10 @@ XMC2 nx ncas_n n2d vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58
 * PMOS diode, level-shifted
 * XM3 is a diode whose drain sits one XM8 VGS above its gate, which leaves XMC2 room to saturate at 1.62 V.
 * XM8 carries the sink current of XM7 into pref, and its body is tied to pref in an isolated p-well so the shift does not move with vdd.
-XM3a nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM3b nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM3c nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM3d nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XM3a nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XM3b nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XM3c nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XM3d nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
 XM8 nx nx pref pref sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level shift, 0.4 to 0.6 V over corners
 xrs1 nx rs1 vss sky130_fd_pr__res_high_po_0p35 l=324 $ 900 kohm in all beside XM8, defines the shift before XM8 conducts
 xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p35 l=324
@@ -26,10 +26,10 @@ xrs3 rs2 pref vss sky130_fd_pr__res_high_po_0p35 l=324
 XM7 pref nref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 % of I, so its drain, which follows vdd, barely moves the mirror ratio
 
 * PMOS mirror into M1
-XM4a ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM4b ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM4c ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
-XM4d ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit
+XM4a ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XM4b ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XM4c ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
+XM4d ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
 
 * PMOS cascode on the M1 branch
 * The gate on pref holds XM4's VSD at VSG(XM3) less VSG(XM5), which does not move with vdd.
@@ -39,8 +39,8 @@ XM5c nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=8
 XM5d nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
 
 * NMOS cascode bias
-XM9 ncas_n pref vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PR unit, I/4
-XM10 ncas_n ncas_n vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=4 ad=0.25 as=0.25 pd=2.28 ps=2.28 $ narrow diode, VGS of a cascode plus M1's drain margin
+XM9 ncas_n pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit, I/4
+XM10 ncas_n ncas_n vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=4 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ narrow diode, VGS of a cascode plus M1's drain margin
 * Hold the cascodes on while the PMOS side is still off. Without this the loop can stall at ss_cold
 * with nref near 0.55 V, because the cascode gates then depend on the very current that is missing.
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po_0p35 l=380 $ 1.4 Mohm in all, about 0.5 uA at tt

@@ -69,7 +69,7 @@ xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xq1 bpc ibd3 0 0 sky130_fd_pr__nfet_01v8 W=150 L=4 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xq1 bpc ibd3 0 0 sky130_fd_pr__nfet_01v8 W=160 L=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xloadbq vcm3 bp fbl3 fbl3 vcm3 ibl3 vdd 0 rufion_vdta_k1
 xbuf bp out3 ibb3 vdd 0 rufion_buffer
 cload3 out3 0 2p

@@ -5,15 +5,15 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all signoff test sim vdta layout crossings clean
+.PHONY: all signoff test sim vdta layout pictures crossings clean
 
-all: signoff
+all: layout signoff
 
 # regenerate the VDTA netlists from their generator
 vdta:
 	$(PYTHON) spice/gen_vdta.py
 
-# draw the VDTAs in Magic and write build/gds/CELL.gds
+# draw the core in Magic and write build/gds/CELL.gds
 LAYOUT_CELLS := rufion_vdta_bq rufion_vdta_k1 rufion_vdta_k2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -25,6 +25,9 @@ layout:
 	  (cd build/mag/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl > magic.log 2>&1) || exit 1; \
 	  test -s build/gds/$$cell.gds || { echo "no GDS for $$cell, see build/mag/$$cell/magic.log"; exit 1; }; \
 	done
+
+# draw the layout pictures in doc/ with KLayout's Python
+pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
 
 # run every configuration and print its table
@@ -39,7 +42,7 @@ signoff:
 	done; \
 	exit $$status
 
-test:
+test: layout
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 

@@ -19,10 +19,10 @@ FOLD_RES = 2
 PCASC = (80, 0.35)
 HALF_PCASC = (40, 0.35)
 NMIRROR = (2, 2)
-NCASC = (24, 0.5)
-QUARTER_NCASC = (6, 0.5)
+NCASC = (8, 0.5)
+QUARTER_NCASC = (2, 0.5)
 FOLD_REPLICA = (7, 1)
-MIRROR_REPLICA = (0.42, 4.6)
+MIRROR_REPLICA = (0.42, 5)
 
 # every VDTA places the same unit, two D units per side
 SCALE = 2

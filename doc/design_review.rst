@@ -1,7 +1,7 @@
 Rufion design review
 ====================
 
-The plan was read against the specification before any circuit was drawn, by readers who had no part in it. Each finding below was worked out by hand, with its failing case. A second reading of the plan added four cases (R1 to R4). The table keeps the failing case, its severity, the fix taken in this design and the run that covers it. A run named as ``bench.figure`` is a bench of ``signoff/rufion.toml`` and runs at every corner unless a corner is named.
+The plan was read against the specification before any circuit was drawn, by readers who had no part in it. Each finding below was worked out by hand, with its failing case. A second reading of the plan added four cases (R1 to R4). A review of the first cut and of the revised plan added R5 to R19. The table keeps the failing case, its severity, the fix taken in this design and the run that covers it. A run named as ``bench.figure`` is a bench of ``signoff/rufion.toml`` and runs at every corner unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -90,5 +90,80 @@ The plan was read against the specification before any circuit was drawn, by rea
    * - R4
      - No run holds the filter rows on the extracted core, so 50 fF of extra layout load at each mirror gate can move Q from 2.75 to 2.96 unseen.
      - serious
-     - Not built yet. The drawn core must replace the schematic VDTAs and mirrors in every filter bench.
-     - pending (``drawn_core``)
+     - The three VDTAs and the mirror bank are drawn in Magic Tcl and every filter bench of signoff/rufion.toml simulates their extracted netlists. The Q leads were re-centred on the extracted core.
+     - every filter row, ``rufion_vdta_*`` and ``rufion_mirrors`` configurations (DRC, LVS)
+   * - R5
+     - ss_hot does not close. At ss, 1.62 V, 105 C on code 6 vcm reaches 1.30 V because its replica runs at three times the input's density, the fold resistor drops 0.17 V and the output cascode has -243 mV. Five bias legs miss by up to 224 mV.
+     - serious
+     - vcm replica at the input's density with its margin from the replica's body effect, fold resistor cut to 1.2 kohm, wider and shorter fold and cascode devices, cascode gates set by triode replicas that follow the devices' saturation voltage, the NMOS cascode leg at a quarter of the fold density, PR units widened to W = 20 um.
+     - ``headroom.margin_mv`` over a signal period, every row at ss_hot
+   * - R6
+     - High trim codes starve the stack on any process. At tt, 27 C, 1.80 V code 7 leaves the output cascode -228 mV, and tt with high R and C at 105 C and 1.62 V trims to code 6 and reads Q 1.10.
+     - serious
+     - The bias legs now follow the current, but the stack does not close at code 7 at 1.62 V and 105 C, because code 7 asks for 2.6 times the typical current. Recorded in doc/crossings.md and listed.
+     - ``make crossings`` (code 7 crossings), ``headroom.margin_mv``
+   * - R7
+     - Q follows R C, not the units. Fixed res_high_po leads cancel the units' lag as w0 R C, which is 24 % low after trimming with low R and C, so Q reads 3.30 at ff, -40 C.
+     - serious
+     - Triode nfet leads at the grounded end of C1 and C2, gated by a diode at the input pair's density, so their conductance stays a fixed multiple of gm. Fold devices shortened to L = 1 um, which cut the unit's lag at fast-cold from 10.1 to 5.0 degrees.
+     - ``q_fast_cold`` (project row), ``ac.q``
+   * - R8
+     - Every res_high_po instance carries a head of about 280 ohm, so the trim bits weigh 1 : 1.59 : 2.76 and the codes step unevenly.
+     - moderate
+     - Every part of the trim resistor is whole copies of one segment (five fixed, one, two and four for the bits).
+     - ``ac.trim_code``, ``ac.fc_mhz``
+   * - R9
+     - Eleven devices have their body off vss and need isolated p-wells whose junction the schematic omits.
+     - moderate
+     - The input pairs are drawn in isolated p-wells and their junction is in the extraction. XM8's junction is an estimate in the reference schematic. The vcm replica now has its body on vss.
+     - LVS of the drawn cells
+   * - R10
+     - MIM plates of 32 to 55 um are clamped by the kit's Magic generator and flagged by the KLayout deck over 40 um.
+     - moderate
+     - Every MIM is a repeated instance of at most 30 um a side.
+     - DRC and LVS of the drawn mirror bank, ``psrr.vcm_db``
+   * - R11
+     - THD at ff, -40 C, 1.98 V, low R and C reads 1.11 %, with 1.79 % at fb from VDTA I's Z unit.
+     - serious
+     - The loop product split as k1 = 1 and k2 = 1/2 halves every internal swing, and Cc is 5.5 pF.
+     - ``thd_fast_cold`` (project row)
+   * - R12
+     - Noise at ff_hot is 299 uVrms, with the biquad input pairs and NMOS output mirrors taking 57 % of the power.
+     - serious
+     - One unit for every VDTA with C1 = C2 = 12 pF, a W = 2 um L = 2 um mirror, a 30 uA buffer sink, the split of the loop product, a filtered tail-replica gate and 31 pF on vcm.
+     - ``noise.output_uvrms`` at every corner
+   * - R13
+     - At ss_hot, where the filter did not work, the loop product, stability and step rows read met, so a dead k-stage passes them.
+     - minor
+     - A project row puts a floor of 0.45 on the loop product.
+     - ``loop_product_min`` (project row)
+   * - R14
+     - .ci/run parsed the verdict line and decided on it, although signoff's exit status already does.
+     - minor
+     - .ci/run returns the exit status of ``make test``.
+     - CI
+   * - R15
+     - Noise and power. The best variant reads 221 uVrms at ff_hot at 2.37 mW.
+     - serious
+     - k1 = 1, k2 = 1/2 (k-stage noise at e falls from 2.75 to 1.25 i^2/gm^2), vcm noise filtered. Noise is judged on the extracted core.
+     - ``noise.output_uvrms``, ``power``
+   * - R16
+     - The output window's top at 1.62 V leaves a 50 mV bp swing 10 mV, and each tail follows its pair's common mode.
+     - serious
+     - Headroom is judged over a whole period of the 50 mVpp signal at fc, device by device, and the halved swings of the split are used.
+     - ``headroom.margin_mv``, ``make crossings``
+   * - R17
+     - A 430 ohm lead over-compensates at 12 pF and would pull Q to 1.4 to 1.7, and no switched resistor can track the trim.
+     - serious
+     - Triode nfet leads of W = 160 um, L = 4 um, sized on the extracted core.
+     - ``ac.q`` at every corner and crossing
+   * - R18
+     - Linearising VDTA I's Z unit alone breaks the unit-count ratio and moves p from 0.44 to 0.57.
+     - serious
+     - No unit is linearised. The split halves the swing instead.
+     - ``kratio.product``, ``ac.q``
+   * - R19
+     - Equal segments step evenly in R, not in gm, so up to 4.7 % is left after trimming.
+     - minor
+     - Budgeted. The steps measured at tt run from about 11 % to 13 %, so up to about 6 % is left after trimming.
+     - ``ac.fc_mhz`` at every corner and crossing

@@ -1,21 +1,21 @@
 # Rufion
 
-Rufion is a tunable gm-C bandpass filter for the SKY130 process. It selects a 5 MHz pilot tone with a loaded Q of 2.5 from a monitor-photodiode signal, and runs from a 1.62 to 1.98 V rail that it shares with digital logic. The filter is the shadow bandpass with Q-improvement of Buakaew, Narksarp and Wongtaychatham (Shadow Bandpass Filter with Q-improvement, ICEAST 2019, sections II and III.B). VDTA III and two grounded 6 pF MIM capacitors form the biquad. VDTA I feeds back half the lowpass-minus-bandpass difference, and VDTA II applies unity gain to the input minus that feedback. This holds the loop product k1 k2 gm5/gm6 at one half with counts of identical transconductor units, which raises fc by the square root of 1.5 and Q to 2.45. A beta-multiplier constant-gm reference with a 3-bit trim biases every unit, and an NMOS source follower drives the 2 pF load.
+Rufion is a tunable gm-C bandpass filter for the SKY130 process. It selects a 5 MHz pilot tone with a loaded Q of 2.5 from a monitor-photodiode signal, and runs from a 1.62 to 1.98 V rail that it shares with digital logic. The filter is the shadow bandpass with Q-improvement of Buakaew, Narksarp and Wongtaychatham (Shadow Bandpass Filter with Q-improvement, ICEAST 2019, sections II and III.B). VDTA III and two grounded 12 pF MIM capacitors form the biquad. VDTA I feeds back the whole lowpass-minus-bandpass difference (k1 = 1), and VDTA II applies a gain of one half to the input minus that feedback (k2 = 1/2). This holds the loop product k1 k2 gm5/gm6 at one half with counts of identical transconductor units, which raises fc by the square root of 1.5 and Q to 2.45. Every VDTA is built from one folded-cascode unit of about 310 uS, so one drawn unit serves all three. A beta-multiplier constant-gm reference with a 3-bit trim biases every unit, and an NMOS source follower drives the 2 pF load.
 
 ```
              trim0..2
                 |
-          +-----v------+  nref, pref  +----------------+  ibk1 ibk2 ibbq ibsf (10 uA each), vcm
+          +-----v------+  nref, pref  +----------------+  ibk1 ibk2 ibbq ibsf iblead (10 uA each), vcm
           | rufion_ref |------------->| rufion_mirrors |-----------------------------------> blocks
           +------------+              +----------------+
-in --Cc--+-- inac --> [VDTA II, k2 = 1] --e--> [VDTA III, biquad] --bp--+--> [rufion_buffer] --> out
+in --Cc--+-- inac --> [VDTA II, k2 = 1/2] --e--> [VDTA III, biquad] --bp--+--> [rufion_buffer] --> out
          |               ^ vn   Ce on e          C1 on bp, C2 on lp     |
    Rb to vcm             | fb                      +--lp--+             |
-                         +-- [VDTA I, k1 = 1/2] <--------+---- bp ------+
+                         +-- [VDTA I, k1 = 1]   <--------+---- bp ------+
                            Cf on fb
 ```
 
-The input is AC-coupled on chip by Cc (4 pF) and biased at vcm through Rb (1 Mohm of res_high_po), so the photodiode's DC level never reaches the filter. Every transconductor is a folded cascode with an NMOS input pair, and every ratio that sets the loop product is a count of identical units inside one VDTA. Equal res_high_po leads of about 430 ohm in series with C1 and C2 cancel the units' excess phase, which the Q enhancement would otherwise turn into Q.
+The input is AC-coupled on chip by Cc (5.5 pF) and biased at vcm through Rb (1 Mohm of res_high_po), so the photodiode's DC level never reaches the filter. Every ratio that sets the loop product is a count of identical units. A triode nfet at the grounded end of C1 and of C2 puts a zero in each integrator that cancels the units' excess phase, which the Q enhancement would otherwise turn into Q. Its gate comes from a diode at the input pair's density, so its conductance stays a fixed multiple of gm after trimming.
 
 ## Results
 
@@ -58,11 +58,11 @@ The blocks take their bias as currents rather than voltages. The mirror bank sou
 
 | cell | topology | ports |
 |---|---|---|
-| rufion_vdta_k1 | VDTA I, one Z and two X- units of 2x | vp vn z xn vcm ib vdd vss |
-| rufion_vdta_k2 | VDTA II, one Z and one X- unit of 2x | vp vn z xn vcm ib vdd vss |
-| rufion_vdta_bq | VDTA III, Z, X- and X+ units of 1x | vp vn z xn xp vcm ib vdd vss |
+| rufion_vdta_k1 | VDTA I, k1 = 1, one Z and one X- unit | vp vn z xn vcm ib vdd vss |
+| rufion_vdta_k2 | VDTA II, k2 = 1/2, one Z and two X- units | vp vn z xn vcm ib vdd vss |
+| rufion_vdta_bq | VDTA III, Z, X- and X+ units | vp vn z xn xp vcm ib vdd vss |
 | rufion_ref | beta-multiplier constant-gm reference, start-up, 3-bit trim | trim0 trim1 trim2 nref pref vdd vss |
-| rufion_mirrors | cascoded PMOS mirror bank and vcm generator | nref pref ibk1 ibk2 ibbq ibsf vcm vdd vss |
+| rufion_mirrors | cascoded PMOS mirror bank and vcm generator | nref pref ibk1 ibk2 ibbq ibsf iblead vcm vdd vss |
 | rufion_buffer | NMOS source follower | in out ib vdd vss |
 
 The X- output of each VDTA is its own pin (`xn`), tied to `z` at the top level, so that the stability bench can break that loop on the VDTA alone.

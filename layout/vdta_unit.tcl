@@ -33,6 +33,11 @@ namespace eval vdta {
     variable gate_vbpc 36
     variable p_bus {80 81 82 83}
 
+    # buses of the vbl leg, bias only
+    variable n_vbl 27
+    variable gate_vbl 37
+    variable p_vbl 84
+
     # supply and ports
     variable vdd_bus 94.5
     variable tap_low 14
@@ -417,9 +422,12 @@ proc vdta::bias {x0} {
     variable gate_ib
     variable gate_vbnc
     variable n_bus
+    variable n_vbl
     variable gate_vbp
     variable gate_vbpc
+    variable gate_vbl
     variable p_bus
+    variable p_vbl
     variable tap_low
     variable tap_high
     variable vdd_bus
@@ -428,9 +436,10 @@ proc vdta::bias {x0} {
     set nt_w 8
     set nt_l 2
     set half_nt_w 4
-    set half_ncasc_w 4
-    set half_ncasc_l 0.5
-    set replica_n_w 1
+    set quarter_nt_w 2
+    set quarter_ncasc_w 2
+    set quarter_ncasc_l 0.5
+    set replica_n_w 0.42
     set replica_n_l 5
     set fold_w 40
     set fold_l 1
@@ -438,7 +447,6 @@ proc vdta::bias {x0} {
     set half_pcasc_l 0.35
     set replica_p_w 7
     set replica_p_l 1
-    set half_fold_w 20
     set fold_res_l 2
 
     set width 25
@@ -449,9 +457,10 @@ proc vdta::bias {x0} {
     wired_mos XMB1 nfet_01v8 $nt_w $nt_l [expr {$x0 + 3}] $nrow_y $bus_ib $bus_vss $gate_ib
     wired_mos XMB2 nfet_01v8 $nt_w $nt_l [expr {$x0 + 6.2}] $nrow_y $bus_vbp $bus_vss $gate_ib
     wired_mos XMB4 nfet_01v8 $half_nt_w $nt_l [expr {$x0 + 9.4}] $nrow_y $bus_vbpc $bus_vss $gate_ib
-    wired_mos XMB7 nfet_01v8 $half_ncasc_w $half_ncasc_l [expr {$x0 + 12.2}] $nrow_y \
+    wired_mos XMB8 nfet_01v8 $quarter_nt_w $nt_l [expr {$x0 + 12.6}] $nrow_y $n_vbl $bus_vss $gate_ib
+    wired_mos XMB7 nfet_01v8 $quarter_ncasc_w $quarter_ncasc_l [expr {$x0 + 15.4}] $nrow_y \
         $bus_vbnc $bus_srcnc $gate_vbnc
-    wired_mos XQB8 nfet_01v8 $replica_n_w $replica_n_l [expr {$x0 + 16.5}] $nrow_y \
+    wired_mos XQB8 nfet_01v8 $replica_n_w $replica_n_l [expr {$x0 + 19.7}] $nrow_y \
         $bus_srcnc $bus_vss $gate_vbnc
 
     # PMOS references and their degeneration
@@ -464,29 +473,30 @@ proc vdta::bias {x0} {
     wired_mos XQB9 pfet_01v8 $replica_p_w $replica_p_l $x $prow_y "" $bus_srcpc $gate_vbpc
     resistor XRB5 [expr {2 * $fold_res_l}] [expr {$x - $replica_p_l / 2.0 - 0.145}] \
         [strip_top pfet_01v8 $replica_p_w $prow_y]
-    set x [expr {$x0 + 12}]
-    wired_mos XMB6 pfet_01v8 $half_fold_w $fold_l $x $prow_y "" $bus_pvbnc $gate_vbp
-    resistor XRB6 [expr {2 * $fold_res_l}] [expr {$x - $fold_l / 2.0 - 0.145}] \
-        [strip_top pfet_01v8 $half_fold_w $prow_y]
+
+    # vbl diode and the vbnc source, both straight off vdd
+    wired_mos XMB9 pfet_01v8 $fold_w $fold_l [expr {$x0 + 14}] $prow_y $vdd_bus $p_vbl $gate_vbl
+    wired_mos XMB6 pfet_01v8 $fold_w $fold_l [expr {$x0 + 17}] $prow_y $vdd_bus $bus_pvbnc $gate_vbl
 
     # join the bias nets between rows
     trunk [expr {$x0 + 18}] [list $gate_ib $bus_ib]
     trunk [expr {$x0 + 19}] [list $bus_vbp $gate_vbp $bus_pvbp]
     trunk [expr {$x0 + 20}] [list $bus_vbpc $gate_vbpc $bus_pvbpc]
     trunk [expr {$x0 + 21}] [list $gate_vbnc $bus_vbnc $bus_pvbnc]
-    set vss_x [expr {$x0 + 22}]
+    trunk [expr {$x0 + 22}] [list $n_vbl $gate_vbl $p_vbl]
+    set vss_x [expr {$x0 + 23}]
     stack $vss_x $tap_low
     stack $vss_x $tap_high
     trunk $vss_x [list $tap_low $bus_vss $tap_high]
     ntap_contact [expr {$x0 + 0.7}]
     ntap_column [expr {$x0 + 0.7}]
+    ntap_column [expr {$x0 + 11.5}]
 
     # local buses
-    foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $bus_srcnc \
-                   $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc] {
+    foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $bus_srcnc $n_vbl \
+                   $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc $p_vbl $gate_vbl] {
         local_bus $x0 [expr {$x0 + $width}] $y
     }
-    ntap_column [expr {$x0 + 14.5}]
 }
 
 # Draw a VDTA from its bias and units, each unit given as {name inp inn out}

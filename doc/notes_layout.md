@@ -1,16 +1,16 @@
 ## Layout of the VDTAs
 
-Each VDTA is drawn by a Magic Tcl script in `layout/` on the kit's generators, and `make layout` writes `build/gds/CELL.gds` and a picture in `doc/`. The bias section sits at the left and the units follow in one row, so every unit sees the same gradient. Inside a unit the input pair (ABBA, W = 12 um, L = 4 um per device) sits in its own p-well in a deep n-well, whose tap ring is tied to the tail. The NMOS row holds the tail in two groups of four around the interdigitated output mirror (ABBA) and its cascodes. The PMOS row holds the twelve fold sources as single 40 um fingers, each under its own res_high_po resistor, with the eight half cascodes (W = 40 um) between the two fold groups. Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net.
+Each VDTA is drawn by a Magic Tcl script in `layout/` on the kit's generators, and `make layout` writes `build/gds/CELL.gds`. `make pictures` then draws `doc/CELL.png` with KLayout. The bias section sits at the left and the units follow in one row, so every unit sees the same gradient. Inside a unit the input pair (ABBA, W = 12 um, L = 4 um per device) sits in its own p-well in a deep n-well, whose tap ring is tied to the tail. The NMOS row holds the tail in two groups of four around the interdigitated output mirror (ABBA) and its cascodes. The PMOS row holds the twelve fold sources as single 40 um fingers, each under its own res_high_po resistor, with the eight half cascodes (W = 40 um) between the two fold groups. Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net.
 
 Device sizes are variables at the top of `vdta::unit` and `vdta::bias`. The row heights are fixed, so they hold devices up to W = 12 um in the pair, 8 um in the NMOS row and 40 um in the PMOS row. A larger size needs the row centres at the top of `layout/vdta_unit.tcl` moved as well.
 
 | Cell | Units | Area (um2) | Wiring (fF) | Unit gm at tt, extracted (uS) | Worst corner (uS) |
 |---|---|---|---|---|---|
-| rufion_vdta_bq | 3 | 22240 | 2984 | 324.5 | 276.0 at ss_hot |
-| rufion_vdta_k1 | 2 | 15856 | 2061 | 324.5 | 276.0 at ss_hot |
-| rufion_vdta_k2 | 3 | 22240 | 2964 | 324.5 | 276.0 at ss_hot |
+| rufion_vdta_bq | 3 | 22240 | 3002 | 324.5 | 276.0 at ss_hot |
+| rufion_vdta_k1 | 2 | 15856 | 2080 | 324.5 | 276.0 at ss_hot |
+| rufion_vdta_k2 | 3 | 22240 | 2983 | 324.5 | 276.0 at ss_hot |
 
-The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS, against 276 to 378 uS over the four corners. The same bench prints the phase lag of the output current at 5 MHz, which is 4.43 degrees on the schematic and 5.22 degrees on the extracted netlist at tt.
+The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS, against 276 to 378 uS over the four corners. The same bench prints the phase lag of the output current at 5 MHz, which is 4.37 degrees on the schematic and 5.23 degrees on the extracted netlist at tt.
 
 The extracted node capacitance of one unit is larger than the estimates in `spice/gen_vdta.py`, as listed below. The fold nodes carry their twelve stems and two buses across the unit, next to the resistor stems.
 
@@ -25,7 +25,7 @@ Most of the fold and diode capacitance lies between the source and drain strips 
 
 With the three extracted VDTAs in the filter (the other blocks still schematic), Q at tt rises from 2.49 to 2.68 and the trim search picks code 5 rather than 4, for fc 5.22 MHz against 4.72 MHz. Over 30 mismatch samples Q spans 2.62 to 2.74, inside the 2.1 to 2.9 window. The X- loop phase margins fall by less than 1.1 degrees, to 64.5 (k1) and 63.6 (k2).
 
-The schematic that LVS compares must hold no `cw_` line, because the extraction carries the real capacitors and an ideal element fails LVS. Until the generator drops them, `signoff run signoff/rufion_vdta_CELL.toml -D schematics=build/lvs` compares against a copy without those lines, made by `grep -v '^cw_' spice/CELL.sp > build/lvs/CELL.sp`.
+The bias section holds the NMOS references (XMB1, XMB2, XMB4, XMB8) and the vbnc replica (XMB7 over XQB8) in the NMOS row, and the PMOS references in the PMOS row. The vbl diode (XMB9) and the vbnc source (XMB6) take their sources straight from the vdd bus, so their stems pass the resistor row. The vbl net has its own three buses, one in each row and one for the gates (y = 27, 37 and 84 um), which no unit uses.
 
 ### Layout failures and fixes
 

@@ -1,4 +1,6 @@
-## Layout of the VDTAs
+# Rufion layout
+
+## VDTAs
 
 Each VDTA is drawn by a Magic Tcl script in `layout/` on the kit's generators, and `make layout` writes `build/gds/CELL.gds`. `make pictures` then draws `doc/CELL.png` with KLayout. The bias section sits at the left and the units follow in one row, so every unit sees the same gradient. Inside a unit the input pair (ABBA, W = 12 um, L = 4 um per device) sits in its own p-well in a deep n-well, whose tap ring is tied to the tail. The NMOS row holds the tail in two groups of four around the interdigitated output mirror (ABBA) and its cascodes. The PMOS row holds the twelve fold sources as single 40 um fingers, each under its own res_high_po resistor, with the eight half cascodes (W = 40 um) between the two fold groups. Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net.
 
@@ -27,8 +29,3 @@ With the three extracted VDTAs in the filter (the other blocks still schematic),
 
 The bias section holds the NMOS references (XMB1, XMB2, XMB4, XMB8) and the vbnc replica (XMB7 over XQB8) in the NMOS row, and the PMOS references in the PMOS row. The vbl diode (XMB9) and the vbnc source (XMB6) take their sources straight from the vdd bus, so their stems pass the resistor row. The vbl net has its own three buses, one in each row and one for the gates (y = 27, 37 and 84 um), which no unit uses.
 
-### Layout failures and fixes
-
-- Magic's `load` read the previous run's `rufion_vdta_bq.mag` from the working folder, so the second drawing was painted over the first. DRC then reported thousands of errors and LVS found every port shorted to the substrate. `make layout` now runs each cell in its own emptied folder `build/mag/CELL`.
-- The first cell failed LU.3 (p-diffusion more than 15 um from an n-tap) in 129 places, because the 40 um PMOS row had its n-tap line only at the top. Tap columns in local interconnect now run beside each PMOS group and join that line, with 1.6 um more space between the groups to hold them.
-- The first extraction gave 128 fF on each fold node and 89 fF on the diode node, and the unit lagged 5.38 degrees at 5 MHz against 4.43 on the schematic. Each local bus now ends at its last via, the mirror and its cascodes sit in the middle of the NMOS row, and the diode buses and trunk are kept away from the output. The cell wiring then fell from 3172 fF to 2984 fF and the lag to 5.22 degrees.

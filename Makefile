@@ -13,8 +13,8 @@ all: layout signoff
 vdta:
 	$(PYTHON) spice/gen_vdta.py
 
-# draw the core in Magic and write build/gds/CELL.gds
-LAYOUT_CELLS := rufion_vdta_bq rufion_vdta_k1 rufion_vdta_k2
+# draw the VDTAs and the mirror bank in Magic and write build/gds/CELL.gds
+LAYOUT_CELLS := rufion_vdta_bq rufion_vdta_k1 rufion_vdta_k2 rufion_mirrors
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:

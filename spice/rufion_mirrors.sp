@@ -1,4 +1,5 @@
 * rufion_mirrors: wide-swing cascoded PMOS mirror bank with triode-replica vcm generator
+* Drawn, so the wire-load estimates are left out and the extraction carries the real capacitance.
 .subckt rufion_mirrors nref pref ibk1 ibk2 ibbq ibsf iblead vcm vdd vss
 
 * filter pref
@@ -79,26 +80,4 @@ XCV14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* add wire loads (estimates)
-* nref has no load inside, because every bias here is made from pref copies.
-cw_nref nref vss 5f $ estimate
-cw_pref pref vss 20f $ estimate
-cw_pfilt pfilt vss 10f $ estimate
-cw_ibk1 ibk1 vss 10f $ estimate
-cw_ibk2 ibk2 vss 10f $ estimate
-cw_ibbq ibbq vss 10f $ estimate
-cw_ibsf ibsf vss 10f $ estimate
-cw_iblead iblead vss 10f $ estimate
-cw_vcm vcm vss 20f $ estimate
-cw_vcp vcp vss 10f $ estimate
-cw_vnt vnt vss 10f $ estimate
-cw_vntf vntf vss 5f $ estimate
-cw_vnw vnw vss 5f $ estimate
-cw_vr vr vss 5f $ estimate
-cw_sk1 sk1 vss 2f $ estimate
-cw_sk2 sk2 vss 2f $ estimate
-cw_sbq sbq vss 2f $ estimate
-cw_ssf ssf vss 2f $ estimate
-cw_sld sld vss 2f $ estimate
 .ends

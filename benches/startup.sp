@@ -2,8 +2,8 @@ Rufion start-up: whole IP on a supply ramp, trim codes 0 and 7, reference curren
 .include ../spice/rufion.sp
 
 * The reference is judged inside the whole IP, so its pref node carries the real mirror bank, its
-* filter and the VDTAs behind it. The current read is the drain current of one PR unit of the mirror
-* bank (the k2 tail source), which is the reference current after the pref filter.
+* filter and the VDTAs behind it. The current read is VDTA II's bias current (ibk2), which is the
+* reference current after the pref filter and the bank's copy.
 
 * supply ramp with a real edge, length from the row
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
@@ -28,6 +28,17 @@ cloadf0 outf0 0 2p
 cloadf7 outf7 0 2p
 .nodeset v(xfin0.nref)=0.75 v(xfin0.pref)={vdd-1.0} v(xfin7.nref)=0.75 v(xfin7.pref)={vdd-1.0}
 
+* Sense ibk2 through a replica of VDTA II's NT diode on the same gate voltage. The drawn blocks are
+* extracted with renamed devices, so their currents cannot be read by name.
+esense0 sense0 0 xdut0.ibk2 0 1
+esense7 sense7 0 xdut7.ibk2 0 1
+efinal0 final0 0 xfin0.ibk2 0 1
+efinal7 final7 0 xfin7.ibk2 0 1
+xrep0 sense0 sense0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep7 sense7 sense7 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepf0 final0 final0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepf7 final7 final7 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .tran 10n {ramp+40u} 0 {(ramp+40u)/4000}
 
 .control
@@ -35,17 +46,17 @@ set num_threads=1
 
 * final values from the running operating point
 echo "solving the running operating point at $temp C"
-save @m.xfin0.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id] @m.xfin7.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id]
+save efinal0#branch efinal7#branch
 op
-let final0 = @m.xfin0.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id]
-let final7 = @m.xfin7.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id]
+let final0 = efinal0#branch
+let final7 = efinal7#branch
 
 * ramp the supply
 echo "running the supply ramp"
-save v(vdd) @m.xdut0.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id] @m.xdut7.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) esense0#branch esense7#branch
 run
-let cur0 = @m.xdut0.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id]
-let cur7 = @m.xdut7.xmir.xmk2a.msky130_fd_pr__pfet_01v8[id]
+let cur0 = esense0#branch
+let cur7 = esense7#branch
 
 * find the crossing of 1.62 V
 let above = v(vdd) ge 1.6199

@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] vdta_unit.tcl]
 # device sizes in um
 set pr_w 20
 set pr_l 4
-set vcm_w 43
-set vcm_l 8
+set vcm_w 40
+set vcm_l 7.5
 set vcm_fingers 2
 set casc_w 80
 set casc_l 1

@@ -47,10 +47,10 @@ XMLDC iblead vcp sld sld sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160
 
 * source the vcm current
 * Leave the vcm copies without a cascode. At ss_hot vdd - vcm is about 0.45 V and a PR copy alone needs 0.38 V of it.
-XMV1 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=43 L=8 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ twice the PR length, half the output conductance, widened to carry a PR current
-XMV2 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=43 L=8 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ twice the PR length, half the output conductance, widened to carry a PR current
-XMV3 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=43 L=8 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ twice the PR length, half the output conductance, widened to carry a PR current
-XMV4 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=43 L=8 ad=12.47 as=12.47 pd=86.58 ps=86.58 $ twice the PR length, half the output conductance, widened to carry a PR current
+XMV1 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
+XMV2 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
+XMV3 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
+XMV4 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
 
 * replicate the input half
 * XMVR is a D unit at 20 uA made 3/4 as wide, with its body on vss. Its extra VGS over the pair

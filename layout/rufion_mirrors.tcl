@@ -27,7 +27,7 @@ set triode_l 2
 set trim_triode_w 1
 set trim_triode_l 2
 set pref_res_l 42
-set nt_res_l 215
+set nt_res_l 65
 set cap_side 30
 set bypass_count 17
 
@@ -306,7 +306,8 @@ vdta::rect metal4 [expr {$cap_x0 - 2}] [expr {$top_y - 0.5}] \
 # tie the array to the row buses in the gap
 set plate_left [expr {$cap_x0 - $plate_x + 0.1}]
 set top_left [expr {$cap_x0 - 15.2}]
-vdta::bus [expr {$gap_x - 1.3}] [expr {$nt_res_x + $nt_head + 0.3}] $res_y
+set nt_end [expr {$nt_res_x + $nt_head}]
+vdta::bus [expr {min($gap_x - 1.3, $nt_end - 0.3)}] [expr {max($gap_x - 0.7, $nt_end + 0.3)}] $res_y
 vdta::via1 [expr {$nt_res_x + $nt_head}] $res_y
 set vntf_x [expr {$gap_x - 1}]
 vdta::trunk $vntf_x [list $res_y [dict get $ngate vntf]]

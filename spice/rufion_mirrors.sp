@@ -16,8 +16,10 @@ XMTD vnt vnt vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=
 
 * filter the replica gates
 * XMTD's channel noise reached vcm through the triode replica and was 8 % of the output noise power at ff_hot.
-xrnt vnt vntf vss sky130_fd_pr__res_high_po_0p35 l=215 $ about 200 kohm, the gates draw no current
-xcnt vntf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, corner near 450 kHz
+* Keep the corner above 1 MHz, because vnt's supply ripple partly cancels that of the vcm copies at
+* 100 kHz, and a 450 kHz corner cost 2 dB of supply rejection at ss_hot.
+xrnt vnt vntf vss sky130_fd_pr__res_high_po_0p35 l=65 $ about 60 kohm, the gates draw no current
+xcnt vntf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, corner near 1.5 MHz
 
 * bias the cascodes
 * Sink XMBP's current with a device at a quarter of NT density, so that XMBN keeps its margin at

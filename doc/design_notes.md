@@ -24,7 +24,7 @@ The NMOS cascode gate sits within 0.3 V of vdd at ss_hot. Fed by a half fold uni
 
 ### Mirror bank and vcm
 
-The vcm replica XMVR ran at three times a D unit's density and set vcm 0.13 V high at ss_hot. It is now 3/4 of a D unit at 20 uA with its body on vss, so its body effect (about 57 mV) lifts the replica tail above a VDTA tail's vdsat. The tail replica XQ1 to XQ3 runs at 17/16 of a tail unit, just below saturation, which makes vr sensitive to the copy current. Lengthening the vcm copies to L = 8 um at W = 40 um cut their current by 7 % and every VDTA tail lost about 35 mV, so they are W = 43 um.
+The vcm replica XMVR ran at three times a D unit's density and set vcm 0.13 V high at ss_hot. It is now 3/4 of a D unit at 20 uA with its body on vss, so its body effect (about 57 mV) lifts the replica tail above a VDTA tail's vdsat. The tail replica XQ1 to XQ3 runs at 17/16 of a tail unit, just below saturation, which makes vr sensitive to the copy current. Lengthening the vcm copies to L = 8 um at W = 40 um cut their current by 7 % and every VDTA tail lost about 35 mV, so they are L = 7.5 um.
 
 A triode tail replica whose gate noise reaches vcm gave 8 % of the output noise power at ff_hot (XMTD's channel noise). A 200 kohm and 1.8 pF low-pass on the replica gates and 31 pF of vcm bypass took the mirror bank's share from 84 to 30 uVrms and the output noise at ff_hot from 218 to 198 uVrms (schematic). Cascoding XMTR with the bank's cascode gate did not help the supply rejection and stretched start-up at ss_cold, so it was taken out.
 
@@ -57,6 +57,11 @@ The circuit fault swaps the inputs of VDTA I in the top level, so it feeds back 
 - Magic's `load` read the previous run's `rufion_vdta_bq.mag` from the working folder, so the second drawing was painted over the first. DRC then reported thousands of errors and LVS found every port shorted to the substrate. `make layout` now runs each cell in its own emptied folder `build/mag/CELL`.
 - The first cell failed LU.3 (p-diffusion more than 15 um from an n-tap) in 129 places, because the 40 um PMOS row had its n-tap line only at the top. Tap columns in local interconnect now run beside each PMOS group and join that line, with 1.6 um more space between the groups to hold them.
 - The first extraction gave 128 fF on each fold node and 89 fF on the diode node, and the unit lagged 5.38 degrees at 5 MHz against 4.43 on the schematic. Each local bus now ends at its last via, the mirror and its cascodes sit in the middle of the NMOS row, and the diode buses and trunk are kept away from the output. The cell wiring then fell from 3172 fF to 2984 fF and the lag to 5.22 degrees.
+
+### Layout of the mirror bank
+
+- LVS first found pfilt and vnt as one net. The bottom head of xrpf fell at y = 11 um, which is also the height of the vnt gate bus, and the local-bus helper stretched that bus to every via at its height, including the one on the resistor head. The resistor centre was moved up by 1 um, so that neither head lies at a bus height.
+- The first script stopped at its port labels, because a helper named `label` in the script's own namespace hid Magic's command of the same name, and `::label` did not reach it either. The helper is now `mirrors::port_label` and calls `magic::label`.
 
 ### Bench traps
 

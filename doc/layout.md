@@ -29,3 +29,30 @@ With the three extracted VDTAs in the filter (the other blocks still schematic),
 
 The bias section holds the NMOS references (XMB1, XMB2, XMB4, XMB8) and the vbnc replica (XMB7 over XQB8) in the NMOS row, and the PMOS references in the PMOS row. The vbl diode (XMB9) and the vbnc source (XMB6) take their sources straight from the vdd bus, so their stems pass the resistor row. The vbl net has its own three buses, one in each row and one for the gates (y = 27, 37 and 84 um), which no unit uses.
 
+## Mirror bank
+
+The mirror bank is drawn by `layout/rufion_mirrors.tcl` on the same helpers as the VDTAs (it sources `layout/vdta_unit.tcl`), and `make layout` writes `build/gds/rufion_mirrors.gds` (`make pictures` draws `doc/rufion_mirrors.png`). Device sizes are variables at the top of the script. The row heights hold PMOS fingers up to 20 um and NMOS fingers up to 9 um, so a larger finger needs the row centres below them moved as well.
+
+The transistors sit in three rows on the left and the nineteen MIM plates in an array of 3 by 7 slots on the right.
+
+| Row | Contents |
+|---|---|
+| PMOS copies, one n-well on vdd | XMTR, the five A units, the vcm copies as eight 20 um fingers, the five B units in mirror order, XMWR, XMBP |
+| Cascodes | five wells of four 20 um fingers (L = 1 um), each well tapped to its own source |
+| NMOS | XMTD on the left, XQ1, XMVR, XQ2 and XQ3 under the vcm copies, XMWD (two 8 um fingers) and XMBN under XMWR |
+
+Each output's two PR units sit at equal distances either side of the vcm copies, so every output pair and the vcm group share one centroid. XMTR and XMWR close the row at its two ends, so no dummies were needed for DRC. The vnt filter (xrnt, 215 um) lies along the bottom edge and the pref filter (xrpf) stands at the left edge. The MIM plates are placed beside the transistors, because every net between the rows is joined by metal3 trunks that a bottom plate would cover. The bottom plates of the vss capacitors are joined in metal3 and the vcm top plates in metal4, with a metal4 bus along the top of the array. XCNT and XCPF1 take the two slots next to the rows and reach their nets through the gap column.
+
+The schematic holds no wire-load estimates, because LVS must compare it with the layout. The extracted netlist carries the real capacitance.
+
+| Figure | Value |
+|---|---|
+| Area | 39797 um2 |
+| Extracted capacitance | 2704 fF, of which 1430 fF is vcm to vss (mostly MIM fringe beside the bypass plates), 480 fF vdd to vss and 41 to 43 fF from each cascode well to vss |
+| ibk1 at tt, extracted (schematic), vcm copies at L = 8 um | 9.888 uA (9.886 uA) |
+| ibk1 over the four corners, extracted | 9.847 uA (ss_cold) to 9.913 uA (ff_hot), bound 9 to 11 uA |
+| vcm at tt with an ideal reference, extracted (schematic) | 0.929 V (0.923 V) |
+
+The row is measured by `benches/mirrors.sp`, which drives pref from a PR diode carrying an ideal 5 uA and holds every output at 0.8 V. The 6 mV rise of vcm after extraction comes from drawing the W = 40 um vcm copies as two 20 um fingers, which the models bin as 20 um devices. LVS merges the fingers, so it does not see this.
+
+The figures above come from `signoff run signoff/rufion_mirrors.toml` with the vcm copies at L = 8 um. The copies are now L = 7.5 um, and that configuration passes again with them (DRC, LVS and the ibk1 row). The filter's figures with the extracted bank are in the README.

@@ -242,6 +242,7 @@ def main():
     parser.add_argument("--crossings", help="these crossings, with commas between them")
     parser.add_argument("--benches", help="these benches, with commas between them")
     parser.add_argument("--output", default=OUTPUT, help=f"report to write (default {OUTPUT})")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help=f"runs at once (default {PARALLEL})")
     args = parser.parse_args()
 
     files = load_toml(CONFIG)
@@ -263,9 +264,9 @@ def main():
     state = git_state()
     entries = [(crossing, bench, command_for(crossing, corners[crossing], bench, points))
                for crossing in chosen for bench, points in benches]
-    report(f"{len(entries)} runs at {len(chosen)} crossings, {PARALLEL} at once")
+    report(f"{len(entries)} runs at {len(chosen)} crossings, {args.parallel} at once")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.parallel) as pool:
         outcomes = list(pool.map(run_entry, entries))
 
     results = {}

@@ -69,20 +69,25 @@ The X- output of each VDTA is its own pin (`xn`), tied to `z` at the top level, 
 
 ## Use
 
-You need ngspice 45, Python 3 with NumPy and pytest (requirements.txt), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which must be installed on the machine. `signoff` runs every bench at the four corners of signoff/corners.toml with a 30-sample mismatch run for Q, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+You need ngspice 45, Magic, Netgen and KLayout on PATH, Python 3 with NumPy and pytest (requirements.txt), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which must be installed on the machine. `signoff` runs every bench at the four corners of signoff/corners.toml with a 30-sample mismatch run for Q, checks DRC and LVS of the drawn cells, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-    make            # signoff run on every configuration in signoff/, then the results table
-    make test       # the measurement tests, then the same sign-off (the CI command)
+    make            # draw the core, then signoff run on every configuration in signoff/
+    make test       # the measurement tests, then the same (the CI command)
+    make layout     # draw the three VDTAs and the mirror bank into build/gds/
+    make pictures   # the layout pictures in doc/, with KLayout's Python ($PYTHON_EXE)
+    make crossings  # the block and filter benches at the crossings, into doc/crossings.md
 
-One bench at one corner runs with `make sim BENCH=ac CORNER=tt`. `make vdta` types out the three VDTA netlists from spice/gen_vdta.py. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending.
+One bench at one corner runs with `make sim BENCH=ac CORNER=tt`. `make vdta` types out the three VDTA netlists from spice/gen_vdta.py. CI runs `.ci/run`, which installs what it needs, runs `make test` and prints signoff/pending. `make crossings` takes about an hour on four cores and is not part of CI.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block per file, the top level rufion.sp and the VDTA generator |
-| benches/ | ngspice testbenches, one per sign-off bench, and the shared trim search |
-| scripts/ | measure.py (fc, Q, rejection, THD, noise, selectivity, ringing from wrdata files) and headroom.py |
-| tests/ | pytest on synthetic records of known answer, and netlist rules |
-| signoff/ | rufion.toml, the locked limits and corners, and the pending list |
-| doc/ | design review and design notes |
+| layout/ | Magic Tcl scripts of the drawn cells, on the kit's device generators |
+| benches/ | ngspice testbenches, one per sign-off bench, the block benches of the drawn cells and the shared trim search |
+| scripts/ | measure.py (fc, Q, rejection, THD, noise, selectivity, ringing from wrdata files), headroom.py, crossings.py and layout_png.py |
+| tests/ | pytest on synthetic records of known answer, netlist rules, and the planted faults (tests/faults/) |
+| signoff/ | rufion.toml, one configuration per drawn cell, the locked limits and corners, and the pending list |
+| crossings/ | the configuration of the crossings, outside CI |
+| doc/ | design review, design notes, layout notes, crossings record and layout pictures |

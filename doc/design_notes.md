@@ -26,7 +26,7 @@ The NMOS cascode gate sits within 0.3 V of vdd at ss_hot. Fed by a half fold uni
 
 The vcm replica XMVR ran at three times a D unit's density and set vcm 0.13 V high at ss_hot. It is now 3/4 of a D unit at 20 uA with its body on vss, so its body effect (about 57 mV) lifts the replica tail above a VDTA tail's vdsat. The tail replica XQ1 to XQ3 runs at 17/16 of a tail unit, just below saturation, which makes vr sensitive to the copy current. Lengthening the vcm copies to L = 8 um at W = 40 um cut their current by 7 % and every VDTA tail lost about 35 mV, so they are L = 7.5 um.
 
-A triode tail replica whose gate noise reaches vcm gave 8 % of the output noise power at ff_hot (XMTD's channel noise). A 200 kohm and 1.8 pF low-pass on the replica gates and 31 pF of vcm bypass took the mirror bank's share from 84 to 30 uVrms and the output noise at ff_hot from 218 to 198 uVrms (schematic). Cascoding XMTR with the bank's cascode gate did not help the supply rejection and stretched start-up at ss_cold, so it was taken out.
+A triode tail replica whose gate noise reaches vcm gave 8 % of the output noise power at ff_hot (XMTD's channel noise). A 200 kohm and 1.8 pF low-pass on the replica gates and 31 pF of vcm bypass took the mirror bank's share from 84 to 30 uVrms and the output noise at ff_hot from 218 to 198 uVrms (schematic). That filter then cost supply rejection at ss_hot, which fell to 24.6 dB (extracted VDTAs and schematic mirror bank), because vnt's own supply ripple reaches vcm with the opposite sign to the copies' and the filter's phase at 100 kHz spoilt the partial cancellation. With 60 kohm (corner near 1.5 MHz) the rejection at ss_hot read 26.2 dB and the noise at ff_hot 197.4 uVrms, and at 30 kohm 26.2 dB and 198.8 uVrms. Cascoding XMTR with the bank's cascode gate did not help the supply rejection and stretched start-up at ss_cold, so it was taken out.
 
 The vdd-to-vcm gain is -36 dB at tt and -28 dB at ss_hot against -45 dB. The copies drive vcm uncascoded, because at ss_hot vdd - vcm leaves about 0.43 V for a copy and a cascode, and the tail replica near saturation makes vcm a high-impedance node at low frequency. Doubling the copies' length cut the gain by about 6 dB. The row stays open (see signoff/pending).
 

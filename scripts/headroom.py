@@ -145,14 +145,8 @@ def read_operating_point(path, devices):
             match = pattern.match(line)
             if match:
                 values[match.group(1).lower()] = parse_number(match.group(2), f"{path}:{number}")
-    margins = {}
-    for device, model in devices:
-        vds = values.get(device_vector(device, model, "vds").lower())
-        vdsat = values.get(device_vector(device, model, "vdsat").lower())
-        if vds is None or vdsat is None:
-            raise HeadroomError(f"{path}: no operating point for {device}")
-        margins[device] = abs(vds) - abs(vdsat)
-    return margins
+    return device_margins(devices, values, lambda vds, vdsat: abs(vds) - abs(vdsat),
+                          f"{path}: no operating point for")
 
 
 def read_waveforms(path, devices, period):
@@ -181,13 +175,20 @@ def read_waveforms(path, devices, period):
     start = times[-1] - period * (1 + 1e-9)
     window = [row for row in rows if row[0] >= start]
     columns = {name: index for index, name in enumerate(names)}
+    return device_margins(devices, columns,
+                          lambda vds, vdsat: min(abs(row[vds]) - abs(row[vdsat]) for row in window),
+                          f"{path}: no waveform for")
+
+
+def device_margins(devices, found, margin, missing):
+    """Apply margin to the vds and vdsat entries of every device, failing on a missing one."""
     margins = {}
     for device, model in devices:
-        vds = columns.get(device_vector(device, model, "vds").lower())
-        vdsat = columns.get(device_vector(device, model, "vdsat").lower())
+        vds = found.get(device_vector(device, model, "vds").lower())
+        vdsat = found.get(device_vector(device, model, "vdsat").lower())
         if vds is None or vdsat is None:
-            raise HeadroomError(f"{path}: no waveform for {device}")
-        margins[device] = min(abs(row[vds]) - abs(row[vdsat]) for row in window)
+            raise HeadroomError(f"{missing} {device}")
+        margins[device] = margin(vds, vdsat)
     return margins
 
 

@@ -19,30 +19,46 @@ The input is AC-coupled on chip by Cc (5.5 pF) and biased at vcm through Rb (1 M
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/rufion.toml` on the schematic of every block (no layout exists yet), at the four corners of signoff/corners.toml, after the trim code was set at 27 C and 1.80 V on each corner's process. The Q mismatch figure comes from 30 fixed-seed mismatch samples at tt in the same run. Rows that are not met are listed in signoff/pending. At ss_hot the VDTA stack does not fit in 1.62 V yet, so the filter does not work there, and the rows of that column are not met.
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/rufion.toml`) on a fresh clone of commit 123dea7, at the four corners of signoff/corners.toml, after the trim code was set at 27 C and 1.80 V on each corner's process. The filter rows simulate the extracted netlists of the three VDTAs and the mirror bank, with the reference, the buffer and the top level as schematic (signoff prints them as met on the schematic because part of the circuit is still schematic). The headroom row always judges the schematic, because it reads devices by their schematic names. The Q mismatch figure comes from 30 fixed-seed mismatch samples at tt in the same run. Rows that are not met are listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| centre frequency (MHz) | 4.0 to 6.0 | 4.84 | 5.08 | 3.91 | 4.81 |
-| Q | 2.1 to 2.9 | 2.51 | 2.23 | 0.98 | 2.78 |
-| Q mismatch, sigma over mean | at most 5 % | 1.83 % | | | |
-| supply rejection (dB) | at least 25 | 42.5 | 38.6 | 0.1 | 42.3 |
-| THD at 50 mVpp (%) | at most 1 | 0.31 | 0.49 | 1.77 | 0.22 |
-| THD at ff, -40 C, 1.98 V (%) | at most 1 | | | | 1.11 |
-| output noise, 1 to 10 MHz (uVrms) | at most 200 | 232 | 175 | 120 | 299 |
-| power (mW) | at most 2.4 | 2.21 | | | |
-| start-up, slowest of 1, 10 and 100 us ramps (us) | at most 10 | 5.7 | 7.9 | 7.5 | 9.6 |
-| loop product k1 k2 gm5/gm6 | at most 0.65 | 0.501 | 0.501 | 0.267 | 0.502 |
-| step ringing ratio | at most 0.9 | 0.28 | 0.24 | 0.08 | 0.32 |
-| X- loop phase margin (degrees) | at least 45 | 60.5 | 60.8 | 95.1 | 59.7 |
-| selectivity from a supply ramp (dB) | at least 15 | 21.0 | 19.3 | 10.8 | 21.7 |
-| reference drift, 1.62 to 1.98 V (%/V) | at most 6 | 0.84 | 1.28 | 1.99 | 0.67 |
-| smallest saturation margin (mV) | at least 50 | 85 | 40 | -243 | 68 |
-| vdd to vcm gain (dB) | at most -45 | -42.4 | -37.0 | -10.1 | -40.5 |
-| trim code | 1 to 6 | 4 | 6 | 6 | 1 |
+| centre frequency (MHz) | 4.0 to 6.0 | 4.73 | 4.99 | 4.59 | 4.79 |
+| Q | 2.1 to 2.9 | 2.41 | 2.47 | 2.28 | 2.39 |
+| Q mismatch, sigma over mean | at most 5 % | 1.05 % | | | |
+| supply rejection (dB) | at least 25 (stretch 35) | 31.8 | 30.9 | 25.4 | 31.9 |
+| THD at 50 mVpp (%) | at most 1 (stretch 0.5) | 0.087 | 0.15 | 0.076 | 0.10 |
+| output noise, 1 to 10 MHz (uVrms) | at most 200 | 164 | 137 | 176 | 197 |
+| power (mW) | at most 2.4 | 2.37 | | | |
+| start-up, slowest of 1, 10 and 100 us ramps (us) | at most 10 | 6.1 | 8.9 | 7.2 | 3.8 |
+| loop product k1 k2 gm5/gm6 | 0.45 to 0.65 | 0.501 | 0.502 | 0.495 | 0.501 |
+| step ringing ratio | at most 0.9 | 0.27 | 0.28 | 0.24 | 0.28 |
+| X- loop phase margin (degrees) | at least 45 | 61.1 | 59.9 | 66.6 | 62.4 |
+| selectivity from a supply ramp (dB) | at least 15 | 20.9 | 20.5 | 19.8 | 21.1 |
+| reference drift, 1.62 to 1.98 V (%/V) | at most 6 | 0.73 | 1.24 | 1.44 | 0.47 |
+| smallest saturation margin over a signal period (mV, schematic) | at least 50 | 58.0 | 47.4 | 44.9 | 47.9 |
+| vdd to vcm gain (dB) | at most -45 | -35.4 | -33.6 | -27.8 | -35.7 |
+| trim code | 1 to 6 | 4 | 6 | 6 | 2 |
+| THD at ff, -40 C, 1.98 V (%) | at most 1 | | | | 0.26 |
+| Q at ff, -40 C, 1.98 V | 2.1 to 2.9 | | | | 2.67 |
 | Verilog-A model against transistors, fc (%) | at most 3 | not built | | | |
 
-The last four rows above the model are the project's own. THD at ff, -40 C, 1.98 V is a project row as well, run on the ff_hot corner taken to -40 C, because that is where the input overdrive is smallest after trimming.
+The last seven rows above the model, and the floor of 0.45 on the loop product, are the project's own. THD and Q at ff, -40 C, 1.98 V are run on the ff_hot corner taken to -40 C, because that is where the input overdrive is smallest and the units lag most against the leads after trimming. The crossings outside the four corners are recorded in doc/crossings.md. The planted faults (a swapped VDTA I input, caught by the Q row, and a mirror gate tied to the cascode-gate bus in the unit layout, caught by LVS) ran in the same CI run and were caught.
+
+## Layout
+
+The three VDTAs and the mirror bank are drawn as Magic Tcl scripts in layout/ on the kit's device generators, and every filter bench simulates their extracted netlists (capacitance only). The reference, the buffer and the top-level capacitors and leads stay schematic, with estimated wire loads. doc/layout.md describes the placement. The figures come from `signoff run` on each cell's configuration.
+
+| cell | area (um2) | extracted wiring (fF) | DRC, LVS |
+|---|---|---|---|
+| rufion_vdta_bq | 22240 | 3002 | clean, match |
+| rufion_vdta_k1 | 15856 | 2080 | clean, match |
+| rufion_vdta_k2 | 22240 | 2983 | clean, match |
+| rufion_mirrors | 39797 | 2684 | clean, match |
+
+![rufion_vdta_bq](doc/rufion_vdta_bq.png)
+
+![rufion_mirrors](doc/rufion_mirrors.png)
 
 ## Pins
 

@@ -6,7 +6,7 @@ These notes keep each design failure met while the blocks were built, with its c
 
 ### One unit for every VDTA
 
-Every VDTA now places the same folded-cascode unit: two D units per side (W = 12 um, L = 4 um), a tail of eight NT units, twelve fold sources of 10 uA, four PMOS cascodes and a wide-swing NMOS output mirror. VDTA I holds one Z and one X- unit (k1 = 1), VDTA II one Z and two X- units (k2 = 1/2), and VDTA III its Z, X- and X+ units. With C1 = C2 = 12 pF the filter keeps the first cut's gm/C, so the reference current at each code did not change. The split halves every internal swing against k1 = 1/2, k2 = 1, at the cost of 6 dB of passband gain.
+Every VDTA now places the same folded-cascode unit: two D units per side (W = 12 um, L = 4 um), a tail of eight NT units, twelve fold sources of 10 uA, four PMOS cascodes and a wide-swing NMOS output mirror. VDTA I holds one Z and one X- unit (k1 = 1), VDTA II one Z and two X- units (k2 = 1/2), and VDTA III its Z, X- and X+ units. With C1 = C2 = 12 pF the filter keeps the first cut's gm/C, so the reference current at each code did not change. The split halves every internal swing against k1 = 1/2, k2 = 1, at the cost of 6 dB of passband gain. Against the first cut's CI run, this revision's CI run reads output noise of 197 against 299 uVrms at ff_hot and 164 against 232 uVrms at tt, THD at ff, -40 C of 0.26 against 1.11 %, and supply rejection at tt of 31.8 against 42.5 dB, at 2.37 against 2.21 mW. The rejection is held against a passband gain that the split lowered, and the vcm path now sets it (see Mirror bank and vcm). These pairs differ in more than the split (C1 and C2, the unit, the leads, the mirror bank), so they show the trade of the whole revision, not of the split alone.
 
 ### Unit lag and the fold sources
 

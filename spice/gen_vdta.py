@@ -127,8 +127,10 @@ def bias():
         mos("XMB9", "vbl", "vbl", "vdd", "vdd", PFET, FOLD, "fold-size diode at a quarter of the fold current"),
         mos("XMB6", "vbnc", "vbl", "vdd", "vdd", PFET, FOLD, "copy of XMB9, low vdsat"),
         mos("XMB7", "vbnc", "vbnc", "srcnc", "vss", NFET, QUARTER_NCASC, "cascode replica at its density"),
-        "* Set the mirror vds with a weak triode device on the same gate, so that it follows the mirror's",
-        "* vdsat over corners. A resistor here left the ff_hot mirror 6 mV, because its drop follows R.",
+        "* Set the mirror vds with a weak triode device on the same gate, so that it follows the trimmed",
+        "* current. A resistor here left the ff_hot mirror 6 mV, because its drop follows R. The triode drop",
+        "* still grows linearly with the current where the mirror's vdsat grows with its square root, so",
+        "* the fast-cold point, where the current is lowest, has the least margin.",
         mos("XQB8", "srcnc", "vbnc", "vss", "vss", NFET, MIRROR_REPLICA, "weaker than a mirror device at its current, for the signal peak"),
     ]
 

@@ -8,8 +8,8 @@ Rufion is a tunable gm-C bandpass filter for the SKY130 process. It selects a 5 
           +-----v------+  nref, pref  +----------------+  ibk1 ibk2 ibbq ibsf iblead (10 uA each), vcm
           | rufion_ref |------------->| rufion_mirrors |-----------------------------------> blocks
           +------------+              +----------------+
-in --Cc--+-- inac --> [VDTA II, k2 = 1/2] --e--> [VDTA III, biquad] --bp--+--> [rufion_buffer] --> out
-         |               ^ vn   Ce on e          C1 on bp, C2 on lp     |
+in --Cc--+-- inac --> [VDTA II, k2 = 1/2] --e--> [VDTA III, biquad] -bp-+--> [rufion_buffer] --> out
+         |               ^ vn   Ce on e         C1 on bp, C2 on lp      |
    Rb to vcm             | fb                      +--lp--+             |
                          +-- [VDTA I, k1 = 1]   <--------+---- bp ------+
                            Cf on fb

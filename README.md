@@ -19,7 +19,7 @@ The input is AC-coupled on chip by Cc (5.5 pF) and biased at vcm through Rb (1 M
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/rufion.toml`) on a fresh clone of commit 123dea7, at the four corners of signoff/corners.toml, after the trim code was set at 27 C and 1.80 V on each corner's process. The filter rows simulate the extracted netlists of the three VDTAs and the mirror bank, with the reference, the buffer and the top level as schematic (signoff prints them as met on the schematic because part of the circuit is still schematic). The headroom row always judges the schematic, because it reads devices by their schematic names. The start-up bench senses VDTA II's bias current through a replica of its NT diode on the same gate voltage, which survives extraction. The Q mismatch figure comes from 30 fixed-seed mismatch samples at tt in the same run. Rows that are not met are listed in signoff/pending.
+Every figure below comes from one run of `.ci/run` (`make test`, which runs `signoff run signoff/rufion.toml`) on a fresh clone of commit 2abdfb0 with shared/ beside it, at the four corners of signoff/corners.toml, after the trim code was set at 27 C and 1.80 V on each corner's process. The filter rows simulate the extracted netlists of the three VDTAs and the mirror bank, with the reference, the buffer and the top level as schematic (signoff prints them as met on the schematic because part of the circuit is still schematic). The headroom row always judges the schematic, because it reads devices by their schematic names. The start-up bench senses VDTA II's bias current through a replica of its NT diode on the same gate voltage, which survives extraction. The Q mismatch figure comes from 30 fixed-seed mismatch samples at tt in the same run. Rows that are not met are listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

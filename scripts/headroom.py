@@ -7,6 +7,11 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import InputError, read_table  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE = os.path.join(ROOT, "spice")
 KIT_MOSFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
@@ -151,32 +156,23 @@ def read_operating_point(path, devices):
 
 def read_waveforms(path, devices, period):
     """Smallest margin of every device over the last whole period of a wrdata file."""
-    if not os.path.isfile(path):
-        raise HeadroomError(f"{path}: file not found")
-    with open(path) as handle:
-        lines = [line for line in handle.read().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise HeadroomError(f"{path}: fewer than two data rows")
-    names = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise HeadroomError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        rows.append([parse_number(field, f"{path}:{number}") for field in fields])
-    if names[0] != "time":
-        raise HeadroomError(f"{path}: first column is {names[0]}, not time")
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+    try:
+        table = read_table(path)
+    except InputError as error:
+        raise HeadroomError(str(error))
+    table = {name.lower(): values for name, values in table.items()}
+    first = next(iter(table))
+    if first != "time":
+        raise HeadroomError(f"{path}: first column is {first}, not time")
+    times = table["time"]
+    if np.any(np.diff(times) <= 0):
         raise HeadroomError(f"{path}: time does not increase")
     if times[-1] - times[0] < period * (1 - 1e-6):
         raise HeadroomError(f"{path}: holds {times[-1] - times[0]:.4g} s, less than one period of "
                             f"{period:.4g} s")
-    start = times[-1] - period * (1 + 1e-9)
-    window = [row for row in rows if row[0] >= start]
-    columns = {name: index for index, name in enumerate(names)}
-    return device_margins(devices, columns,
-                          lambda vds, vdsat: min(abs(row[vds]) - abs(row[vdsat]) for row in window),
+    window = times >= times[-1] - period * (1 + 1e-9)
+    return device_margins(devices, table,
+                          lambda vds, vdsat: float(np.min(np.abs(vds[window]) - np.abs(vdsat[window]))),
                           f"{path}: no waveform for")
 
 

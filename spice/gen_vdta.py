@@ -93,9 +93,9 @@ def unit(cell):
     lines.append("")
     lines.append("* wide-swing NMOS output mirror")
     for k in range(1, SCALE + 1):
-        lines.append(mos(f"XMNCA{k}", "diode", "vbnc", "mirra", "vss", NFET, NCASC, "short and wide for a low VGS, which sets vbnc"))
+        lines.append(mos(f"XMNCA{k}", "diode", "vbnc", "mirra", "vss", NFET, NCASC, "short cascode for speed"))
         lines.append(mos(f"XMNA{k}", "mirra", "diode", "vss", "vss", NFET, NMIRROR, "narrow for low gm and noise"))
-        lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC, "short and wide for a low VGS, which sets vbnc"))
+        lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC, "short cascode for speed"))
         lines.append(mos(f"XMNB{k}", "mirrb", "diode", "vss", "vss", NFET, NMIRROR, "narrow for low gm and noise"))
 
     lines.append(f".ends {cell}_unit")

@@ -5,13 +5,20 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all signoff test sim vdta layout pictures crossings clean
+.PHONY: all signoff test sim vdta model layout pictures crossings model-codes model-thd model-loop records clean
 
-all: layout signoff
+all: model layout signoff
 
 # regenerate the VDTA netlists from their generator
 vdta:
 	$(PYTHON) spice/gen_vdta.py
+
+# compile the Verilog-A unit for ngspice
+model: build/model/rufion_unit.osdi
+
+build/model/rufion_unit.osdi: model/rufion_unit.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # draw the VDTAs and the mirror bank in Magic and write build/gds/CELL.gds
 LAYOUT_CELLS := rufion_vdta_bq rufion_vdta_k1 rufion_vdta_k2 rufion_mirrors
@@ -42,7 +49,7 @@ signoff:
 	done; \
 	exit $$status
 
-test: layout
+test: model layout
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
@@ -52,6 +59,18 @@ sim:
 # run the block and filter benches at the crossings, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# model records at every corner, two corners at a time, outside CI
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+
+model-codes model-thd model-loop: model layout
+	@mkdir -p build/records
+	@echo $(RECORD_CORNERS) | tr ' ' '\n' | xargs -P 2 -I{} sh -c \
+	  'signoff sim -j 1 --samples 0 records/rufion_model.toml $(subst -,_,$@) --corner {} \
+	   --out build/records/$@_{} > build/records/$@_{}.log 2>&1 || { echo "$@ failed at {}, see build/records/$@_{}.log"; exit 255; }'
+
+records: model-codes model-thd model-loop
+	$(PYTHON) scripts/model.py report
 
 clean:
 	rm -rf build tests/cases/*.txt

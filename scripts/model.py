@@ -1,0 +1,861 @@
+#!/usr/bin/env python3
+"""Rufion Verilog-A model"""
+
+import argparse
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "spice"))
+from measure import InputError, bandpass_figures, first_column, read_table, thd  # noqa: E402
+from gen_vdta import CELLS  # noqa: E402
+
+TOP = os.path.join(ROOT, "spice", "rufion.sp")
+TRIM_SEARCH = os.path.join(ROOT, "benches", "trim_search.inc")
+OSDI = os.path.join(ROOT, "build", "model", "rufion_unit.osdi")
+MODULE = "rufion_unit"
+BIAS_CELLS = ("rufion_ref", "rufion_mirrors")
+SWEEP_START_HZ = 1e5
+SWEEP_STOP_HZ = 1e8
+LARGE_SIGNAL_V = 0.4
+LOW_HZ = 1e5
+TIMEOUT_S = 1800
+NGSPICE_ERRORS = re.compile(
+    r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|"
+    r"no such (vector|variable)|undefined (parameter|variable)|unknown (model|subckt)|"
+    r"could not find",
+    re.I | re.M)
+
+
+class ModelError(Exception):
+    pass
+
+
+# Netlist text
+
+def logical_lines(path):
+    """Lines of a SPICE file with continuations joined and inline comments cut."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: file not found")
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.rstrip("\n")
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].split("$")[0].strip()
+            else:
+                lines.append(line)
+    return lines
+
+
+def subcircuit_body(path, name):
+    """Ports and body lines of one subcircuit."""
+    ports, body, inside = None, [], False
+    for line in logical_lines(path):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif keyword == ".ends" and inside:
+            return ports, body
+        elif inside:
+            body.append(line)
+    raise ModelError(f"{path}: no subcircuit {name}")
+
+
+def instance_nodes(line):
+    """Nodes and cell of an X line, without its parameters and comment."""
+    words = [word for word in line.split("$")[0].split() if "=" not in word]
+    return words[1:-1], words[-1].lower()
+
+
+def mirror_ports():
+    path = os.path.join(ROOT, "spice", "rufion_mirrors.sp")
+    ports, _ = subcircuit_body(path, "rufion_mirrors")
+    return ports
+
+
+def top_wiring():
+    """Mirror-bank port on each top-level net, the port feeding each VDTA, buffer and lead."""
+    _, body = subcircuit_body(TOP, "rufion")
+    nets, instances, lead = None, [], None
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower().startswith("x"):
+            nodes, cell = instance_nodes(line)
+            nodes = [node.lower() for node in nodes]
+            if cell == "rufion_mirrors":
+                nets = dict(zip(mirror_ports(), nodes))
+            instances.append((cell, nodes))
+            if words[0].upper() == "XMLEAD":
+                lead = line.split("$")[0].split()
+    if nets is None or lead is None:
+        raise ModelError(f"{TOP}: no mirror bank or no XMLEAD lead diode")
+    port_of = {net: port for port, net in nets.items() if port not in ("vdd", "vss")}
+    feeds = {}
+    for cell, nodes in instances:
+        if cell in CELLS:
+            feeds[cell] = port_of[nodes[cell_ports(cell).index("ib")]]
+        elif cell == "rufion_buffer":
+            feeds[cell] = port_of[nodes[2]]
+    feeds["lead"] = port_of[lead[1].lower()]
+    missing = [cell for cell in list(CELLS) + ["rufion_buffer"] if cell not in feeds]
+    if missing:
+        raise ModelError(f"{TOP}: no bias net found for {', '.join(missing)}")
+    return nets, feeds, lead
+
+
+# Characterisation deck
+
+def code_drive(code):
+    """Trim drive resistors for one code, as the benches' trim search sets them."""
+    lines = []
+    for bit in range(3):
+        level = (code >> bit) & 1
+        lines.append(f"rt{bit}h trim{bit} vdd {1 + 1e9 * (1 - level):g}")
+        lines.append(f"rt{bit}l trim{bit} 0 {1 + 1e9 * level:g}")
+    return lines
+
+
+def cell_ports(cell):
+    return CELLS[cell]["ports"].split()
+
+
+def characterisation_deck(header, netlist, code, frequency, listings):
+    """Every VDTA on its own mirror output, inputs and outputs held at vcm by E sources."""
+    nets, feeds, lead = top_wiring()
+    lead_nodes = {"vss": "0", nets[feeds["lead"]]: "lead_in"}
+    lead_line = " ".join([lead[0], *[lead_nodes.get(node.lower(), node) for node in lead[1:5]],
+                          *lead[5:]])
+    mirror = " ".join({"vdd": "vdd", "vss": "0"}.get(port, port) for port in mirror_ports())
+    lines = [
+        "Rufion model characterisation, every VDTA on its own mirror output",
+        f".include {header}",
+        f".include {netlist}",
+        "vsupply vdd 0 dc {vdd}",
+        *code_drive(code),
+        "",
+        "* bias blocks",
+        "xref trim0 trim1 trim2 nref pref vdd 0 rufion_ref",
+        f"xmir {mirror} rufion_mirrors",
+        "ehold hold 0 vcm 0 1",
+        "ivcmtest 0 vcm dc 0 ac 0",
+        f"vmsf {feeds['rufion_buffer']} sf_in dc 0",
+        "xbuf hold buffer_out sf_in vdd 0 rufion_buffer",
+        "cbuffer buffer_out 0 2p",
+        f"vmlead {feeds['lead']} lead_in dc 0",
+        lead_line,
+        "",
+        "* drive controls",
+        "vdiff dctl 0 dc 0 ac 0",
+        "vcommon cctl 0 dc 0 ac 0",
+        "bplus pctl 0 v = v(cctl) + 0.5 * v(dctl)",
+        "bminus mctl 0 v = v(cctl) - 0.5 * v(dctl)",
+        "vzdrive zctl 0 dc 0 ac 0",
+        "vxdrive xctl 0 dc 0 ac 0",
+    ]
+    for cell in CELLS:
+        tag = cell.replace("rufion_vdta_", "")
+        port_nets = []
+        for port in cell_ports(cell):
+            if port in ("vdd", "vss", "vcm"):
+                port_nets.append({"vdd": "vdd", "vss": "0", "vcm": "vcm"}[port])
+            elif port == "ib":
+                port_nets.append(f"{tag}_ib")
+            else:
+                port_nets.append(f"{tag}_{port}")
+        lines += [
+            "",
+            f"* {cell}",
+            f"vm{tag} {feeds[cell]} {tag}_ib dc 0",
+            f"e{tag}vp {tag}_vp hold pctl 0 1",
+            f"e{tag}vn {tag}_vn hold mctl 0 1",
+            f"e{tag}z {tag}_z hold zctl 0 1",
+            f"e{tag}xn {tag}_xn hold xctl 0 1",
+        ]
+        if "xp" in cell_ports(cell):
+            lines.append(f"e{tag}xp {tag}_xp hold xctl 0 1")
+        lines.append(f"x{tag} {' '.join(port_nets)} {cell}")
+
+    probes = []
+    for cell in CELLS:
+        tag = cell.replace("rufion_vdta_", "")
+        for source in ("vp", "vn", "z", "xn") + (("xp",) if "xp" in cell_ports(cell) else ()):
+            probes.append(f"e{tag}{source}#branch")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "",
+        "* bias currents and vcm",
+        "op",
+        *[f"let bias_{name} = {vector}" for name, vector in
+          (("k1_a", "vmk1#branch"), ("k2_a", "vmk2#branch"), ("bq_a", "vmbq#branch"),
+           ("sf_a", "vmsf#branch"), ("lead_a", "vmlead#branch"), ("vcm_v", "v(vcm)"))],
+        *[f"echo \"bias_{name} = $&bias_{name}\"" for name in
+          ("k1_a", "k2_a", "bq_a", "sf_a", "lead_a", "vcm_v")],
+        "destroy all",
+    ]
+    for run, source in (("diff", "vdiff"), ("common", "vcommon"), ("z", "vzdrive"), ("x", "vxdrive")):
+        lines += ["", f"* small signal, {source} driven", f"alter @{source}[acmag] = 1"]
+        for label, point in (("low", LOW_HZ), ("fc", frequency)):
+            lines.append(f"ac lin 1 {point:.6g} {point:.6g}")
+            for probe in probes:
+                for part in ("real", "imag"):
+                    lines.append(f"let point = {part}({probe})")
+                    lines.append(f"echo \"ac_{run}_{label}_{part}_{probe} = $&point\"")
+            lines.append("destroy all")
+        lines.append(f"alter @{source}[acmag] = 0")
+    lines += ["", "* vcm output impedance", "alter @ivcmtest[acmag] = 1"]
+    for label, point in (("low", LOW_HZ), ("fc", frequency)):
+        lines += [f"ac lin 1 {point:.6g} {point:.6g}",
+                  "let point = real(v(vcm))", f"echo \"vcm_{label}_real = $&point\"",
+                  "let point = imag(v(vcm))", f"echo \"vcm_{label}_imag = $&point\"",
+                  "destroy all"]
+    lines.append("alter @ivcmtest[acmag] = 0")
+    step = LARGE_SIGNAL_V / 20
+    for run, source in (("diff", "vdiff"), ("z", "vzdrive")):
+        lines += [
+            "",
+            f"* large signal, {source} swept",
+            f"dc {source} {-LARGE_SIGNAL_V:g} {LARGE_SIGNAL_V:g} {step:g}",
+            f"wrdata {listings[run]} {' '.join(probes)}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Model parameters
+
+def echoed_values(output):
+    values = {}
+    for match in re.finditer(r"^(\S+) = (\S+)\s*$", output, re.M):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
+
+
+def admittance(values, run, probe, point="fc"):
+    """Complex branch current of one probe in one AC run, at the low point or at fc."""
+    key = f"ac_{run}_{point}_real_{probe}".lower()
+    other = f"ac_{run}_{point}_imag_{probe}".lower()
+    if key not in values or other not in values:
+        raise ModelError(f"characterisation printed no {key}")
+    return complex(values[key], values[other])
+
+
+def one_pole(transfer, frequency, where):
+    """gm and pole frequency of a one-pole transconductance that matches transfer at frequency."""
+    lag = -math.atan2(transfer.imag, transfer.real)
+    if not 0 < lag < math.pi / 4:
+        raise ModelError(f"{where}: lag of {math.degrees(lag):.3g} degrees at {frequency:.4g} Hz "
+                         f"is not a small excess phase")
+    return abs(transfer) / math.cos(lag), frequency / math.tan(lag)
+
+
+def large_signal(table, probe, sign, gm, where):
+    """Overdrive that gives the tanh curve the measured full-scale current."""
+    sweep = first_column(table)
+    current = sign * table[probe.lower()]
+    full_scale = (current[-1] - current[0]) / 2
+    ends = abs(current[-1] - current[-2]) + abs(current[1] - current[0])
+    middle = len(sweep) // 2
+    slope = (current[middle + 1] - current[middle - 1]) / (sweep[middle + 1] - sweep[middle - 1])
+    if full_scale <= 0 or slope <= 0:
+        raise ModelError(f"{where}: the large-signal curve does not rise")
+    if ends > 0.2 * abs(current[middle + 1] - current[middle - 1]):
+        raise ModelError(f"{where}: the current does not reach full scale within "
+                         f"{LARGE_SIGNAL_V:g} V")
+    # solve gm vov tanh(V / vov) = full scale, since the sweep ends short of the limit
+    vov = full_scale / gm
+    for _ in range(50):
+        vov = full_scale / (gm * math.tanh(LARGE_SIGNAL_V / vov))
+    return vov
+
+
+def unit_parameters(values, tables, frequency):
+    """Model parameters of every unit of every VDTA, from the characterisation's results."""
+    omega = 2 * math.pi * frequency
+    cells = {}
+    for cell, spec in CELLS.items():
+        tag = cell.replace("rufion_vdta_", "")
+        units = spec["units"]
+        x_units = [unit for unit in units if unit[3] != "z"]
+
+        # Z unit from the differential drive, input capacitance from both drives
+        gm_z, fp_z = one_pole(admittance(values, "diff", f"e{tag}z#branch"), frequency, f"{cell} Z")
+        # A differential drive of 1 V moves each gate by 0.5 V, a common one by 1 V.
+        pins = (("vp", 0.5), ("vn", -0.5))
+        ccm = sum((-admittance(values, "common", f"e{tag}{pin}#branch")).imag
+                  for pin, _ in pins) / 2 / omega
+        loaded = sum((-admittance(values, "diff", f"e{tag}{pin}#branch") / level).imag
+                     for pin, level in pins) / 2 / omega
+        cdiff = (loaded - ccm) / 2
+        y_z = -admittance(values, "z", f"e{tag}z#branch")
+        g_z = -admittance(values, "z", f"e{tag}z#branch", "low").real
+        cout_z = y_z.imag / omega - len(x_units) * (cdiff + ccm)
+        vov_z = large_signal(tables["diff"], f"e{tag}z#branch", 1, gm_z, f"{cell} Z")
+        result = {"z": {"gm": gm_z, "fp": fp_z, "cdiff": cdiff, "ccm": ccm, "cout": cout_z,
+                        "gout": g_z, "vov": vov_z}}
+
+        # X units from the z drive, outputs from the x drive
+        for port, sign in (("xn", -1), ("xp", 1)):
+            sharing = [unit for unit in x_units if unit[3] == port]
+            if not sharing:
+                continue
+            probe = f"e{tag}{port}#branch"
+            gm_x, fp_x = one_pole(sign * admittance(values, "z", probe), frequency, f"{cell} {port}")
+            y_x = -admittance(values, "x", probe)
+            g_x = -admittance(values, "x", probe, "low").real
+            vov_x = large_signal(tables["z"], probe, sign, gm_x, f"{cell} {port}")
+            count = len(sharing)
+            for unit in sharing:
+                result[unit[0]] = {"gm": gm_x / count, "fp": fp_x, "cdiff": cdiff, "ccm": ccm,
+                                   "cout": y_x.imag / omega / count, "gout": g_x / count,
+                                   "vov": vov_x}
+        for name, unit in result.items():
+            if min(unit["cout"], unit["gout"], unit["cdiff"], unit["ccm"]) < 0:
+                raise ModelError(f"{cell} unit {name}: negative capacitance or conductance {unit}")
+        cells[cell] = result
+    return cells
+
+
+# Model filter
+
+def model_cells(parameters, k1_scale=1.0):
+    """Model VDTA subcircuits, wired from the same unit lists as the transistor cells."""
+    lines = []
+    for cell, spec in CELLS.items():
+        ports = spec["ports"]
+        lines += ["", f"* {cell} as model units", f".subckt {cell}_model {ports}"]
+        lines.append("rib ib vss 1e9")
+        for name, inp, inn, dest in spec["units"]:
+            unit = dict(parameters[cell][name])
+            if cell == "rufion_vdta_k1" and dest == "z":
+                unit["gm"] *= k1_scale
+            lines.append(f"n{name} {inp} {inn} {dest} vss {cell}_{name}")
+            lines.append(f".model {cell}_{name} {MODULE} gm={unit['gm']:.6g} vov={unit['vov']:.6g} "
+                         f"gout={unit['gout']:.6g} cdiff={unit['cdiff']:.6g} ccm={unit['ccm']:.6g} "
+                         f"cout={unit['cout']:.6g} "
+                         f"fp={unit['fp']:.6g}")
+        lines.append(f".ends {cell}_model")
+    return lines
+
+
+def model_filter(parameters, bias, k1_scale=1.0):
+    """rufion.sp with model VDTAs and the bias blocks' measured outputs."""
+    ports, body = subcircuit_body(TOP, "rufion")
+    nets, feeds, _ = top_wiring()
+    kept, dropped_nets = [], set()
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            kept.append(line)
+            continue
+        if words[0].lower().startswith("x"):
+            nodes, cell = instance_nodes(line)
+            if cell in BIAS_CELLS:
+                dropped_nets.update(node.lower() for node in nodes)
+                continue
+            if cell in CELLS:
+                line = re.sub(rf"\b{cell}\b", f"{cell}_model", line)
+        kept.append(line)
+
+    # nets left with wire loads alone
+    used = set()
+    for line in kept:
+        words = line.split("$")[0].split()
+        if words and not words[0].startswith("*") and not words[0].lower().startswith("c"):
+            used.update(word.lower() for word in words[1:] if "=" not in word)
+    floating = dropped_nets - used - set(ports) - {"vss", "vdd"}
+    final = []
+    for line in kept:
+        words = line.split()
+        if words and words[0].lower().startswith("c") and words[1].lower() in floating:
+            continue
+        final.append(line)
+
+    sources = [
+        "* bias blocks' outputs as characterised",
+        f"vmodel_vcm vcm_level vss dc {bias['vcm_v']:.6g}",
+        f"rmodel_vcm vcm_level {nets['vcm']} {bias['vcm_ohm']:.6g}",
+        f"cmodel_vcm {nets['vcm']} vss {bias['vcm_f']:.6g}",
+        f"imodel_lead vdd {nets[feeds['lead']]} dc {bias['lead_a']:.6g}",
+        f"imodel_sf vdd {nets[feeds['rufion_buffer']]} dc {bias['sf_a']:.6g}",
+    ]
+    lines = ["* Rufion model filter, generated by scripts/model.py from spice/rufion.sp",
+             *model_cells(parameters, k1_scale), "",
+             f".subckt rufion_model {' '.join(ports)}", *sources, *final, ".ends rufion_model"]
+    return "\n".join(lines)
+
+
+def bench_top(header, netlist, code, include):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        *include,
+        "vsupply vdd 0 dc {vdd}",
+        *code_drive(code),
+    ]
+
+
+def model_ac_deck(header, netlist, filter_path, code, listing):
+    return "\n".join([
+        "Rufion model filter response",
+        ".control",
+        f"pre_osdi {OSDI}",
+        ".endc",
+        *bench_top(header, netlist, code, [f".include {filter_path}"]),
+        "vsig src 0 dc 0.9 ac 1",
+        "rsrc src in 1k",
+        "xdut in out trim0 trim1 trim2 vdd 0 rufion_model",
+        "cload out 0 2p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"ac dec 400 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}",
+        f"wrdata {listing} vdb(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes, listing):
+    """One transient per amplitude, each written to its own listing."""
+    periods = 30
+    settle = 20
+    step = 1 / frequency / 100
+    lines = [
+        "Rufion model filter THD against amplitude",
+        ".control",
+        f"pre_osdi {OSDI}",
+        ".endc",
+        *bench_top(header, netlist, code, [f".include {filter_path}"]),
+        f"vsig src 0 dc 0.9 sin(0.9 0.005 {frequency:.6g})",
+        "rsrc src in 1k",
+        "xdut in out trim0 trim1 trim2 vdd 0 rufion_model",
+        "cload out 0 2p",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+    ]
+    for index, amplitude in enumerate(amplitudes):
+        lines += [
+            f"alter @vsig[sin] = [ 0.9 {amplitude / 2:.6g} {frequency:.6g} ]",
+            f"tran {step:.6g} {(periods + settle) / frequency:.6g} {settle / frequency:.6g} {step:.6g}",
+            f"wrdata {listing.format(index=index)} v(out)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transistor_ac_deck(header, netlist, listing):
+    with open(TRIM_SEARCH) as handle:
+        search = handle.read()
+    return "\n".join([
+        "Rufion transistor response for the model comparison",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TOP}",
+        "vsupply vdd 0 dc {vdd}",
+        *["rt0h trim0 vdd 1e9", "rt0l trim0 0 1", "rt1h trim1 vdd 1e9", "rt1l trim1 0 1",
+          "rt2h trim2 vdd 1e9", "rt2l trim2 0 1"],
+        "vsig src 0 dc 0.9 ac 1",
+        "rsrc src in 1k",
+        "xdut in out trim0 trim1 trim2 vdd 0 rufion",
+        "cload out 0 2p",
+        search,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        f"ac dec 400 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}",
+        f"wrdata {listing} vdb(out)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# Runs
+
+def run_ngspice(deck_text, workdir, name):
+    deck = os.path.join(workdir, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice ran past {TIMEOUT_S} s")
+    output = result.stdout + result.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    match = NGSPICE_ERRORS.search(output)
+    if match:
+        line = output[output.rfind("\n", 0, match.start()) + 1:].splitlines()[0]
+        raise ModelError(f"{name}: ngspice: {line.strip()}, see {name}.log")
+    return output
+
+
+def response(path):
+    try:
+        table = read_table(path, ["vdb(out)"])
+        return bandpass_figures(first_column(table), table["vdb(out)"])
+    except InputError as error:
+        raise ModelError(str(error))
+
+
+def trim_code(output):
+    codes = re.findall(r"^trim_code = (\d+)\s*$", output, re.M)
+    if not codes:
+        raise ModelError("the transistor run printed no trim code")
+    return int(codes[-1])
+
+
+def characterise(header, netlist, workdir, code, frequency, name="characterise"):
+    """Bias and unit parameters at one trim code, from the blocks in netlist."""
+    listings = {"diff": f"{name}_diff.txt", "z": f"{name}_z.txt"}
+    output = run_ngspice(characterisation_deck(header, netlist, code, frequency, listings),
+                         workdir, name)
+    values = echoed_values(output)
+    bias = {}
+    for key in ("k1_a", "k2_a", "bq_a", "sf_a", "lead_a", "vcm_v"):
+        if f"bias_{key}" not in values:
+            raise ModelError(f"{name} printed no bias_{key}")
+        bias[key] = values[f"bias_{key}"]
+    # vcm as a resistor to its level with a capacitor to ground, from its admittance
+    impedance = {}
+    for label in ("low", "fc"):
+        keys = (f"vcm_{label}_real", f"vcm_{label}_imag")
+        if any(key not in values for key in keys):
+            raise ModelError(f"{name} printed no vcm impedance")
+        impedance[label] = complex(values[keys[0]], values[keys[1]])
+    conductance = (1 / impedance["low"]).real
+    capacitance = (1 / impedance["fc"]).imag / (2 * math.pi * frequency)
+    if conductance <= 0 or capacitance <= 0:
+        raise ModelError(f"{name}: vcm impedance {impedance} is not a resistor and a capacitor")
+    bias["vcm_ohm"] = 1 / conductance
+    bias["vcm_f"] = capacitance
+    # the mirror outputs source current into the ammeters' positive ends
+    for key in ("k1_a", "k2_a", "bq_a", "sf_a", "lead_a"):
+        bias[key] = abs(bias[key])
+    try:
+        tables = {run: {key.lower(): value for key, value in
+                        read_table(os.path.join(workdir, path)).items()}
+                  for run, path in listings.items()}
+    except InputError as error:
+        raise ModelError(str(error))
+    return bias, unit_parameters(values, tables, frequency)
+
+
+def write_filter(workdir, parameters, bias, name="rufion_model.sp", k1_scale=1.0):
+    path = os.path.join(workdir, name)
+    with open(path, "w") as handle:
+        handle.write(model_filter(parameters, bias, k1_scale) + "\n")
+    return path
+
+
+def model_response(header, netlist, workdir, parameters, bias, code, name="model_ac", k1_scale=1.0):
+    filter_path = write_filter(workdir, parameters, bias, f"{name}_filter.sp", k1_scale)
+    listing = f"{name}.txt"
+    run_ngspice(model_ac_deck(header, netlist, filter_path, code, listing), workdir, name)
+    return response(os.path.join(workdir, listing))
+
+
+def print_parameters(parameters, bias):
+    print(f"bias: k1 {bias['k1_a'] * 1e6:.4g} uA, k2 {bias['k2_a'] * 1e6:.4g} uA, "
+          f"bq {bias['bq_a'] * 1e6:.4g} uA, buffer {bias['sf_a'] * 1e6:.4g} uA, "
+          f"lead {bias['lead_a'] * 1e6:.4g} uA, vcm {bias['vcm_v']:.4g} V through "
+          f"{bias['vcm_ohm'] / 1e3:.4g} kohm with {bias['vcm_f'] * 1e12:.4g} pF", flush=True)
+    for cell, units in parameters.items():
+        for name, unit in units.items():
+            print(f"{cell} {name}: gm {unit['gm'] * 1e6:.4g} uS, vov {unit['vov'] * 1e3:.4g} mV, "
+                  f"gout {unit['gout'] * 1e6:.4g} uS, cdiff {unit['cdiff'] * 1e15:.4g} fF, "
+                  f"ccm {unit['ccm'] * 1e15:.4g} fF, "
+                  f"cout {unit['cout'] * 1e15:.4g} fF, fp {unit['fp'] / 1e6:.4g} MHz", flush=True)
+
+
+def stage_ratio(units, cell):
+    """gm of a cell's Z unit over the sum of its X- units' gm."""
+    spec = CELLS[cell]["units"]
+    minus = sum(units[name]["gm"] for name, _, _, dest in spec if dest == "xn")
+    return units["z"]["gm"] / minus
+
+
+def loop_product(parameters):
+    """k1 k2 gm5/gm6 of the model, with the k ratios from the units' gm."""
+    bq = parameters["rufion_vdta_bq"]
+    return (stage_ratio(parameters["rufion_vdta_k1"], "rufion_vdta_k1")
+            * stage_ratio(parameters["rufion_vdta_k2"], "rufion_vdta_k2")
+            * bq["z"]["gm"] / bq["n"]["gm"])
+
+
+def environment():
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        raise ModelError(f"{missing} is not set")
+
+
+def require_osdi():
+    if not os.path.isfile(OSDI):
+        raise ModelError(f"{OSDI} is missing, build it with make model")
+
+
+# Bench and records
+
+def trimmed(header, netlist, workdir):
+    """Trim code from the transistors' search, and their response at the corner."""
+    print("model: transistor response with the trim search", flush=True)
+    output = run_ngspice(transistor_ac_deck(header, netlist, "transistor_ac.txt"), workdir,
+                         "transistor_ac")
+    code = trim_code(output)
+    transistors = response(os.path.join(workdir, "transistor_ac.txt"))
+    print(f"model: trim code {code}, transistors peak at {transistors['fc'] / 1e6:.4g} MHz",
+          flush=True)
+    return code, transistors
+
+
+def command_bench(args):
+    header, netlist, workdir = environment()
+    require_osdi()
+    code, transistors = trimmed(header, netlist, workdir)
+    print("model: characterising the blocks", flush=True)
+    bias, parameters = characterise(header, netlist, workdir, code, transistors["fc"])
+    print_parameters(parameters, bias)
+    print("model: model filter response", flush=True)
+    model = model_response(header, netlist, workdir, parameters, bias, code)
+    error = abs(model["fc"] - transistors["fc"]) / transistors["fc"] * 100
+    print(f"trim_code = {code}")
+    print(f"transistor_fc_mhz = {transistors['fc'] / 1e6:.5g}")
+    print(f"transistor_q = {transistors['q']:.5g}")
+    print(f"fc_mhz = {model['fc'] / 1e6:.5g}")
+    print(f"q = {model['q']:.5g}")
+    print(f"q_error_pct = {abs(model['q'] - transistors['q']) / transistors['q'] * 100:.4g}")
+    print(f"loop_product = {loop_product(parameters):.4g}")
+    print(f"unit_gm_us = {parameters['rufion_vdta_bq']['z']['gm'] * 1e6:.5g}")
+    print(f"fc_error_pct = {error:.4g}")
+
+
+def provenance(args):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    return [f"# command: {args.record_command}",
+            f"# commit: {commit}{' with uncommitted changes' if dirty else ''}",
+            f"# corner: {corner}",
+            f"# made: {datetime.date.today().isoformat()}"]
+
+
+def write_record(path, head, columns, rows):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(head) + "\n")
+        handle.write(",".join(columns) + "\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    print(f"model: wrote {path}", flush=True)
+
+
+def record_path(args, kind):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    return os.path.join(args.records, f"model_{kind}_{corner}.csv")
+
+
+def command_codes(args):
+    """fc and Q of the model over the 8 trim codes, each code characterised on its own."""
+    header, netlist, workdir = environment()
+    require_osdi()
+    rows = []
+    frequency = 5e6
+    for code in range(8):
+        # Characterise again at the model's fc where it lies far from the guess.
+        for attempt in range(2):
+            print(f"model: code {code}, characterising at {frequency / 1e6:.4g} MHz", flush=True)
+            bias, parameters = characterise(header, netlist, workdir, code, frequency,
+                                            name=f"characterise_{code}")
+            model = model_response(header, netlist, workdir, parameters, bias, code,
+                                   name=f"model_ac_{code}")
+            close = abs(model["fc"] - frequency) < 0.03 * frequency
+            frequency = model["fc"]
+            if close:
+                break
+        rows.append((code, model["fc"] / 1e6, model["q"], loop_product(parameters),
+                     parameters["rufion_vdta_bq"]["z"]["gm"] * 1e6))
+        print(f"code_{code}_fc_mhz = {model['fc'] / 1e6:.5g}")
+        print(f"code_{code}_q = {model['q']:.5g}")
+    head = provenance(args) + ["# source: model, units characterised on the extracted VDTAs "
+                               "and mirror bank at each code, the rest schematic"]
+    write_record(record_path(args, "codes"), head, ["code", "fc_mhz", "q", "loop_product", "gm5_us"],
+                 rows)
+
+
+def command_thd(args):
+    """THD of the model against input amplitude at its own fc, at the trimmed code."""
+    header, netlist, workdir = environment()
+    require_osdi()
+    code, transistors = trimmed(header, netlist, workdir)
+    bias, parameters = characterise(header, netlist, workdir, code, transistors["fc"])
+    model = model_response(header, netlist, workdir, parameters, bias, code)
+    frequency = model["fc"]
+    amplitudes = [float(value) * 1e-3 for value in args.amplitudes_mvpp.split(",")]
+    filter_path = os.path.join(workdir, "model_ac_filter.sp")
+    listing = "model_thd_{index}.txt"
+    print(f"model: THD at {frequency / 1e6:.4g} MHz over {len(amplitudes)} amplitudes", flush=True)
+    run_ngspice(model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes, listing),
+                workdir, "model_thd")
+    rows = []
+    for index, amplitude in enumerate(amplitudes):
+        try:
+            table = read_table(os.path.join(workdir, listing.format(index=index)), ["v(out)"])
+            value = thd(first_column(table), table["v(out)"], frequency)
+        except InputError as error:
+            raise ModelError(str(error))
+        rows.append((amplitude * 1e3, value))
+        print(f"thd_{amplitude * 1e3:.0f}mvpp_pct = {value:.4g}")
+    head = provenance(args) + [f"# source: model at trim code {code}, fc {frequency / 1e6:.5g} MHz, "
+                               "units characterised on the extracted VDTAs and mirror bank, "
+                               "buffer, leads and passives from the kit"]
+    write_record(record_path(args, "thd"), head, ["amplitude_mvpp", "thd_pct"], rows)
+
+
+def command_loop(args):
+    """Q of the model against the loop product, set through k1's Z-unit gm."""
+    header, netlist, workdir = environment()
+    require_osdi()
+    code, transistors = trimmed(header, netlist, workdir)
+    bias, parameters = characterise(header, netlist, workdir, code, transistors["fc"])
+    nominal = loop_product(parameters)
+    rows = []
+    for target in [float(value) for value in args.products.split(",")]:
+        scale = target / nominal
+        model = model_response(header, netlist, workdir, parameters, bias, code,
+                               name=f"model_loop_{target:.2f}", k1_scale=scale)
+        rows.append((target, scale, model["fc"] / 1e6, model["q"]))
+        print(f"loop_{target:.2f}_q = {model['q']:.5g}")
+    head = provenance(args) + [f"# source: model at trim code {code}, loop product set by scaling "
+                               f"k1 (nominal {nominal:.4g}), units characterised on the extracted "
+                               "VDTAs and mirror bank"]
+    write_record(record_path(args, "loop"), head, ["loop_product", "k1_scale", "fc_mhz", "q"], rows)
+
+
+def read_record(path):
+    """Comment lines and rows of a record written by write_record."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: file not found")
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.strip()]
+    head = [line[1:].strip() for line in lines if line.startswith("#")]
+    body = [line for line in lines if not line.startswith("#")]
+    if len(body) < 2:
+        raise ModelError(f"{path}: no rows")
+    columns = body[0].split(",")
+    rows = []
+    for line in body[1:]:
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise ModelError(f"{path}: row {line!r} does not match {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path}: not a number in {line!r}")
+    return head, columns, rows
+
+
+REPORTS = {
+    "codes": ("Centre frequency and Q over the trim codes", ["code", "fc_mhz", "q", "loop_product"]),
+    "thd": ("THD against input amplitude at fc", ["amplitude_mvpp", "thd_pct"]),
+    "loop": ("Q against the loop product, set through k1", ["loop_product", "fc_mhz", "q"]),
+}
+
+
+def command_report(args):
+    """Markdown tables of every record in the records folder, with their provenance."""
+    corners = ("tt", "ss_cold", "ss_hot", "ff_hot")
+    out = ["# Model records", "",
+           "Generated by `python3 scripts/model.py report` from the records that "
+           "`make model-codes`, `make model-thd` and `make model-loop` write in build/records/. "
+           "Every figure comes from the Verilog-A model, with its units characterised on the "
+           "extracted VDTAs and mirror bank at the corner named, and the leads, passives and "
+           "buffer from the kit.", ""]
+    missing = []
+    for kind, (title, shown) in REPORTS.items():
+        out += [f"## {title}", ""]
+        for corner in corners:
+            path = os.path.join(args.records, f"model_{kind}_{corner}.csv")
+            if not os.path.isfile(path):
+                missing.append(path)
+                out += [f"No record at {corner}: {os.path.relpath(path, ROOT)} was not made.", ""]
+                continue
+            head, columns, rows = read_record(path)
+            index = [columns.index(name) for name in shown]
+            out += [f"{corner}, " + ", ".join(line for line in head if not line.startswith("corner")),
+                    "", "| " + " | ".join(shown) + " |", "|" + "---|" * len(shown)]
+            out += ["| " + " | ".join(f"{row[i]:.4g}" for i in index) + " |" for row in rows]
+            out.append("")
+    os.makedirs(os.path.dirname(args.output), exist_ok=True)
+    with open(args.output, "w") as handle:
+        handle.write("\n".join(out))
+    print(f"model: wrote {args.output}", flush=True)
+    if missing:
+        raise ModelError(f"{len(missing)} records missing: {', '.join(missing)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--records", default=os.path.join(ROOT, "build", "records"))
+    parser.add_argument("--record-command", default="python3 scripts/model.py")
+    sub = parser.add_subparsers(dest="command", required=True)
+    sub.add_parser("bench", help="model against transistors at one corner").set_defaults(
+        run=command_bench)
+    sub.add_parser("codes", help="fc and Q over the trim codes").set_defaults(run=command_codes)
+    distortion = sub.add_parser("thd", help="THD against amplitude")
+    distortion.add_argument("--amplitudes-mvpp", default="10,20,50,100,150,200,300,400")
+    distortion.set_defaults(run=command_thd)
+    loop = sub.add_parser("loop", help="Q against the loop product")
+    loop.add_argument("--products", default="0.3,0.35,0.4,0.45,0.5,0.55,0.6")
+    loop.set_defaults(run=command_loop)
+    report = sub.add_parser("report", help="tables of the records")
+    report.add_argument("--output", default=os.path.join(ROOT, "doc", "records", "model.md"))
+    report.set_defaults(run=command_report)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (ModelError, OSError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

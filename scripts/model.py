@@ -769,6 +769,29 @@ def command_loop(args):
     write_record(record_path(args, "loop"), head, ["loop_product", "k1_scale", "fc_mhz", "q"], rows)
 
 
+def command_phase(args):
+    """fc and Q of the model with and without the units' excess phase, at the trimmed code."""
+    header, netlist, workdir = environment()
+    require_osdi()
+    code, transistors = trimmed(header, netlist, workdir)
+    bias, parameters = characterise(header, netlist, workdir, code, transistors["fc"])
+    print_parameters(parameters, bias)
+    model = model_response(header, netlist, workdir, parameters, bias, code)
+    # Move every pole far above the band to take the excess phase out.
+    ideal = {cell: {name: dict(unit, fp=1e13) for name, unit in units.items()}
+             for cell, units in parameters.items()}
+    flat = model_response(header, netlist, workdir, ideal, bias, code, name="model_ac_no_phase")
+    print(f"trim_code = {code}")
+    print(f"transistor_fc_mhz = {transistors['fc'] / 1e6:.5g}")
+    print(f"transistor_q = {transistors['q']:.5g}")
+    print(f"fc_mhz = {model['fc'] / 1e6:.5g}")
+    print(f"q = {model['q']:.5g}")
+    print(f"no_phase_fc_mhz = {flat['fc'] / 1e6:.5g}")
+    print(f"no_phase_q = {flat['q']:.5g}")
+    print(f"phase_fc_pct = {(model['fc'] - flat['fc']) / flat['fc'] * 100:.4g}")
+    print(f"phase_q_pct = {(model['q'] - flat['q']) / flat['q'] * 100:.4g}")
+
+
 def read_record(path):
     """Comment lines and rows of a record written by write_record."""
     if not os.path.isfile(path):
@@ -845,6 +868,8 @@ def main(argv=None):
     loop = sub.add_parser("loop", help="Q against the loop product")
     loop.add_argument("--products", default="0.3,0.35,0.4,0.45,0.5,0.55,0.6")
     loop.set_defaults(run=command_loop)
+    sub.add_parser("phase", help="model with and without excess phase").set_defaults(
+        run=command_phase)
     report = sub.add_parser("report", help="tables of the records")
     report.add_argument("--output", default=os.path.join(ROOT, "doc", "records", "model.md"))
     report.set_defaults(run=command_report)

@@ -53,5 +53,41 @@ sim:
 crossings:
 	$(PYTHON) scripts/crossings.py
 
+# record the datasheet runs and draw doc/plots/
+PLOT_CONFIG := records/rufion_plots.toml
+RECORDS := build/records
+RECORD := signoff sim -j 1 --samples 0 $(PLOT_CONFIG)
+PLOT_CORNERS := tt ss_cold ss_hot ff_hot
+PLOT_RECORDS := startup_trace_tt response_tt step_tt $(PLOT_CORNERS:%=psrr_%) $(PLOT_CORNERS:%=noise_%)
+
+record_response_tt := response --corner tt --at trim_force=0,1,2,3,4,5,6,7
+record_step_tt := step --corner tt
+record_startup_trace_tt := startup_trace --corner tt --at ramp=1u,10u,100u
+$(foreach corner,$(PLOT_CORNERS),$(eval record_psrr_$(corner) := psrr --corner $(corner)))
+$(foreach corner,$(PLOT_CORNERS),$(eval record_noise_$(corner) := noise --corner $(corner)))
+
+.PHONY: plots plot-records $(PLOT_RECORDS:%=record-%)
+
+plots: pictures
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j 2 plot-records || exit 1; \
+	$(PYTHON) scripts/plots.py --records $(RECORDS) --output doc/plots --pictures $(LAYOUT_CELLS); \
+	status=$$?; \
+	echo "plots: done in $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+plot-records: $(PLOT_RECORDS:%=record-%)
+
+# signoff sim exits 1 when a row is missed, so only a higher code stops here and plots.py reads
+# each log for failed runs
+$(PLOT_RECORDS:%=record-%): record-%:
+	@mkdir -p $(RECORDS)
+	@echo "plots: recording $*"
+	@echo "$(RECORD) $(record_$*) --out $(RECORDS)/$*" > $(RECORDS)/$*.log
+	@$(RECORD) $(record_$*) --out $(RECORDS)/$* >> $(RECORDS)/$*.log 2>&1; \
+	code=$$?; \
+	if [ $$code -gt 1 ]; then tail -20 $(RECORDS)/$*.log; echo "plots: $* stopped with exit $$code"; exit 1; fi; \
+	echo "plots: recorded $*, signoff exit $$code"
+
 clean:
 	rm -rf build tests/cases/*.txt

@@ -15,6 +15,7 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (InputError, bandpass_figures, first_column, integrated_noise,  # noqa: E402
@@ -84,14 +85,10 @@ def read_record_log(path):
         at = match["at"].strip()
         items = [FIGURE.match(item) for item in match["body"].split(", ")]
         if not all(items):
-            failures.append(f"{match['corner']} {at}: {match['body']}".replace("  ", " "))
+            failures.append(f"{' '.join([match['corner'], at]).strip()}: {match['body']}")
             continue
-        try:
-            figures = {item["name"]: float(item["value"]) for item in items}
-        except ValueError:
-            failures.append(f"{match['corner']} {at}: {match['body']}")
-            continue
-        points[(match["corner"], at)] = figures
+        # keep values as text, because a figure printed more than once reads as a range (a..b)
+        points[(match["corner"], at)] = {item["name"]: item["value"] for item in items}
     return {"path": path, "command": lines[0], "bench": bench, "points": points,
             "failures": failures}
 
@@ -178,7 +175,7 @@ def corner_labels(path):
         corners = tomllib.load(handle)["corner"]
     labels = {}
     for corner in corners:
-        label = f"{corner['name']} ({corner['process']}, {corner['vdd']:.2f} V, {corner['temp']:g} C"
+        label = f"{corner['name']} ({corner['vdd']:.2f} V, {corner['temp']:g} C"
         if "res" in corner:
             label += f", R and C {corner['res']}"
         labels[corner["name"]] = label + ")"
@@ -193,8 +190,14 @@ def figure(rows=1, height=3.6):
 
 def save(fig, path):
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
+    buffer = io.BytesIO()
+    fig.savefig(buffer, dpi=DPI, format="png")
     plt.close(fig)
+
+    # write a 256-colour palette image, which keeps a plot of many curves under 100 kB
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=256).save(path, optimize=True)
     report(f"wrote {os.path.relpath(path, ROOT)} ({os.path.getsize(path) // 1024} kB)")
 
 
@@ -204,7 +207,7 @@ def draw_response(records, labels, path):
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(TRIM_CODES)))
     for code, colour in zip(TRIM_CODES, colours):
         folder, figures = records.point("response_tt", "tt", f"trim_force={code:.1f}")
-        if figures.get("trim_code") != code:
+        if figures.get("trim_code") not in (str(code), f"{code:.1f}"):
             raise InputError(f"{folder}: the run reports trim code {figures.get('trim_code')}, not {code}")
         table = read_table(os.path.join(folder, "ac.txt"), ["vdb(out)"])
         freq = first_column(table)
@@ -220,7 +223,8 @@ def draw_response(records, labels, path):
     axis.legend(title="trim code", fontsize=7, title_fontsize=7, loc="lower center", ncol=2)
     axis.set_title(f"Response over the trim codes, {labels['tt']}\n{TRANSISTORS}", fontsize=9)
     save(fig, path)
-    return f"The response from in to out at tt for every trim code, forced in place of the trim search ({TRANSISTORS})."
+    return ("The response from in to out at tt for every trim code, forced in place of the trim search, "
+            f"from the ac bench deck ({TRANSISTORS}).")
 
 
 def draw_rejection(records, labels, path):
@@ -239,7 +243,8 @@ def draw_rejection(records, labels, path):
     axis.set_title(f"Supply rejection at the four corners, trimmed code\n{TRANSISTORS}", fontsize=9)
     save(fig, path)
     return ("The passband gain at fc less the gain from vdd to out, from 100 kHz to 20 MHz, at the four "
-            f"corners with the code chosen by the trim search ({TRANSISTORS}).")
+            "corners with the code chosen by the trim search. Its least value is the supply rejection "
+            f"figure of the psrr bench ({TRANSISTORS}).")
 
 
 def draw_noise(records, labels, path):
@@ -300,22 +305,25 @@ def draw_startup(records, labels, path):
         supply.plot(time, table["v(vdd)"], color="grey", linestyle="--", label="vdd")
         supply.set_ylabel("vdd (V)", fontsize=8)
         supply.set_ylim(0, 2)
-        axis.set_title(f"{ramp}s ramp", fontsize=8)
+        axis.set_title(f"{ramp[:-1]} us ramp", fontsize=8)
         lines = axis.get_lines() + supply.get_lines()
         axis.legend(lines, [line.get_label() for line in lines], fontsize=7, loc="lower right")
     axes[-1][0].set_xlabel("time (us)")
     fig.suptitle(f"Start-up on supply ramps, {labels['tt']}\n{TRANSISTORS}", fontsize=9)
     save(fig, path)
     return ("VDTA II's bias current (ibk2, sensed through a replica of its NT diode) and vdd on 1, 10 and "
-            f"100 us supply ramps at tt, for trim codes 0 and 7 ({TRANSISTORS}).")
+            "100 us supply ramps at tt, for trim codes 0 and 7. The deck benches/records/startup_trace.sp "
+            "holds the circuit of the start-up bench without its steady-supply pair, and it judges "
+            f"nothing ({TRANSISTORS}).")
 
 
 def draw_model_thd(records, labels, path):
     found = [corner for corner in CORNERS
              if os.path.isfile(os.path.join(records.folder, MODEL_THD.format(corner=corner)))]
     if not found:
-        looked = os.path.join(records.folder, MODEL_THD.format(corner="CORNER"))
-        raise InputError(f"no model THD record ({looked} for none of {', '.join(CORNERS)})")
+        looked = os.path.relpath(os.path.join(records.folder, MODEL_THD.format(corner="CORNER")), ROOT)
+        raise InputError(f"no model THD record, {looked} is missing for every corner "
+                         f"({', '.join(CORNERS)}). It is written from the {MODEL}, not by make plots")
     fig, axes = figure()
     axis = axes[0][0]
     for corner in found:
@@ -325,9 +333,9 @@ def draw_model_thd(records, labels, path):
     axis.set_ylabel("THD at out (%)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"THD against input amplitude at fc\n{MODEL}, {', '.join(found)}", fontsize=9)
+    axis.set_title(f"THD against input amplitude\n{MODEL}, {', '.join(found)}", fontsize=9)
     save(fig, path)
-    return f"THD at out against the input amplitude at fc, from the {MODEL} at {', '.join(found)}."
+    return f"THD at out against the input amplitude, from the {MODEL} at {', '.join(found)}."
 
 
 PLOTS = [
@@ -359,7 +367,7 @@ def write_readme(path, commit, drawn, missing, pictures, invocation):
         "",
         f"These plots were drawn by `{invocation}` at commit {commit}. The target records every run "
         "below with `signoff sim` into build/records/, and scripts/plots.py draws the plots from those "
-        "records. Transistor plots simulate the extracted netlists of the three VDTAs and the mirror "
+        "records, so you can redraw them with the same command. Transistor plots simulate the extracted netlists of the three VDTAs and the mirror "
         "bank, with the reference, the buffer and the top level as schematic. The corners are those "
         "of the sign-off, and the trim code is chosen by the trim search at 27 C and 1.80 V unless a "
         "plot says that it is forced. Every run keeps its deck (run.sp) and log (run.log) in its folder.",
@@ -368,14 +376,16 @@ def write_readme(path, commit, drawn, missing, pictures, invocation):
     for name, heading, caption, commands in drawn:
         lines += [f"## {heading}", "", f"![{heading}]({name})", "", caption, ""]
         if commands:
-            lines += ["The runs were recorded with these commands:", "", "```"] + commands + ["```", ""]
+            intro = "The run was recorded with this command:" if len(commands) == 1 else \
+                "The runs were recorded with these commands:"
+            lines += [intro, "", "```"] + commands + ["```", ""]
     if pictures:
         lines += ["## Layout", "",
                   "The drawn cells are shown from their GDS, written by Magic (`make layout`) and drawn "
                   f"with KLayout by `make pictures` (scripts/layout_png.py) in the same run at commit {commit}.",
                   ""]
-        lines += [f"![{cell}](../{cell}.png)" for cell in pictures]
-        lines.append("")
+        for cell in pictures:
+            lines += [f"![{cell}](../{cell}.png)", ""]
     if missing:
         lines += ["## Not drawn", "", "These plots could not be drawn in this run, so no picture is kept:", ""]
         lines += [f"- {heading} ({name}): {reason}" for name, heading, reason in missing]

@@ -93,15 +93,15 @@ def test_record_log_points_and_folder():
     path = write_case("record_known.log", "\n".join([
         COMMAND,
         "response tt trim_force=3.0: trim_code=3",
-        "response tt trim_force=4.0: trim_code=4",
+        "response tt trim_force=4.0: trim_code=4, search_fpk=4.1e+06..5.2e+06",
         "row trim_code, met on the schematic: 3 (at least 1, at most 6) at tt trim_force=3.0",
         "Not a sign-off. Schematic of rufion_ref, rufion_buffer; runs in build/records/response_tt/spec",
     ]) + "\n")
     log = plots.read_record_log(path)
     assert log["bench"] == "response"
     assert log["failures"] == []
-    assert log["points"] == {("tt", "trim_force=3.0"): {"trim_code": 3.0},
-                             ("tt", "trim_force=4.0"): {"trim_code": 4.0}}
+    assert log["points"] == {("tt", "trim_force=3.0"): {"trim_code": "3"},
+                             ("tt", "trim_force=4.0"): {"trim_code": "4", "search_fpk": "4.1e+06..5.2e+06"}}
     assert plots.point_folder("tt", "trim_force=3.0") == "tt_trim_force_3.0"
     assert plots.point_folder("tt", "temp=-40 trim_force=3.0") == "tt_temp_-40_trim_force_3.0"
     assert plots.point_folder("ss_hot") == "ss_hot"

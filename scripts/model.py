@@ -360,8 +360,8 @@ def model_cells(parameters, k1_scale=1.0):
     return lines
 
 
-def model_filter(parameters, bias, k1_scale=1.0):
-    """rufion.sp with model VDTAs and the bias blocks' measured outputs."""
+def model_filter(parameters, bias, k1_scale=1.0, leads=True):
+    """rufion.sp with model VDTAs and the bias blocks' measured outputs, leads shorted on request."""
     ports, body = subcircuit_body(TOP, "rufion")
     nets, feeds, _ = top_wiring()
     kept, dropped_nets = [], set()
@@ -377,6 +377,8 @@ def model_filter(parameters, bias, k1_scale=1.0):
                 continue
             if cell in CELLS:
                 line = re.sub(rf"\b{cell}\b", f"{cell}_model", line)
+            if not leads and words[0].upper().startswith("XQL"):
+                line = f"r{words[0].lower()} {nodes[0]} {nodes[2]} 1e-3"
         kept.append(line)
 
     # nets left with wire loads alone
@@ -576,15 +578,16 @@ def characterise(header, netlist, workdir, code, frequency, name="characterise")
     return bias, unit_parameters(values, tables, frequency)
 
 
-def write_filter(workdir, parameters, bias, name="rufion_model.sp", k1_scale=1.0):
+def write_filter(workdir, parameters, bias, name="rufion_model.sp", k1_scale=1.0, leads=True):
     path = os.path.join(workdir, name)
     with open(path, "w") as handle:
-        handle.write(model_filter(parameters, bias, k1_scale) + "\n")
+        handle.write(model_filter(parameters, bias, k1_scale, leads) + "\n")
     return path
 
 
-def model_response(header, netlist, workdir, parameters, bias, code, name="model_ac", k1_scale=1.0):
-    filter_path = write_filter(workdir, parameters, bias, f"{name}_filter.sp", k1_scale)
+def model_response(header, netlist, workdir, parameters, bias, code, name="model_ac", k1_scale=1.0,
+                   leads=True):
+    filter_path = write_filter(workdir, parameters, bias, f"{name}_filter.sp", k1_scale, leads)
     listing = f"{name}.txt"
     run_ngspice(model_ac_deck(header, netlist, filter_path, code, listing), workdir, name)
     return response(os.path.join(workdir, listing))
@@ -770,7 +773,7 @@ def command_loop(args):
 
 
 def command_phase(args):
-    """fc and Q of the model with and without the units' excess phase, at the trimmed code."""
+    """fc and Q of the model with and without the units' excess phase and the leads."""
     header, netlist, workdir = environment()
     require_osdi()
     code, transistors = trimmed(header, netlist, workdir)
@@ -781,6 +784,9 @@ def command_phase(args):
     ideal = {cell: {name: dict(unit, fp=1e13) for name, unit in units.items()}
              for cell, units in parameters.items()}
     flat = model_response(header, netlist, workdir, ideal, bias, code, name="model_ac_no_phase")
+    # Short the leads as well for the filter that ideal units would make.
+    bare = model_response(header, netlist, workdir, ideal, bias, code, name="model_ac_ideal",
+                          leads=False)
     print(f"trim_code = {code}")
     print(f"transistor_fc_mhz = {transistors['fc'] / 1e6:.5g}")
     print(f"transistor_q = {transistors['q']:.5g}")
@@ -790,6 +796,10 @@ def command_phase(args):
     print(f"no_phase_q = {flat['q']:.5g}")
     print(f"phase_fc_pct = {(model['fc'] - flat['fc']) / flat['fc'] * 100:.4g}")
     print(f"phase_q_pct = {(model['q'] - flat['q']) / flat['q'] * 100:.4g}")
+    print(f"ideal_fc_mhz = {bare['fc'] / 1e6:.5g}")
+    print(f"ideal_q = {bare['q']:.5g}")
+    print(f"residual_fc_pct = {(model['fc'] - bare['fc']) / bare['fc'] * 100:.4g}")
+    print(f"residual_q_pct = {(model['q'] - bare['q']) / bare['q'] * 100:.4g}")
 
 
 def read_record(path):

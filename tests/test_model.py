@@ -132,3 +132,12 @@ def test_model_cards_carry_every_parameter():
     for name in ("gm", "vov", "gout", "cdiff", "ccm", "cout", "fp"):
         assert f" {name}=" in card
     assert math.isclose(float(card.split("fp=")[1].split()[0]), 6e7)
+
+
+def test_model_filter_shorts_the_leads_on_request():
+    text = model.model_filter(filter_parameters(), filter_bias(), leads=False)
+    lines = text.splitlines()
+    assert "rxql1 bpc vss 1e-3" in lines and "rxql2 lpc vss 1e-3" in lines
+    assert not any(line.upper().startswith("XQL") for line in lines)
+    assert any(line.upper().startswith("XQL1") for line in
+               model.model_filter(filter_parameters(), filter_bias()).splitlines())

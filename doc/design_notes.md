@@ -63,6 +63,18 @@ The circuit fault swaps the inputs of VDTA I in the top level, so it feeds back 
 - LVS first found pfilt and vnt as one net. The bottom head of xrpf fell at y = 11 um, which is also the height of the vnt gate bus, and the local-bus helper stretched that bus to every via at its height, including the one on the resistor head. The resistor centre was moved up by 1 um, so that neither head lies at a bus height.
 - The first script stopped at its port labels, because a helper named `label` in the script's own namespace hid Magic's command of the same name, and `::label` did not reach it either. The helper is now `mirrors::port_label` and calls `magic::label`.
 
+### Verilog-A model
+
+The model bench characterises every VDTA on its own mirror output with the reference and mirror bank at the trimmed code, holds each port at vcm through an E source, and fits one unit model per unit (gm, a pole for the excess phase at the transistors' fc, output conductance at 100 kHz, capacitances at fc and the tanh overdrive from a 0.4 V sweep).
+
+- The first fit gave every unit one capacitance from each input to ground. The Z unit's output capacitance then came out at -142 fF, because a gate driven alone with the other gate held sees about half of the pair's gate capacitance, since the tail follows. The unit now has a capacitance across the pair and one from each gate, taken from a differential and a common-mode drive, and the output capacitances come out at 120 to 150 fF.
+- With vcm as an ideal source in the model filter, the model read Q 2.34 against 2.41 on the transistors and a passband gain 0.6 dB low at tt, with fc within 0.55 %. The X units' gates couple about 1.4 pF of signal into vcm, whose 33 pF bypass and 31 kohm output resistance let it follow the signal by a few per cent, and that ripple reaches every X unit's input. vcm is now a source behind its measured output resistance with its measured capacitance, and the model reads Q 2.43 against 2.41 and fc within 0.26 %.
+- A check that characterised the model units themselves returned every parameter within 0.1 % except the Z units' output capacitance (6 to 8 %, about 10 fF) and the overdrive (1 %), before the tanh correction of the sweep's end was added. This check was run once from a scratch script and is not part of the tests.
+
+### Planted model fault
+
+The second circuit fault builds VDTA I from VDTA II's unit list in its generator, its netlist and its layout, so k1 falls to 1/2. A patch to the drawn cell's schematic alone would not reach the filter benches, which simulate the extraction, so the patch changes the layout script too. At tt the model bench then reads a loop product of 0.251 from the characterised units and a model Q of 1.43 (transistors 1.42), so the model_q row fails while model_agreement still holds at 0.32 %.
+
 ### Bench traps
 
 In an ngspice control block, `let a = x > 7` writes to a file named 7, because `>` and `<` are redirections there. Use `gt` and `lt` in `let`, and compare with `|` rather than `or`.

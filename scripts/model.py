@@ -26,6 +26,10 @@ BIAS_CELLS = ("rufion_ref", "rufion_mirrors")
 SWEEP_START_HZ = 1e5
 SWEEP_STOP_HZ = 1e8
 LARGE_SIGNAL_V = 0.4
+RAMP_S = 100e-6
+RAMP_EDGE_S = 1e-6
+RAMP_START_S = 2 * RAMP_EDGE_S + RAMP_S + 1e-6
+SWEEP_POINTS = 41
 LOW_HZ = 1e5
 TIMEOUT_S = 1800
 NGSPICE_ERRORS = re.compile(
@@ -159,11 +163,18 @@ def characterisation_deck(header, netlist, code, frequency, listings):
         lead_line,
         "",
         "* drive controls",
-        "vdiff dctl 0 dc 0 ac 0",
+        "vdiff dctl dsweep dc 0 ac 0",
         "vcommon cctl 0 dc 0 ac 0",
         "bplus pctl 0 v = v(cctl) + 0.5 * v(dctl)",
         "bminus mctl 0 v = v(cctl) - 0.5 * v(dctl)",
-        "vzdrive zctl 0 dc 0 ac 0",
+        "vzdrive zctl zsweep dc 0 ac 0",
+        "* The large-signal sweeps are slow ramps in one transient, because a DC sweep of these",
+        "* E sources in the kit's HSPICE mode took about a second a point.",
+        f"vdsweep dsweep 0 dc 0 pwl(0 0 {RAMP_EDGE_S:g} {-LARGE_SIGNAL_V:g} "
+        f"{RAMP_EDGE_S + RAMP_S:g} {LARGE_SIGNAL_V:g} {2 * RAMP_EDGE_S + RAMP_S:g} 0)",
+        f"vzsweep zsweep 0 dc 0 pwl(0 0 {RAMP_START_S:g} 0 {RAMP_START_S + RAMP_EDGE_S:g} "
+        f"{-LARGE_SIGNAL_V:g} {RAMP_START_S + RAMP_EDGE_S + RAMP_S:g} {LARGE_SIGNAL_V:g} "
+        f"{RAMP_START_S + 2 * RAMP_EDGE_S + RAMP_S:g} 0)",
         "vxdrive xctl 0 dc 0 ac 0",
     ]
     for cell in CELLS:
@@ -228,15 +239,13 @@ def characterisation_deck(header, netlist, code, frequency, listings):
                   "let point = imag(v(vcm))", f"echo \"vcm_{label}_imag = $&point\"",
                   "destroy all"]
     lines.append("alter @ivcmtest[acmag] = 0")
-    step = LARGE_SIGNAL_V / 20
-    for run, source in (("diff", "vdiff"), ("z", "vzdrive")):
-        lines += [
-            "",
-            f"* large signal, {source} swept",
-            f"dc {source} {-LARGE_SIGNAL_V:g} {LARGE_SIGNAL_V:g} {step:g}",
-            f"wrdata {listings[run]} {' '.join(probes)}",
-            "destroy all",
-        ]
+    lines += [
+        "",
+        "* large signal, both ramps",
+        f"tran {RAMP_S / 400:g} {RAMP_START_S + 2 * RAMP_EDGE_S + RAMP_S:g}",
+        f"wrdata {listings['ramps']} v(dsweep) v(zsweep) {' '.join(probes)}",
+        "destroy all",
+    ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -289,6 +298,23 @@ def large_signal(table, probe, sign, gm, where):
     for _ in range(50):
         vov = full_scale / (gm * math.tanh(LARGE_SIGNAL_V / vov))
     return vov
+
+
+def sweep_window(ramps, drive, start):
+    """One ramp of the transient, put on an even grid of its drive voltage."""
+    time = first_column(ramps)
+    inside = (time >= start) & (time <= start + RAMP_S)
+    voltage = ramps[drive][inside]
+    if len(voltage) < SWEEP_POINTS or np.any(np.diff(voltage) <= 0):
+        raise ModelError(f"the {drive} ramp holds {len(voltage)} rising points")
+    if voltage[0] > -LARGE_SIGNAL_V * 0.999 or voltage[-1] < LARGE_SIGNAL_V * 0.999:
+        raise ModelError(f"the {drive} ramp spans {voltage[0]:.4g} to {voltage[-1]:.4g} V")
+    grid = np.linspace(-LARGE_SIGNAL_V, LARGE_SIGNAL_V, SWEEP_POINTS)
+    table = {"sweep": grid}
+    for name, values in ramps.items():
+        if name.endswith("#branch"):
+            table[name] = np.interp(grid, voltage, values[inside])
+    return table
 
 
 def unit_parameters(values, tables, frequency):
@@ -544,7 +570,7 @@ def trim_code(output):
 
 def characterise(header, netlist, workdir, code, frequency, name="characterise"):
     """Bias and unit parameters at one trim code, from the blocks in netlist."""
-    listings = {"diff": f"{name}_diff.txt", "z": f"{name}_z.txt"}
+    listings = {"ramps": f"{name}_ramps.txt"}
     output = run_ngspice(characterisation_deck(header, netlist, code, frequency, listings),
                          workdir, name)
     values = echoed_values(output)
@@ -570,11 +596,12 @@ def characterise(header, netlist, workdir, code, frequency, name="characterise")
     for key in ("k1_a", "k2_a", "bq_a", "sf_a", "lead_a"):
         bias[key] = abs(bias[key])
     try:
-        tables = {run: {key.lower(): value for key, value in
-                        read_table(os.path.join(workdir, path)).items()}
-                  for run, path in listings.items()}
+        ramps = read_table(os.path.join(workdir, listings["ramps"]), ["v(dsweep)", "v(zsweep)"])
     except InputError as error:
         raise ModelError(str(error))
+    ramps = {key.lower(): value for key, value in ramps.items()}
+    tables = {"diff": sweep_window(ramps, "v(dsweep)", RAMP_EDGE_S),
+              "z": sweep_window(ramps, "v(zsweep)", RAMP_START_S + RAMP_EDGE_S)}
     return bias, unit_parameters(values, tables, frequency)
 
 

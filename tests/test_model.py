@@ -141,3 +141,24 @@ def test_model_filter_shorts_the_leads_on_request():
     assert not any(line.upper().startswith("XQL") for line in lines)
     assert any(line.upper().startswith("XQL1") for line in
                model.model_filter(filter_parameters(), filter_bias()).splitlines())
+
+
+def ramp_table(start, stop):
+    time = np.linspace(0, 3 * model.RAMP_START_S, 4001)
+    drive = np.interp(time, [0, start, start + model.RAMP_S, stop],
+                      [0, -model.LARGE_SIGNAL_V, model.LARGE_SIGNAL_V, 0])
+    return {"time": time, "v(dsweep)": drive, "ek1z#branch": 1e-4 * np.tanh(drive / 0.15)}
+
+
+def test_sweep_window_puts_the_ramp_on_a_grid():
+    table = model.sweep_window(ramp_table(model.RAMP_EDGE_S, 2 * model.RAMP_EDGE_S + model.RAMP_S),
+                               "v(dsweep)", model.RAMP_EDGE_S)
+    assert len(table["sweep"]) == model.SWEEP_POINTS
+    assert table["ek1z#branch"][-1] == pytest.approx(1e-4 * np.tanh(0.4 / 0.15), rel=1e-3)
+    assert table["ek1z#branch"][0] == pytest.approx(-1e-4 * np.tanh(0.4 / 0.15), rel=1e-3)
+
+
+def test_sweep_window_fails_on_a_window_off_the_ramp():
+    ramps = ramp_table(model.RAMP_EDGE_S, 2 * model.RAMP_EDGE_S + model.RAMP_S)
+    with pytest.raises(model.ModelError):
+        model.sweep_window(ramps, "v(dsweep)", model.RAMP_START_S + model.RAMP_EDGE_S)

@@ -25,7 +25,7 @@ MODULE = "rufion_unit"
 BIAS_CELLS = ("rufion_ref", "rufion_mirrors")
 SWEEP_START_HZ = 1e5
 SWEEP_STOP_HZ = 1e8
-LARGE_SIGNAL_V = 0.4
+LARGE_SIGNAL_V = 0.6
 RAMP_S = 100e-6
 RAMP_EDGE_S = 1e-6
 RAMP_START_S = 2 * RAMP_EDGE_S + RAMP_S + 1e-6
@@ -740,8 +740,11 @@ def command_codes(args):
             frequency = model["fc"]
             if close:
                 break
+        # guess the next code's fc from the last step
+        step = model["fc"] / rows[-1][1] / 1e6 if rows else 1.0
         rows.append((code, model["fc"] / 1e6, model["q"], loop_product(parameters),
                      parameters["rufion_vdta_bq"]["z"]["gm"] * 1e6))
+        frequency = model["fc"] * step
         print(f"code_{code}_fc_mhz = {model['fc'] / 1e6:.5g}")
         print(f"code_{code}_q = {model['q']:.5g}")
     head = provenance(args) + ["# source: model, units characterised on the extracted VDTAs "

@@ -154,8 +154,8 @@ def test_sweep_window_puts_the_ramp_on_a_grid():
     table = model.sweep_window(ramp_table(model.RAMP_EDGE_S, 2 * model.RAMP_EDGE_S + model.RAMP_S),
                                "v(dsweep)", model.RAMP_EDGE_S)
     assert len(table["sweep"]) == model.SWEEP_POINTS
-    assert table["ek1z#branch"][-1] == pytest.approx(1e-4 * np.tanh(0.4 / 0.15), rel=1e-3)
-    assert table["ek1z#branch"][0] == pytest.approx(-1e-4 * np.tanh(0.4 / 0.15), rel=1e-3)
+    assert table["ek1z#branch"][-1] == pytest.approx(1e-4 * np.tanh(model.LARGE_SIGNAL_V / 0.15), rel=1e-3)
+    assert table["ek1z#branch"][0] == pytest.approx(-1e-4 * np.tanh(model.LARGE_SIGNAL_V / 0.15), rel=1e-3)
 
 
 def test_sweep_window_fails_on_a_window_off_the_ramp():

@@ -74,3 +74,31 @@ records: model-codes model-thd model-loop
 
 clean:
 	rm -rf build tests/cases/*.txt
+
+# error budget of fc and Q, outside CI: corner runs two at a time, then the mismatch samples on two cores
+.PHONY: error-budget error-budget-runs
+BUDGET := build/budget
+BUDGET_CORNERS := tt ss_cold ss_hot ff_hot
+BUDGET_CROSSINGS := tt_rc_high tt_rc_low ss_rc_low ff_rc_high
+BUDGET_SIM := signoff sim -j 1 --samples 0
+BUDGET_INPUTS := spice benches layout model signoff crossings records scripts/measure.py scripts/model.py
+
+error-budget-runs: model layout
+	@mkdir -p $(BUDGET)
+	@{ git rev-parse --short HEAD; git status --porcelain -- $(BUDGET_INPUTS); } > $(BUDGET)/commit.txt
+	@{ for corner in $(BUDGET_CORNERS); do \
+	    echo "ac_$$corner signoff/rufion.toml ac --corner $$corner"; \
+	    echo "schematic_$$corner signoff/rufion.toml ac --corner $$corner --schematic"; \
+	    echo "trim_point_$$corner signoff/rufion.toml ac --corner $$corner --schematic --at temp=27 --at vdd=1.8"; \
+	    echo "phase_$$corner records/rufion_model.toml model_phase --corner $$corner"; \
+	  done; \
+	  for crossing in $(BUDGET_CROSSINGS); do \
+	    echo "crossing_$$crossing crossings/rufion_crossings.toml ac --corner $$crossing"; \
+	  done; } | xargs -P 2 -L 1 sh -c \
+	  'name=$$0; command="$(BUDGET_SIM) $$* --out $(BUDGET)/$$name"; echo "== $$command"; \
+	   { echo "$$command"; $$command; } > $(BUDGET)/$$name.log 2>&1 || { echo "$$name failed, see $(BUDGET)/$$name.log"; exit 255; }'
+	@command="signoff sim -j 2 signoff/rufion.toml ac --corner tt --out $(BUDGET)/mismatch_tt"; echo "== $$command"; \
+	  { echo "$$command"; $$command; } > $(BUDGET)/mismatch_tt.log 2>&1 || { echo "mismatch_tt failed, see $(BUDGET)/mismatch_tt.log"; exit 1; }
+
+error-budget: error-budget-runs
+	$(PYTHON) scripts/error_budget.py --runs $(BUDGET)

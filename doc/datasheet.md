@@ -56,7 +56,37 @@ BLOCKERS_TABLE
 
 ## Typical curves
 
-CURVES
+The curves are drawn by `make plots` (scripts/plots.py) from runs that it records with `signoff sim`, and doc/plots/README.md names the command and commit of each. The transistor curves simulate the extracted VDTAs and mirror bank with the rest schematic, and the trim code is the one chosen at 27 C and 1.80 V unless the plot says that it is forced.
+
+The response over the eight trim codes at tt, with the code forced, shows that the codes move fc while Q stays put:
+
+![response over the trim codes](plots/response_tt.png)
+
+Supply rejection is the passband gain less the gain from vdd to out. It is lowest at the low end of the band, near 100 kHz, at every corner, and lowest of all at ss_hot, where vcm follows the supply most:
+
+![supply rejection](plots/supply_rejection.png)
+
+THD against the input amplitude at fc comes from the Verilog-A model at each corner:
+
+![THD against amplitude](plots/thd_model.png)
+
+Output noise density at the four corners, from .noise:
+
+![output noise density](plots/noise_density.png)
+
+The response to a 10 mV input step at tt rings down within a few periods:
+
+![step response](plots/step_tt.png)
+
+Start-up of the bias current on supply ramps of 1, 10 and 100 us at tt, for codes 0 and 7:
+
+![start-up](plots/startup_tt.png)
+
+The drawn cells are shown in doc/layout.md, and the biquad VDTA and the mirror bank here:
+
+![rufion_vdta_bq](rufion_vdta_bq.png)
+
+![rufion_mirrors](rufion_mirrors.png)
 
 ## Behavioural model
 

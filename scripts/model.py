@@ -281,23 +281,31 @@ def one_pole(transfer, frequency, where):
 
 
 def large_signal(table, probe, sign, gm, where):
-    """Overdrive that gives the tanh curve the measured full-scale current."""
+    """Overdrive of the tanh curve, slope gm at balance, that fits the swept current best."""
     sweep = first_column(table)
     current = sign * table[probe.lower()]
-    full_scale = (current[-1] - current[0]) / 2
-    ends = abs(current[-1] - current[-2]) + abs(current[1] - current[0])
+    current = current - np.interp(0.0, sweep, current)
     middle = len(sweep) // 2
     slope = (current[middle + 1] - current[middle - 1]) / (sweep[middle + 1] - sweep[middle - 1])
-    if full_scale <= 0 or slope <= 0:
+    if current[-1] <= current[0] or slope <= 0:
         raise ModelError(f"{where}: the large-signal curve does not rise")
-    if ends > 0.2 * abs(current[middle + 1] - current[middle - 1]):
-        raise ModelError(f"{where}: the current does not reach full scale within "
-                         f"{LARGE_SIGNAL_V:g} V")
-    # solve gm vov tanh(V / vov) = full scale, since the sweep ends short of the limit
-    vov = full_scale / gm
-    for _ in range(50):
-        vov = full_scale / (gm * math.tanh(LARGE_SIGNAL_V / vov))
-    return vov
+
+    # The top codes clip one side on the fold current first, so fit the whole sweep.
+    def misfit(vov):
+        return float(np.sum((current - gm * vov * np.tanh(sweep / vov)) ** 2))
+
+    grid = np.geomspace(0.02, 3.0, 400)
+    best = int(np.argmin([misfit(vov) for vov in grid]))
+    if best in (0, len(grid) - 1):
+        raise ModelError(f"{where}: no overdrive from 0.02 to 3 V fits the curve")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        left, right = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if misfit(left) < misfit(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
 
 
 def sweep_window(ramps, drive, start):

@@ -50,10 +50,17 @@ def test_large_signal_takes_the_sign():
         model.large_signal(table, "probe", 1, gm, "test")
 
 
-def test_large_signal_fails_short_of_full_scale():
+def test_large_signal_fails_on_a_straight_line():
     table = sweep_table(lambda v: 350e-6 * v)
     with pytest.raises(model.ModelError):
         model.large_signal(table, "probe", 1, 350e-6, "linear")
+
+
+def test_large_signal_fits_a_curve_clipped_on_one_side():
+    gm, vov = 350e-6, 0.3
+    table = sweep_table(lambda v: np.minimum(gm * vov * np.tanh(v / vov), 0.8 * gm * vov))
+    found = model.large_signal(table, "probe", 1, gm, "clipped")
+    assert 0.2 < found < 0.3
 
 
 # echoed values

@@ -55,3 +55,20 @@ crossings:
 
 clean:
 	rm -rf build tests/cases/*.txt
+
+# largest out-of-band tones at tt and ss_cold, outside CI, two corners at once
+BLOCKER_CORNERS := tt ss_cold
+BLOCKER_RUNS := build/blockers
+
+.PHONY: blockers
+blockers: layout
+	@mkdir -p $(BLOCKER_RUNS)
+	@printf '%s\n' $(BLOCKER_CORNERS) | xargs -P 2 -I CORNER sh -c \
+	  'echo "== blockers at CORNER, log in $(BLOCKER_RUNS)/CORNER.log"; \
+	   signoff sim -j 1 --samples 0 records/rufion_blockers.toml blockers --corner CORNER \
+	     --out $(BLOCKER_RUNS)/CORNER > $(BLOCKER_RUNS)/CORNER.log 2>&1; code=$$?; \
+	   echo "== blockers at CORNER done, exit $$code"; exit $$code'; \
+	status=$$?; \
+	$(PYTHON) scripts/blockers.py record $(BLOCKER_CORNERS:%=$(BLOCKER_RUNS)/%.log) \
+	  --output doc/records/blockers.md || status=1; \
+	exit $$status

@@ -146,6 +146,9 @@ BLOCKER_RUNS := build/blockers
 .PHONY: blockers
 blockers: layout
 	@mkdir -p $(BLOCKER_RUNS)
+	@commit=$$(git rev-parse --short HEAD); \
+	  if [ -n "$$(git status --porcelain --untracked-files=no)" ]; then commit="$$commit with uncommitted changes"; fi; \
+	  echo "$$commit" > $(BLOCKER_RUNS)/commit.txt
 	@printf '%s\n' $(BLOCKER_CORNERS) | xargs -P 2 -I CORNER sh -c \
 	  'echo "== blockers at CORNER, log in $(BLOCKER_RUNS)/CORNER.log"; \
 	   signoff sim -j 1 --samples 0 records/rufion_blockers.toml blockers --corner CORNER \

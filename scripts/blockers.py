@@ -10,7 +10,7 @@ import sys
 import time as clock
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import git_state, parse_output  # noqa: E402
+from crossings import parse_output  # noqa: E402
 from headroom import NGSPICE_ERRORS  # noqa: E402
 from measure import (InputError, bandpass_figures, first_column, read_table,  # noqa: E402
                      tone_amplitude, uniform, whole_periods)
@@ -404,7 +404,15 @@ def run_record(args):
             corner = os.path.basename(path).removesuffix(".log")
             print(f"blockers: reading {corner} from {path}", flush=True)
             corners[corner] = read_log(path, corner)
-        text = record_text(corners, args.invocation, git_state())
+        # The commit is the one that the runs started on, kept beside their logs.
+        commit_file = os.path.join(os.path.dirname(os.path.abspath(args.logs[0])), "commit.txt")
+        if not os.path.isfile(commit_file):
+            raise BlockersError(f"{commit_file}: no commit recorded for the runs")
+        with open(commit_file) as handle:
+            state = handle.read().strip()
+        if not state:
+            raise BlockersError(f"{commit_file}: empty")
+        text = record_text(corners, args.invocation, state)
         os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
         with open(args.output, "w") as handle:
             handle.write(text)

@@ -240,3 +240,17 @@ def test_incomplete_logs_fail():
         handle.write("SIGNOFF ERROR records/rufion_blockers.toml: bench blockers failed\n")
     with pytest.raises(blockers.BlockersError, match="SIGNOFF ERROR"):
         blockers.read_log(path, "tt")
+
+
+def test_record_takes_the_commit_of_the_runs(tmp_path):
+    logs = tmp_path / "runs"
+    logs.mkdir()
+    body = ", ".join(f"{key}={value}" for key, value in FIGURES.items())
+    (logs / "tt.log").write_text(f"blockers tt: {body}\nNot a sign-off.\n")
+    output = tmp_path / "blockers.md"
+    assert blockers.main(["record", str(logs / "tt.log"), "--output", str(output)]) == 1
+    (logs / "commit.txt").write_text("abc1234\n")
+    assert blockers.main(["record", str(logs / "tt.log"), "--output", str(output)]) == 0
+    assert "| commit | abc1234 |" in output.read_text()
+    text = output.read_text()
+    assert "above 1600 means" in text

@@ -25,4 +25,4 @@ The figures come from transistors, extracted VDTAs and mirror bank, the rest sch
 | command | `make blockers` |
 | configuration | records/rufion_blockers.toml |
 | each corner | `signoff sim -j 1 --samples 0 records/rufion_blockers.toml blockers --corner CORNER --out build/blockers/CORNER` |
-| commit | bbbb11a with uncommitted changes |
+| commit | 7931dcb |

@@ -43,6 +43,10 @@ class ModelError(Exception):
     pass
 
 
+class NoPeak(ModelError):
+    pass
+
+
 # Netlist text
 
 def logical_lines(path):
@@ -564,9 +568,12 @@ def run_ngspice(deck_text, workdir, name):
 def response(path):
     try:
         table = read_table(path, ["vdb(out)"])
-        return bandpass_figures(first_column(table), table["vdb(out)"])
     except InputError as error:
         raise ModelError(str(error))
+    try:
+        return bandpass_figures(first_column(table), table["vdb(out)"])
+    except InputError as error:
+        raise NoPeak(f"{os.path.basename(path)}: {error}")
 
 
 def trim_code(output):
@@ -730,33 +737,49 @@ def record_path(args, kind):
     return os.path.join(args.records, f"model_{kind}_{corner}.csv")
 
 
+def code_response(header, netlist, workdir, code, frequency):
+    """Model response at one code, characterised again at the model's fc where the guess was far."""
+    for _ in range(2):
+        print(f"model: code {code}, characterising at {frequency / 1e6:.4g} MHz", flush=True)
+        bias, parameters = characterise(header, netlist, workdir, code, frequency,
+                                        name=f"characterise_{code}")
+        model = model_response(header, netlist, workdir, parameters, bias, code,
+                               name=f"model_ac_{code}")
+        close = abs(model["fc"] - frequency) < 0.03 * frequency
+        frequency = model["fc"]
+        if close:
+            break
+    return model, bias, parameters
+
+
 def command_codes(args):
     """fc and Q of the model over the 8 trim codes, each code characterised on its own."""
     header, netlist, workdir = environment()
     require_osdi()
     rows = []
+    failures = []
     frequency = 5e6
     for code in range(8):
-        # Characterise again at the model's fc where it lies far from the guess.
-        for attempt in range(2):
-            print(f"model: code {code}, characterising at {frequency / 1e6:.4g} MHz", flush=True)
-            bias, parameters = characterise(header, netlist, workdir, code, frequency,
-                                            name=f"characterise_{code}")
-            model = model_response(header, netlist, workdir, parameters, bias, code,
-                                   name=f"model_ac_{code}")
-            close = abs(model["fc"] - frequency) < 0.03 * frequency
-            frequency = model["fc"]
-            if close:
-                break
+        # Record a code whose model filter shows no bandpass peak, and go on with the next.
+        try:
+            model, bias, parameters = code_response(header, netlist, workdir, code, frequency)
+        except NoPeak as error:
+            print(f"model: code {code} gave no response figures: {error}", flush=True)
+            failures.append(f"# code {code}: no figures, {error}")
+            rows.append((code, math.nan, math.nan, math.nan, math.nan))
+            continue
         # guess the next code's fc from the last step
-        step = model["fc"] / rows[-1][1] / 1e6 if rows else 1.0
+        previous = [row[1] for row in rows if math.isfinite(row[1])]
+        step = model["fc"] / previous[-1] / 1e6 if previous else 1.0
         rows.append((code, model["fc"] / 1e6, model["q"], loop_product(parameters),
                      parameters["rufion_vdta_bq"]["z"]["gm"] * 1e6))
         frequency = model["fc"] * step
         print(f"code_{code}_fc_mhz = {model['fc'] / 1e6:.5g}")
         print(f"code_{code}_q = {model['q']:.5g}")
+    if len(failures) == len(rows):
+        raise ModelError("no code gave response figures")
     head = provenance(args) + ["# source: model, units characterised on the extracted VDTAs "
-                               "and mirror bank at each code, the rest schematic"]
+                               "and mirror bank at each code, the rest schematic"] + failures
     write_record(record_path(args, "codes"), head, ["code", "fc_mhz", "q", "loop_product", "gm5_us"],
                  rows)
 
@@ -890,9 +913,13 @@ def command_report(args):
                 continue
             head, columns, rows = read_record(path)
             index = [columns.index(name) for name in shown]
-            out += [f"{corner}, " + ", ".join(line for line in head if not line.startswith("corner")),
+            notes = [line for line in head if line.startswith("code ")]
+            head = [line for line in head if not line.startswith(("corner", "code "))]
+            out += [f"{corner}, " + ", ".join(head) + ("." if not notes else
+                    ". " + " ".join(f"At {note}." for note in notes)),
                     "", "| " + " | ".join(shown) + " |", "|" + "---|" * len(shown)]
-            out += ["| " + " | ".join(f"{row[i]:.4g}" for i in index) + " |" for row in rows]
+            out += ["| " + " | ".join(f"{row[i]:.4g}" if math.isfinite(row[i]) else "no peak"
+                                      for i in index) + " |" for row in rows]
             out.append("")
     os.makedirs(os.path.dirname(args.output), exist_ok=True)
     with open(args.output, "w") as handle:

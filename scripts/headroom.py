@@ -25,7 +25,8 @@ SETTLE_S = 2e-6
 TIMEOUT_S = 1800
 NGSPICE_ERRORS = re.compile(
     r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|"
-    r"no such (vector|variable)|undefined (parameter|variable)",
+    r"no such (vector|variable)|undefined (parameter|variable)|unknown (model|subckt)|"
+    r"could not find",
     re.I | re.M)
 
 

@@ -17,6 +17,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "spice"))
 from measure import InputError, bandpass_figures, first_column, read_table, thd  # noqa: E402
 from gen_vdta import CELLS  # noqa: E402
+from headroom import NGSPICE_ERRORS  # noqa: E402
 
 TOP = os.path.join(ROOT, "spice", "rufion.sp")
 TRIM_SEARCH = os.path.join(ROOT, "benches", "trim_search.inc")
@@ -32,11 +33,8 @@ RAMP_START_S = 2 * RAMP_EDGE_S + RAMP_S + 1e-6
 SWEEP_POINTS = 41
 LOW_HZ = 1e5
 TIMEOUT_S = 1800
-NGSPICE_ERRORS = re.compile(
-    r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|"
-    r"no such (vector|variable)|undefined (parameter|variable)|unknown (model|subckt)|"
-    r"could not find",
-    re.I | re.M)
+CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                "option numdgt=8"]
 
 
 class ModelError(Exception):
@@ -211,11 +209,7 @@ def characterisation_deck(header, netlist, code, frequency, listings):
             probes.append(f"e{tag}{source}#branch")
     lines += [
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        *CONTROL_HEAD,
         "",
         "* bias currents and vcm",
         "op",
@@ -468,11 +462,7 @@ def model_ac_deck(header, netlist, filter_path, code, listing):
         "rsrc src in 1k",
         "xdut in out trim0 trim1 trim2 vdd 0 rufion_model",
         "cload out 0 2p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        *CONTROL_HEAD,
         f"ac dec 400 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}",
         f"wrdata {listing} vdb(out)",
         ".endc",
@@ -496,11 +486,7 @@ def model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes, li
         "rsrc src in 1k",
         "xdut in out trim0 trim1 trim2 vdd 0 rufion_model",
         "cload out 0 2p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        *CONTROL_HEAD,
     ]
     for index, amplitude in enumerate(amplitudes):
         lines += [
@@ -529,11 +515,7 @@ def transistor_ac_deck(header, netlist, listing):
         "xdut in out trim0 trim1 trim2 vdd 0 rufion",
         "cload out 0 2p",
         search,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
+        *CONTROL_HEAD,
         f"ac dec 400 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}",
         f"wrdata {listing} vdb(out)",
         ".endc",

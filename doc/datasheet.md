@@ -52,7 +52,12 @@ CODES_TABLE
 
 The monitor signal carries the link's low-frequency content at the same input as the pilot. The table gives, for a 50 mVpp pilot at fc, the amplitude of a second tone that moves the pilot's output by 1 dB, measured on the transistors with the extracted core.
 
-BLOCKERS_TABLE
+| corner | trim code | fc (MHz) | pilot out (mVpp) | 200 kHz (mVpp) | 1 MHz (mVpp) | 20 MHz (mVpp) |
+|---|---|---|---|---|---|---|
+| tt | 4 | 4.725 | 42.5 | 362 | 353 | 315 |
+| ss_cold | 6 | 4.992 | 43.8 | 269 | 256 | 244 |
+
+Every limit is a compression of the pilot, and the tone is given at the source, in front of the 1 kohm source resistance. A tone of about 250 mVpp at any of the three frequencies is therefore the most that you should let reach the input at the slow, cold corner. These figures come from `make blockers` at commit 7931dcb (doc/records/blockers.md, which also gives the method), with the extracted VDTAs and mirror bank and the rest schematic. The ss_hot and ff_hot corners were not run.
 
 ## Typical curves
 
@@ -102,4 +107,13 @@ The model leaves out the units' output swing limits, their noise and their suppl
 
 ## Limitations
 
-LIMITATIONS
+The figures below are not met and stay listed in signoff/pending, each with the attempts that doc/design_notes.md records.
+
+| item | best figure | limit |
+|---|---|---|
+| saturation margin of every device over a signal period (schematic) | 44.9 mV at ss_hot | at least 50 mV |
+| vdd to vcm gain, 100 kHz to 20 MHz | -27.8 dB at ss_hot | at most -45 dB |
+| code 7 at 1.62 V and 105 C | headroom -86 to -107 mV, supply rejection 1.1 to 7.7 dB | the rows of the table above |
+| headroom at ff, -40 C, 1.98 V with R and C low | 2.6 mV | at least 50 mV |
+
+The supply rejection of the whole filter meets its row at every corner, but with 0.4 dB to spare at ss_hot, because vcm follows the supply there. Code 7 is never chosen by a part inside the simulated process corners (ss trims to code 6), but a part that needs it cannot run at 1.62 V and 105 C. The behavioural model leaves out swing limits, noise and supply coupling, as described above.

@@ -492,6 +492,7 @@ def model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes, li
         lines += [
             f"alter @vsig[sin] = [ 0.9 {amplitude / 2:.6g} {frequency:.6g} ]",
             f"tran {step:.6g} {(periods + settle) / frequency:.6g} {settle / frequency:.6g} {step:.6g}",
+            "linearize v(out)",
             f"wrdata {listing.format(index=index)} v(out)",
             "destroy all",
         ]

@@ -111,7 +111,9 @@ $(PLOT_RECORDS:%=record-%): record-%:
 clean:
 	rm -rf build tests/cases/*.txt
 
-# error budget of fc and Q, outside CI: corner runs two at a time, then the mismatch samples on two cores
+# error budget of fc and Q, outside CI: corner and code runs two at a time, then the mismatch samples on two cores
+# signoff sim exits 1 when a row is missed, which the forced codes 0 and 7 always do, so only a
+# higher code stops here and error_budget.py reads every figure it needs
 .PHONY: error-budget error-budget-runs
 BUDGET := build/budget
 BUDGET_CORNERS := tt ss_cold ss_hot ff_hot
@@ -127,14 +129,18 @@ error-budget-runs: model layout
 	    echo "schematic_$$corner signoff/rufion.toml ac --corner $$corner --schematic"; \
 	    echo "trim_point_$$corner signoff/rufion.toml ac --corner $$corner --schematic --at temp=27 --at vdd=1.8"; \
 	    echo "phase_$$corner records/rufion_model.toml model_phase --corner $$corner"; \
+	    echo "codes_$$corner signoff/rufion.toml ac --corner $$corner --schematic --at temp=27 --at vdd=1.8 --at trim_force=0,1,2,3,4,5,6,7"; \
 	  done; \
+	  echo "phase_fast_cold records/rufion_model.toml model_phase --corner ff_hot --at temp=-40"; \
 	  for crossing in $(BUDGET_CROSSINGS); do \
 	    echo "crossing_$$crossing crossings/rufion_crossings.toml ac --corner $$crossing"; \
 	  done; } | xargs -P 2 -L 1 sh -c \
 	  'name=$$0; command="$(BUDGET_SIM) $$* --out $(BUDGET)/$$name"; echo "== $$command"; \
-	   { echo "$$command"; $$command; } > $(BUDGET)/$$name.log 2>&1 || { echo "$$name failed, see $(BUDGET)/$$name.log"; exit 255; }'
+	   { echo "$$command"; $$command; } > $(BUDGET)/$$name.log 2>&1; code=$$?; \
+	   if [ $$code -gt 1 ]; then echo "$$name stopped with exit $$code, see $(BUDGET)/$$name.log"; exit 255; fi'
 	@command="signoff sim -j 2 signoff/rufion.toml ac --corner tt --out $(BUDGET)/mismatch_tt"; echo "== $$command"; \
-	  { echo "$$command"; $$command; } > $(BUDGET)/mismatch_tt.log 2>&1 || { echo "mismatch_tt failed, see $(BUDGET)/mismatch_tt.log"; exit 1; }
+	  { echo "$$command"; $$command; } > $(BUDGET)/mismatch_tt.log 2>&1; code=$$?; \
+	  if [ $$code -gt 1 ]; then echo "mismatch_tt stopped with exit $$code, see $(BUDGET)/mismatch_tt.log"; exit 1; fi
 
 error-budget: error-budget-runs
 	$(PYTHON) scripts/error_budget.py --runs $(BUDGET)

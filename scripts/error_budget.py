@@ -20,6 +20,8 @@ MISMATCH_CORNER = "tt"
 MISMATCH_SAMPLES = 30
 TARGETS = {"fc": 5.0, "q": 2.5}
 LINES = ("trim", "drift", "extraction")
+CODES = tuple(range(8))
+TRIM_POINT = {"temp": 27.0, "vdd": 1.8}
 
 # CI judges Q, and not fc, on the ff_hot corner taken to -40 C as well.
 FAST_COLD = ("ff_hot", (("temp", -40.0),))
@@ -92,6 +94,36 @@ def total_spread(corner_spread, sigma):
     return math.hypot(corner_spread, 6 * sigma)
 
 
+def code_step(values, target):
+    """The two codes whose fc straddles the target, and fc of the upper minus fc of the lower."""
+    codes = sorted(values)
+    if codes != list(CODES):
+        raise BudgetError(f"codes {codes}, expected {CODES[0]} to {CODES[-1]}")
+    steps = [values[code + 1] - values[code] for code in codes[:-1]]
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise BudgetError("fc does not move one way with the code: "
+                          + ", ".join(f"{code}: {values[code]:.4f}" for code in codes))
+    for code in codes[:-1]:
+        low, high = sorted((code, code + 1), key=lambda item: values[item])
+        if values[low] < target <= values[high]:
+            return low, high, values[high] - values[low]
+    raise BudgetError(f"no code step straddles {target:g}, fc runs from "
+                      f"{min(values.values()):.4f} to {max(values.values()):.4f}")
+
+
+def widest_step(steps):
+    """Corner of the largest code step, the name breaking a tie."""
+    if not steps:
+        raise BudgetError("no code steps")
+    return max(steps, key=lambda corner: (steps[corner][2], corner))
+
+
+def trim_total(band, drift_range, extraction_range, crossing_extra, within):
+    """Trim band and the ranges of the other lines in worst case, then mismatch within one code in root sum."""
+    worst = band + drift_range + extraction_range + crossing_extra
+    return worst, total_spread(worst, within)
+
+
 # Run folders
 
 def parse_point(name, corner):
@@ -100,13 +132,22 @@ def parse_point(name, corner):
         return ()
     if not name.startswith(corner + "_"):
         return None
-    fields = name[len(corner) + 1:].split("_")
-    if len(fields) % 2:
+
+    # A name such as trim_force holds underscores, so every field up to the next number is its name.
+    at, key = [], []
+    for field in name[len(corner) + 1:].split("_"):
+        try:
+            value = float(field)
+        except ValueError:
+            key.append(field)
+            continue
+        if not key or not all(key) or not math.isfinite(value):
+            return None
+        at.append(("_".join(key), value))
+        key = []
+    if key or not at or len({name for name, _ in at}) != len(at):
         return None
-    try:
-        return tuple(sorted((key, float(value)) for key, value in zip(fields[::2], fields[1::2])))
-    except ValueError:
-        return None
+    return tuple(sorted(at))
 
 
 def positive(values, name, where):
@@ -229,17 +270,42 @@ def only_point(runs, name, corner, bench):
     return next(iter(folders))
 
 
-def read_phase(runs, name, corner):
+def read_codes(runs, name, corner):
+    """fc, Q and code of every forced code at the trim point, keyed by code."""
+    command = run_command(runs, name)
+    run_dir = os.path.join(runs, name)
+    rows = read_values_csv(run_dir)
+    found = {}
+    for at, folder in point_folders(run_dir, "ac", corner).items():
+        keys = dict(at)
+        where = f"{name} {corner} {at}"
+        if set(keys) != set(TRIM_POINT) | {"trim_force"} or any(
+                not math.isclose(keys[key], value) for key, value in TRIM_POINT.items()):
+            raise BudgetError(f"{where}: not a forced code at 27 C and 1.80 V")
+        point = read_ac_point(folder, where)
+        if point["code"] != keys["trim_force"]:
+            raise BudgetError(f"{where}: trim_code {point['code']} against the forced code")
+        check_against_csv(rows, corner, at, point, where)
+        found[point["code"]] = point
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise BudgetError(f"{name}: no run of code {', '.join(str(code) for code in missing)}")
+    return command, found
+
+
+def read_phase(runs, name, corner, at=()):
     command = run_command(runs, name)
     folders = point_folders(os.path.join(runs, name), "model_phase", corner)
-    if () not in folders:
-        raise BudgetError(f"{name}: no model_phase point at {corner}")
-    values = scalars(os.path.join(folders[()], "command.log"))
-    where = f"{name} {corner}"
+    if at not in folders:
+        raise BudgetError(f"{name}: no model_phase point at {point_label(corner, at)}, "
+                          f"found {sorted(folders)}")
+    values = scalars(os.path.join(folders[at], "command.log"))
+    where = f"{name} {point_label(corner, at)}"
     figures = {key: positive(values, key, where)
                for key in ("transistor_fc_mhz", "transistor_q", "fc_mhz", "q",
-                           "no_phase_fc_mhz", "no_phase_q")}
-    figures.update({key: finite(values, key, where) for key in ("phase_fc_pct", "phase_q_pct")})
+                           "no_phase_fc_mhz", "no_phase_q", "ideal_fc_mhz", "ideal_q")}
+    figures.update({key: finite(values, key, where)
+                    for key in ("phase_fc_pct", "phase_q_pct", "residual_fc_pct", "residual_q_pct")})
     figures["code"] = trim_code(values, where)
     return command, figures
 
@@ -300,8 +366,8 @@ def point_label(corner, at):
 
 def read_runs(runs):
     report(f"reading the runs in {runs}")
-    commands = {kind: [] for kind in ("ac", "schematic", "trim_point", "phase", "crossing")}
-    data = {"commit": read_commit(runs), "points": {}, "phase": {}, "crossings": {}}
+    commands = {kind: [] for kind in ("ac", "schematic", "trim_point", "phase", "codes", "crossing")}
+    data = {"commit": read_commit(runs), "points": {}, "phase": {}, "codes": {}, "crossings": {}}
     judged = {corner: [()] for corner in CORNERS}
     judged[FAST_COLD[0]].append(FAST_COLD[1])
 
@@ -320,9 +386,14 @@ def read_runs(runs):
             data["points"][(corner, point)] = {"extracted": extracted[point],
                                                "schematic": schematic[point],
                                                "trim_point": trim_point[at]}
-        command, data["phase"][corner] = read_phase(runs, f"phase_{corner}", corner)
+        command, data["phase"][(corner, ())] = read_phase(runs, f"phase_{corner}", corner)
         commands["phase"].append(command)
+        command, data["codes"][corner] = read_codes(runs, f"codes_{corner}", corner)
+        commands["codes"].append(command)
         report(f"read {corner}")
+
+    fast_command, data["phase"][FAST_COLD] = read_phase(runs, "phase_fast_cold", *FAST_COLD)
+    report(f"read the model at {point_label(*FAST_COLD)}")
 
     for crossing in CROSSINGS:
         command, points = read_ac(runs, f"crossing_{crossing}", crossing, [()])
@@ -337,6 +408,7 @@ def read_runs(runs):
     data["forms"] = {kind: command_form(found, CROSSINGS if kind == "crossing" else CORNERS)
                      for kind, found in commands.items()}
     data["forms"]["mismatch"] = command
+    data["forms"]["phase_fast_cold"] = fast_command
     return data
 
 
@@ -381,6 +453,16 @@ def budget(data):
         }
     q = result["q"]
     q["signoff_agrees"] = math.isclose(q["sigma"] / q["mean"], data["q_mismatch"], rel_tol=1e-3)
+
+    fc = result["fc"]
+    fc["steps"] = {corner: code_step({code: point["fc"] for code, point in data["codes"][corner].items()},
+                                     fc["target"])
+                   for corner in CORNERS}
+    fc["widest"] = widest_step(fc["steps"])
+    fc["band"] = fc["steps"][fc["widest"]][2]
+    fc["trim_worst"], fc["trim_total"] = trim_total(
+        fc["band"], fc["line_ranges"]["drift"], fc["line_ranges"]["extraction"], fc["crossing_extra"],
+        fc["within"])
     return result
 
 
@@ -429,6 +511,79 @@ def split_table(result, unit):
     return out
 
 
+def outside_samples(data, figure):
+    """Samples outside the range of the CI points, and that range."""
+    ci_values = [data["points"][point]["extracted"][figure] for point in POINTS[figure]]
+    outside = [sample for sample in data["samples"]
+               if not min(ci_values) <= sample[figure] <= max(ci_values)]
+    return outside, (min(ci_values), max(ci_values))
+
+
+def outside_text(data, results, figure, unit):
+    outside, (low, high) = outside_samples(data, figure)
+    if not outside:
+        return ""
+    values = [sample[figure] for sample in outside]
+    text = (f" {len(outside)} of the {len(data['samples'])} samples lie outside the range of the CI "
+            f"points ({low:.4f} to {high:.4f}{unit}), at {min(values):.4f} to {max(values):.4f}{unit}.")
+    trimmed = data["points"][(MISMATCH_CORNER, ())]["extracted"]["code"]
+    moved = sorted({sample["code"] for sample in outside})
+    if trimmed in moved:
+        return text
+    text += (f" They are samples on code {', '.join(str(code) for code in moved)} instead of the code "
+             f"{trimmed} that {MISMATCH_CORNER} trims to without mismatch")
+    if figure != "fc":
+        return text + "."
+    straddling = set(results["fc"]["steps"][MISMATCH_CORNER][:2])
+    if set(moved) | {trimmed} <= straddling:
+        return text + ", and the trim band holds that code step."
+    return text + f", outside the code step that straddles {results['fc']['target']:g} MHz at {MISMATCH_CORNER}."
+
+
+def fc_closure(data, results):
+    fc = results["fc"]
+    low_code, high_code, _ = fc["steps"][fc["widest"]]
+    spare = fc["trim_total"] - fc["measured"]
+    text = (f"fc {'closes' if spare >= 0 else 'does not close'}. With the trim band in place of the "
+            f"nominal parts' trim-point line, the total is {fc['trim_total']:.4f} MHz against the measured "
+            f"{fc['measured']:.4f} MHz, "
+            + (f"with {spare:.4f} MHz to spare." if spare >= 0 else f"{-spare:.4f} MHz short.")
+            + f" The band is the step of {fc['band']:.4f} MHz between codes {low_code} and {high_code} at "
+            f"{fc['widest']}. The band, the ranges of temperature and supply "
+            f"({fc['line_ranges']['drift']:.4f} MHz) and of extraction ({fc['line_ranges']['extraction']:.4f} "
+            f"MHz) and the crossings outside ({fc['crossing_extra']:.4f} MHz) add up to a worst case of "
+            f"{fc['trim_worst']:.4f} MHz, to which 2 x 3 sigma within one code ({6 * fc['within']:.4f} MHz) "
+            "is added in root sum. The total is a bound. Only parts at opposite edges of their code steps "
+            "at two corners, with temperature, supply and extraction at their extremes at the same two "
+            "corners, would reach it.")
+    if fc["widest"] != MISMATCH_CORNER:
+        text += (f" The band comes from {fc['widest']}, where no run of this page moves a trimmed part "
+                 f"across its code step, because mismatch is drawn at {MISMATCH_CORNER} only. At "
+                 f"{MISMATCH_CORNER} the step is {fc['steps'][MISMATCH_CORNER][2]:.4f} MHz.")
+    gap = fc["measured"] - fc["total_within"]
+    if gap > 0:
+        text += (f" With the nominal parts' trim-point line in place of the band, the total would be "
+                 f"{fc['total_within']:.4f} MHz, {gap:.4f} MHz short.")
+    return text + outside_text(data, results, "fc", " MHz")
+
+
+def q_closure(data, results):
+    q = results["q"]
+    if len(q["groups"]) > 1 and q["sigma"] > 1.5 * q["within"]:
+        total, sigma, kind = q["total_within"], q["within"], "within one code"
+    else:
+        total, sigma, kind = q["total"], q["sigma"], "over all samples"
+    spare = total - q["measured"]
+    if spare >= 0:
+        text = (f"Q closes. The total of {total:.4f}, with the sigma {kind} ({sigma:.4f}), covers the "
+                f"{q['measured']:.4f} that the runs measure, with {spare:.4f} to spare, because the "
+                "mismatch samples are drawn at tt only and never at the extreme points.")
+    else:
+        text = (f"Q does not close. The total of {total:.4f}, with the sigma {kind} ({sigma:.4f}), falls "
+                f"{-spare:.4f} short of the {q['measured']:.4f} that the runs measure.")
+    return text + outside_text(data, results, "q", "")
+
+
 def open_items(data, results):
     """Plain sentences for every line that does not close, and for those that close only as a bound."""
     notes = []
@@ -443,66 +598,38 @@ def open_items(data, results):
             notes.append(f"At {point_label(*point)} the trim search chose code "
                          f"{runs['schematic']['code']} on the schematic and {runs['extracted']['code']} "
                          "on the extracted core, so the extraction line holds a code step.")
-    for corner, phase in data["phase"].items():
-        point = data["points"][(corner, ())]["extracted"]
-        if phase["code"] != point["code"]:
-            notes.append(f"At {corner} the model run trimmed to code {phase['code']}, "
-                         f"against {point['code']} in run 1.")
+    for corner in CORNERS:
+        trim_point = data["points"][(corner, ())]["trim_point"]
+        low_code, high_code, _ = results["fc"]["steps"][corner]
+        if trim_point["code"] not in (low_code, high_code):
+            notes.append(f"At {corner} the trim search chose code {trim_point['code']}, outside the step "
+                         f"between codes {low_code} and {high_code} that straddles 5 MHz in run 7.")
+        forced = data["codes"][corner][trim_point["code"]]
+        if not math.isclose(forced["fc"], trim_point["fc"], rel_tol=2e-4):
+            notes.append(f"At {corner} code {trim_point['code']} gives {forced['fc']:.4f} MHz when forced "
+                         f"(run 7) and {trim_point['fc']:.4f} MHz after the search (run 3).")
+    for point, phase in data["phase"].items():
+        extracted = data["points"][point]["extracted"]
+        if phase["code"] != extracted["code"]:
+            notes.append(f"At {point_label(*point)} the model run trimmed to code {phase['code']}, "
+                         f"against {extracted['code']} in run 1.")
         for figure, key in (("fc", "transistor_fc_mhz"), ("q", "transistor_q")):
-            if not math.isclose(phase[key], point[figure], rel_tol=2e-4):
-                notes.append(f"At {corner} the transistor figure {key} of run 4 reads {phase[key]:.5g} "
-                             f"against {point[figure]:.5g} in run 1.")
+            if not math.isclose(phase[key], extracted[figure], rel_tol=2e-4):
+                notes.append(f"At {point_label(*point)} the transistor figure {key} of run 4 reads "
+                             f"{phase[key]:.5g} against {extracted[figure]:.5g} in run 1.")
 
-    errors = {figure: max((abs(item[model] - item[transistor]) / item[transistor] * 100, corner)
-                          for corner, item in data["phase"].items())
+    errors = {figure: max((abs(item[model] - item[transistor]) / item[transistor] * 100, point_label(*point))
+                          for point, item in data["phase"].items())
               for figure, model, transistor in (("fc", "fc_mhz", "transistor_fc_mhz"),
                                                 ("q", "q", "transistor_q"))}
-    notes.append(f"The excess-phase line rests on the model, which misses the transistors by up to "
+    notes.append(f"The excess-phase figures rest on the model, which misses the transistors by up to "
                  f"{errors['fc'][0]:.2f} % in fc (at {errors['fc'][1]}) and {errors['q'][0]:.2f} % in Q "
-                 f"(at {errors['q'][1]}). The model was not run at ff_hot taken to -40 C, where Q is "
-                 "highest.")
+                 f"(at {errors['q'][1]}).")
     if not results["q"]["signoff_agrees"]:
         notes.append(f"Sigma over mean of Q from the samples is {results['q']['sigma'] / results['q']['mean']:.5f}, "
                      f"against {data['q_mismatch']:.5f} from signoff.")
-
-    for figure, name, unit in (("fc", "fc", " MHz"), ("q", "Q", "")):
-        result = results[figure]
-        ci_values = [data["points"][point]["extracted"][figure] for point in POINTS[figure]]
-        outside = [sample for sample in data["samples"]
-                   if not min(ci_values) <= sample[figure] <= max(ci_values)]
-        trimmed = data["points"][(MISMATCH_CORNER, ())]["extracted"]["code"]
-        codes = " and ".join(str(code) for code in sorted(result["groups"]))
-        if len(result["groups"]) > 1 and result["sigma"] > 1.5 * result["within"]:
-            text = (f"The mismatch samples fall on codes {codes}, so the sigma of {name} over all of them "
-                    f"({result['sigma']:.4f}{unit}) measures the code step rather than a spread about one "
-                    f"value. The total of {result['total']:.4f}{unit} that it gives "
-                    + ("covers" if result["total"] >= result["measured"] else "still falls short of")
-                    + f" the measured {result['measured']:.4f}{unit} for that reason only. With the sigma "
-                    f"within one code ({result['within']:.4f}{unit}) the total is "
-                    f"{result['total_within']:.4f}{unit}, which ")
-            gap = result["measured"] - result["total_within"]
-            text += (f"falls {gap:.4f}{unit} short of the measured spread." if gap > 0
-                     else "covers the measured spread.")
-        elif result["measured"] <= result["total"]:
-            text = (f"The total {name} spread of {result['total']:.4f}{unit} covers the "
-                    f"{result['measured']:.4f}{unit} that the runs measure, with "
-                    f"{result['total'] - result['measured']:.4f}{unit} to spare, because the mismatch "
-                    "samples are drawn at tt only and never at the extreme points.")
-        else:
-            text = (f"The total {name} spread of {result['total']:.4f}{unit} falls "
-                    f"{result['measured'] - result['total']:.4f}{unit} short of the "
-                    f"{result['measured']:.4f}{unit} that the runs measure.")
-        if outside:
-            values = [sample[figure] for sample in outside]
-            text += (f" {len(outside)} of the {len(data['samples'])} samples lie outside the range of the "
-                     f"CI points ({min(ci_values):.4f} to {max(ci_values):.4f}{unit}), at "
-                     f"{min(values):.4f} to {max(values):.4f}{unit}.")
-            moved = {sample["code"] for sample in outside}
-            if trimmed not in moved:
-                text += (f" They are samples on code {', '.join(str(code) for code in sorted(moved))} "
-                         f"instead of the code {trimmed} that {MISMATCH_CORNER} trims to without "
-                         "mismatch, and no line of the corners holds that code step.")
-        notes.append(text)
+    notes.append(fc_closure(data, results))
+    notes.append(q_closure(data, results))
     return notes
 
 
@@ -518,12 +645,39 @@ def mismatch_text(data, results):
             f"average, and on code {high_code} {high[1] - target:.3f} MHz above it. Without mismatch, "
             f"{MISMATCH_CORNER} trims to code {trimmed}, near the middle of a code step, so mismatch sends "
             f"{moved} of the {high[0] + low[0]} samples to the other code. fc then takes two values about "
-            "a code step apart.", ""]
+            "a code step apart, and its sigma over all samples measures that step rather than a spread "
+            "about one value. The fc budget therefore takes the sigma within one code and holds the code "
+            "step in the trim band.", ""]
+
+
+def codes_table(data, results):
+    fc = results["fc"]
+    out = ["| Code | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for code in CODES:
+        out.append(f"| {code} | " + " | ".join(plain(data["codes"][corner][code]["fc"]) for corner in CORNERS)
+                   + " |")
+    out.append("| Codes that straddle 5 MHz | " + " | ".join(
+        f"{fc['steps'][corner][0]}, {fc['steps'][corner][1]}" for corner in CORNERS) + " |")
+    out.append("| Code step S (MHz) | " + " | ".join(plain(fc["steps"][corner][2]) for corner in CORNERS)
+               + " |")
+    out.append("| Code chosen by the trim search (run 3) | " + " | ".join(
+        str(data["points"][(corner, ())]["trim_point"]["code"]) for corner in CORNERS) + " |")
+    return out
+
+
+def q_code_shift(data, results):
+    """Largest change of Q at the trim point across the code step that straddles 5 MHz."""
+    shifts = {corner: abs(data["codes"][corner][results["fc"]["steps"][corner][1]]["q"]
+                          - data["codes"][corner][results["fc"]["steps"][corner][0]]["q"])
+              for corner in CORNERS}
+    corner = max(shifts, key=lambda name: (shifts[name], name))
+    return corner, shifts[corner]
 
 
 def write_document(path, data, results):
     fc, q = results["fc"], results["q"]
     phase = data["phase"]
+    phase_points = [(corner, ()) for corner in CORNERS] + [FAST_COLD]
     commit = data["commit"]
     out = [
         "# Rufion error budget of fc and Q",
@@ -544,7 +698,7 @@ def write_document(path, data, results):
         "telescope, so they add up exactly to the deviation on the extracted core.",
         "",
         "- Trim point. fc on the schematic at 27 C and 1.80 V on the trimmed code (run 3), minus 5 MHz. "
-        "This is the trim resolution at the corner's process, R and C.",
+        "This is where the nominal part of the corner lands within its code step.",
         "- Temperature and supply. fc on the schematic at the corner (run 2), minus run 3.",
         "- Extraction. fc with the extracted VDTAs and mirror bank at the corner (run 1), minus run 2.",
         "",
@@ -561,11 +715,22 @@ def write_document(path, data, results):
         "those ranges is a worst-case bound, which is reached only if every line peaks at the same "
         "two points.",
         "",
+        "The trim-point line of a nominal part says only where that part happened to land. Run 7 forces "
+        "every code at the trim point on the schematic, and the code step S of a corner is fc of the "
+        "first code above 5 MHz minus fc of the last code below it. A trimmed part can sit anywhere "
+        "within about S/2 either side of 5 MHz at the trim point, whatever its mismatch, because "
+        "mismatch that moves its peak past the middle of the step makes the search pick the next code. "
+        "The fc total therefore takes the trim band S, the largest over the corners, in place of the "
+        "trim-point line, and adds the own ranges of the temperature and supply line and of the "
+        "extraction line and the crossings outside the CI points, all in worst case. Mismatch within "
+        "one code is then added in root sum as 2 x 3 sigma. The tables of the nominal parts below "
+        "keep their exact lines.",
+        "",
         "The excess phase of the units (run 4, from the model) is already inside the three lines and "
         "is not added again. The R and C crossings (run 5) add only what lies outside the range of the "
-        "CI points. Mismatch (run 6) can move each end of the range by 3 sigma, so 2 x 3 sigma is added "
-        "in root sum to the spread of the CI points and crossings to give the total spread. That total "
-        "is compared with the range of every figure of runs 1, 5 and 6 together.",
+        "CI points. For Q, mismatch (run 6) can move each end of the range by 3 sigma, so 2 x 3 sigma "
+        "is added in root sum to the spread of the CI points and crossings to give the total spread. "
+        "Each total is compared with the range of every figure of runs 1, 5 and 6 together.",
         "",
         "## Centre frequency",
         "",
@@ -574,33 +739,60 @@ def write_document(path, data, results):
     out += ["", f"The worst-case spread of fc lies between {point_label(*fc['high'])} and "
             f"{point_label(*fc['low'])}, and splits as follows.", ""]
     out += split_table(fc, " (MHz)")
-    out += ["", "## Quality factor", ""]
+
+    low_code, high_code, _ = fc["steps"][fc["widest"]]
+    out += ["", "## Trim resolution", "",
+            "Run 7 forces each code on the schematic at 27 C and 1.80 V, on the corner's process, R "
+            "and C. The table gives fc in MHz.", ""]
+    out += codes_table(data, results)
+    out += ["", f"The widest step that straddles 5 MHz is {fc['band']:.4f} MHz, between codes {low_code} "
+            f"and {high_code} at {fc['widest']}, and it is the trim band of the fc total.", ""]
+
+    out += ["## Quality factor", ""]
     out += line_table(data, "q", q, "")
     out += ["", f"The worst-case spread of Q lies between {point_label(*q['high'])} and "
             f"{point_label(*q['low'])}, and splits as follows.", ""]
     out += split_table(q, "")
+    shift_corner, shift = q_code_shift(data, results)
+    out += ["", f"The code step that straddles 5 MHz moves Q by at most {shift:.4f} at the trim point "
+            f"(at {shift_corner}, run 7). The sigma of Q over all mismatch samples holds that shift for the "
+            "samples that change code.", ""]
 
-    out += ["", "## Excess phase", "",
+    out += ["## Excess phase", "",
             "The Verilog-A model (run 4) takes its units from a characterisation of the extracted VDTAs "
-            "and mirror bank at each corner, with the leads, passives and buffer from the kit. Its filter "
+            "and mirror bank at each point, with the leads, passives and buffer from the kit. Its filter "
             "is simulated once with the units' poles and once with every pole moved far above the band. "
             "The Q leads stay in both, so the difference is what the units' own lag adds to Q and fc on "
-            "top of the leads, which were sized with that lag present. These figures come from the model, and its agreement with the transistors of the "
-            "same run is given beside them.", "",
-            "| Corner | fc shift from excess phase (%) | Q shift from excess phase (%) | "
-            "Model fc against transistors (%) | Model Q against transistors (%) | Q without excess phase |",
+            "top of the leads, which were sized with that lag present. These figures come from the "
+            "model, and its agreement with the transistors of the same run is given beside them.", "",
+            "| Point | fc shift from excess phase (%) | Q shift from excess phase (%) | "
+            "Q without excess phase | Model fc against transistors (%) | Model Q against transistors (%) |",
             "|---|---|---|---|---|---|"]
-    for corner in CORNERS:
-        item = phase[corner]
+    for point in phase_points:
+        item = phase[point]
         fc_error = (item["fc_mhz"] - item["transistor_fc_mhz"]) / item["transistor_fc_mhz"] * 100
         q_error = (item["q"] - item["transistor_q"]) / item["transistor_q"] * 100
-        out.append(f"| {corner} | {item['phase_fc_pct']:+.2f} | {item['phase_q_pct']:+.2f} | "
-                   f"{fc_error:+.2f} | {q_error:+.2f} | {item['no_phase_q']:.4f} |")
-    q_shift = {corner: phase[corner]["phase_q_pct"] for corner in CORNERS}
+        out.append(f"| {point_label(*point)} | {item['phase_fc_pct']:+.2f} | {item['phase_q_pct']:+.2f} | "
+                   f"{item['no_phase_q']:.4f} | {fc_error:+.2f} | {q_error:+.2f} |")
+    q_shift = {point_label(*point): phase[point]["phase_q_pct"] for point in phase_points}
     top, bottom = extremes(q_shift)
     out += ["", f"The excess phase raises Q by {q_shift[bottom]:.1f} % at {bottom} to "
             f"{q_shift[top]:.1f} % at {top}. That difference of {q_shift[top] - q_shift[bottom]:.1f} % "
-            "of Q is part of the three lines above.", ""]
+            "of Q is part of the three lines above.", "",
+            "A third simulation also shorts the Q leads, which gives the filter that ideal units would "
+            "make. The residual is the model, with its excess phase and leads, against that ideal filter, "
+            "so it is the net of the units' lag and of the leads that were sized against it.", "",
+            "| Point | Ideal fc (MHz) | Ideal Q | Residual in fc (%) | Residual in Q (%) |",
+            "|---|---|---|---|---|"]
+    for point in phase_points:
+        item = phase[point]
+        out.append(f"| {point_label(*point)} | {item['ideal_fc_mhz']:.4f} | {item['ideal_q']:.4f} | "
+                   f"{item['residual_fc_pct']:+.2f} | {item['residual_q_pct']:+.2f} |")
+    residual = {figure: [phase[point][f"residual_{figure}_pct"] for point in phase_points]
+                for figure in ("fc", "q")}
+    out += ["", f"Against ideal units the model's fc lies {min(residual['fc']):+.2f} % to "
+            f"{max(residual['fc']):+.2f} % off and its Q {min(residual['q']):+.2f} % to "
+            f"{max(residual['q']):+.2f} % off over the five points.", ""]
 
     out += ["## R and C against the transistors", "",
             "The crossings take R and C to both ends at typical process, and to the end opposite the "
@@ -636,21 +828,31 @@ def write_document(path, data, results):
     out += [""] + mismatch_text(data, results)
 
     out += ["## Total spread", "",
-            "| Line | fc (MHz) | Q |", "|---|---|---|",
-            f"| Worst-case spread over the CI points (run 1) | {plain(fc['spread'])} | {plain(q['spread'])} |",
-            f"| R and C crossings outside it (run 5) | {plain(fc['crossing_extra'])} | "
-            f"{plain(q['crossing_extra'])} |",
-            f"| Mismatch, 2 x 3 sigma over all samples (run 6) | {plain(6 * fc['sigma'])} | "
-            f"{plain(6 * q['sigma'])} |",
-            f"| Total, root sum | {plain(fc['total'])} | {plain(q['total'])} |",
-            f"| Mismatch, 2 x 3 sigma within one code (run 6) | {plain(6 * fc['within'])} | "
-            f"{plain(6 * q['within'])} |",
-            f"| Total with sigma within one code, root sum | {plain(fc['total_within'])} | "
-            f"{plain(q['total_within'])} |",
-            f"| Measured over runs 1, 5 and 6 together | {plain(fc['measured'])} | {plain(q['measured'])} |",
+            "| fc line | fc (MHz) | Added as |", "|---|---|---|",
+            f"| Trim band, widest code step at the trim point ({fc['widest']}, run 7) | {plain(fc['band'])} "
+            "| worst case |",
+            f"| Temperature and supply, own range over the CI points (runs 2 and 3) | "
+            f"{plain(fc['line_ranges']['drift'])} | worst case |",
+            f"| Extraction, own range over the CI points (runs 1 and 2) | "
+            f"{plain(fc['line_ranges']['extraction'])} | worst case |",
+            f"| R and C crossings outside the CI points (run 5) | {plain(fc['crossing_extra'])} | worst case |",
+            f"| Worst-case sum | {plain(fc['trim_worst'])} | |",
+            f"| Mismatch, 2 x 3 sigma within one code (run 6) | {plain(6 * fc['within'])} | root sum |",
+            f"| Total | {plain(fc['trim_total'])} | |",
+            f"| Measured over runs 1, 5 and 6 together | {plain(fc['measured'])} | |",
             f"| Lowest and highest of those runs | {plain(fc['measured_range'][0])} to "
-            f"{plain(fc['measured_range'][1])} | {plain(q['measured_range'][0])} to "
-            f"{plain(q['measured_range'][1])} |",
+            f"{plain(fc['measured_range'][1])} | |",
+            "",
+            "| Q line | Q | Added as |", "|---|---|---|",
+            f"| Worst-case spread over the CI points (run 1) | {plain(q['spread'])} | worst case |",
+            f"| R and C crossings outside it (run 5) | {plain(q['crossing_extra'])} | worst case |",
+            f"| Mismatch, 2 x 3 sigma over all samples (run 6) | {plain(6 * q['sigma'])} | root sum |",
+            f"| Total | {plain(q['total'])} | |",
+            f"| Mismatch, 2 x 3 sigma within one code (run 6) | {plain(6 * q['within'])} | root sum |",
+            f"| Total with sigma within one code | {plain(q['total_within'])} | |",
+            f"| Measured over runs 1, 5 and 6 together | {plain(q['measured'])} | |",
+            f"| Lowest and highest of those runs | {plain(q['measured_range'][0])} to "
+            f"{plain(q['measured_range'][1])} | |",
             "", "## Closure", ""]
     out += [f"- {note}" for note in open_items(data, results)]
 
@@ -663,16 +865,18 @@ def write_document(path, data, results):
             ("2", "schematic", "schematic of every block"),
             ("3", "trim_point", "schematic of every block"),
             ("4", "phase", "model, with its units characterised on the extracted VDTAs and mirror bank"),
+            ("4", "phase_fast_cold", "as run 4, at ff_hot taken to -40 C"),
             ("5", "crossing", "as run 1"),
-            ("6", "mismatch", "as run 1")]
+            ("6", "mismatch", "as run 1"),
+            ("7", "codes", "schematic of every block")]
     for label, kind, netlist in runs:
         out.append(f"| {label} | {netlist} | `{data['forms'][kind]}` | {commit} |")
-    out += ["", "Run 3 gives --at once for each name, because one --at sets one name and its commas "
-            "make a sweep. Runs 1, 2 and 5 also hold the corner taken to -40 C, from the fast-cold row, "
-            "and only ff_hot's is used. CI's own `signoff run` was not made for this page, nor mismatch "
-            "away from tt, the model at ff_hot taken to -40 C, or the other crossings of the crossings "
+    out += ["", "Runs 3 and 7 give --at once for each name, because one --at sets one name and its commas "
+            "make a sweep. A forced code skips the trim search. Runs 1, 2 and 5 also hold the corner taken "
+            "to -40 C, from the fast-cold row, and only ff_hot's is used. CI's own `signoff run` was not "
+            "made for this page, nor mismatch away from tt, or the other crossings of the crossings "
             "configuration. You can make the runs and this page again with `make error-budget`, which "
-            "makes runs 1 to 5 two at a time and then run 6 alone.", ""]
+            "makes runs 1 to 5 and 7 two at a time and then run 6 alone.", ""]
 
     with open(path, "w") as handle:
         handle.write("\n".join(out))

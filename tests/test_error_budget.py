@@ -1,5 +1,6 @@
 """Error budget arithmetic and its run readers"""
 
+import math
 import os
 import shutil
 import sys
@@ -36,6 +37,46 @@ def write_ac_run(runs, name, corner, fc="4.7253", q="2.4123", code="4", csv_fc=N
                      f"centre_frequency,{corner},{csv_fc or fc},MHz,schematic\n"
                      f"quality_factor,{corner},{q},,schematic\n"
                      f"trim_code,{corner},{code}.0,,schematic\n")
+
+
+def write_codes_run(runs, name, corner, values, codes=None):
+    """A run of forced codes at the trim point, one point folder for each code."""
+    with open(os.path.join(runs, f"{name}.log"), "w") as handle:
+        handle.write(f"signoff sim -j 1 --samples 0 signoff/rufion.toml ac --corner {corner} --schematic "
+                     "--at temp=27 --at vdd=1.8 --at trim_force=0,1,2,3,4,5,6,7 "
+                     f"--out build/budget/{name}\n")
+    rows = ["row,where,value,unit,netlist"]
+    for forced, fc in values.items():
+        code = forced if codes is None else codes[forced]
+        point = os.path.join(runs, name, "spec", "ac", f"{corner}_temp_27.0_trim_force_{forced}.0_vdd_1.8")
+        os.makedirs(point)
+        with open(os.path.join(point, "post.log"), "w") as handle:
+            handle.write(f"fc_mhz = {fc}\nq = 2.2315\n")
+        with open(os.path.join(point, "run.log"), "w") as handle:
+            handle.write(f"forcing trim code {code}, search skipped\ntrim_code = {code}\n")
+        rows.append(f"centre_frequency,{corner} temp=27.0 trim_force={forced}.0 vdd=1.8,{fc},MHz,schematic")
+    with open(os.path.join(runs, name, "spec", "values.csv"), "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+def write_phase_run(runs, name, corner, folder, drop=None):
+    """A model_phase run with the figures that scripts/model.py prints."""
+    with open(os.path.join(runs, f"{name}.log"), "w") as handle:
+        handle.write(f"signoff sim -j 1 --samples 0 records/rufion_model.toml model_phase --corner {corner} "
+                     f"--out build/budget/{name}\n")
+    figures = {"trim_code": "2", "transistor_fc_mhz": "4.7897", "transistor_q": "2.6673",
+               "fc_mhz": "4.775", "q": "2.685", "no_phase_fc_mhz": "4.672", "no_phase_q": "1.99",
+               "phase_fc_pct": "2.2", "phase_q_pct": "34.9", "ideal_fc_mhz": "4.75", "ideal_q": "3.03",
+               "residual_fc_pct": "0.53", "residual_q_pct": "-11.4"}
+    figures.pop(drop, None)
+    point = os.path.join(runs, name, "spec", "model_phase", folder)
+    os.makedirs(point)
+    with open(os.path.join(point, "command.log"), "w") as handle:
+        handle.write("model: trim code 2\n" + "".join(f"{key} = {value}\n" for key, value in figures.items()))
+
+
+# fc of the forced codes at tt, 27 C and 1.80 V
+TT_CODES = {0: 3.3679, 1: 3.6336, 2: 3.9514, 3: 4.3255, 4: 4.7979, 5: 5.3776, 6: 6.1626, 7: 7.2669}
 
 
 # Arithmetic
@@ -75,6 +116,51 @@ def test_crossings_count_only_past_the_corners():
 def test_mismatch_enters_at_both_ends():
     assert error_budget.total_spread(0.4, 0.0) == pytest.approx(0.4)
     assert error_budget.total_spread(0.3, 0.4 / 6) == pytest.approx(0.5)
+
+
+def test_code_step_straddles_the_target():
+    print("finding the code step across 5 MHz, codes rising and falling")
+    assert error_budget.code_step(TT_CODES, 5.0) == (4, 5, pytest.approx(0.5797))
+    falling = {code: TT_CODES[7 - code] for code in TT_CODES}
+    assert error_budget.code_step(falling, 5.0) == (3, 2, pytest.approx(0.5797))
+    backward = dict(reversed(list(TT_CODES.items())))
+    assert error_budget.code_step(backward, 5.0) == error_budget.code_step(TT_CODES, 5.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"drop": 3},
+    {"swap": (4, 5)},
+    {"scale": 2.0},
+])
+def test_a_bad_code_sweep_fails(change):
+    print(f"finding the code step with {change}")
+    values = dict(TT_CODES)
+    if "drop" in change:
+        del values[change["drop"]]
+    if "swap" in change:
+        first, second = change["swap"]
+        values[first], values[second] = values[second], values[first]
+    if "scale" in change:
+        values = {code: value * change["scale"] for code, value in values.items()}
+    with pytest.raises(error_budget.BudgetError):
+        error_budget.code_step(values, 5.0)
+
+
+def test_widest_step_does_not_depend_on_order():
+    print("picking the widest code step from two orders")
+    steps = {"tt": (4, 5, 0.5797), "ss_cold": (5, 6, 0.61), "ss_hot": (5, 6, 0.61), "ff_hot": (2, 3, 0.42)}
+    forward = error_budget.widest_step(steps)
+    backward = error_budget.widest_step(dict(reversed(list(steps.items()))))
+    assert forward == backward == "ss_hot"
+    with pytest.raises(error_budget.BudgetError):
+        error_budget.widest_step({})
+
+
+def test_trim_band_adds_in_worst_case():
+    print("adding the trim band, the other lines and mismatch within one code")
+    worst, total = error_budget.trim_total(0.58, 0.40, 0.02, 0.0, 0.1 / 6)
+    assert worst == pytest.approx(1.0)
+    assert total == pytest.approx(math.hypot(1.0, 0.1))
 
 
 # Readers
@@ -124,8 +210,60 @@ def test_a_missing_figure_fails():
         error_budget.read_ac(runs, "ac_tt", "tt", [()])
 
 
+def test_forced_codes_are_read():
+    print("reading a synthetic run of forced codes")
+    runs = fresh_runs("codes")
+    write_codes_run(runs, "codes_tt", "tt", TT_CODES)
+    command, points = error_budget.read_codes(runs, "codes_tt", "tt")
+    assert "trim_force=0,1,2,3,4,5,6,7" in command
+    assert sorted(points) == list(range(8))
+    assert points[5]["fc"] == 5.3776
+
+
+def test_a_missing_code_fails():
+    print("reading a run of forced codes without code 3")
+    runs = fresh_runs("missing_code")
+    write_codes_run(runs, "codes_tt", "tt", {code: fc for code, fc in TT_CODES.items() if code != 3})
+    with pytest.raises(error_budget.BudgetError, match="no run of code 3"):
+        error_budget.read_codes(runs, "codes_tt", "tt")
+
+
+def test_a_code_that_was_not_forced_fails():
+    print("reading a run whose code 6 reports code 5")
+    runs = fresh_runs("unforced_code")
+    write_codes_run(runs, "codes_tt", "tt", TT_CODES, codes={**{code: code for code in TT_CODES}, 6: 5})
+    with pytest.raises(error_budget.BudgetError, match="forced code"):
+        error_budget.read_codes(runs, "codes_tt", "tt")
+
+
+def test_model_phase_is_read_at_a_point():
+    print("reading model_phase at ff_hot taken to -40 C")
+    runs = fresh_runs("phase")
+    write_phase_run(runs, "phase_fast_cold", "ff_hot", "ff_hot_temp_-40.0")
+    command, figures = error_budget.read_phase(runs, "phase_fast_cold", *error_budget.FAST_COLD)
+    assert "model_phase" in command
+    assert figures["ideal_q"] == 3.03
+    assert figures["residual_q_pct"] == -11.4
+    assert figures["code"] == 2
+    with pytest.raises(error_budget.BudgetError, match="no model_phase point"):
+        error_budget.read_phase(runs, "phase_fast_cold", "ff_hot")
+
+
+def test_a_model_phase_without_residual_fails():
+    runs = fresh_runs("phase_residual")
+    write_phase_run(runs, "phase_tt", "tt", "tt", drop="residual_fc_pct")
+    with pytest.raises(error_budget.BudgetError, match="no residual_fc_pct"):
+        error_budget.read_phase(runs, "phase_tt", "tt")
+
+
 def test_point_folders_are_told_apart():
     assert error_budget.parse_point("ss_cold", "ss_cold") == ()
+    assert error_budget.parse_point("tt_temp_27.0_trim_force_4.0_vdd_1.8", "tt") == (
+        ("temp", 27.0), ("trim_force", 4.0), ("vdd", 1.8))
+    assert error_budget.parse_point("tt_trim_force_4.0_temp_27.0", "tt") == (
+        ("temp", 27.0), ("trim_force", 4.0))
+    assert error_budget.parse_point("tt_trim_force", "tt") is None
+    assert error_budget.parse_point("tt_4.0", "tt") is None
     assert error_budget.parse_point("ss_cold_temp_-40", "ss_cold") == (("temp", -40.0),)
     assert error_budget.parse_point("tt_temp_27.0_vdd_1.8", "tt") == (("temp", 27.0), ("vdd", 1.8))
     assert error_budget.parse_point("tt_sample_12", "tt") == (("sample", 12.0),)

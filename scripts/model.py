@@ -30,7 +30,8 @@ LARGE_SIGNAL_V = 0.6
 RAMP_S = 100e-6
 RAMP_EDGE_S = 1e-6
 RAMP_START_S = 2 * RAMP_EDGE_S + RAMP_S + 1e-6
-SWEEP_POINTS = 41
+SWEEP_POINTS = 121
+FIT_V = 0.1
 LOW_HZ = 1e5
 TIMEOUT_S = 1800
 CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -279,31 +280,29 @@ def one_pole(transfer, frequency, where):
 
 
 def large_signal(table, probe, sign, gm, where):
-    """Overdrive of the tanh curve, slope gm at balance, that fits the swept current best."""
+    """Overdrive of the tanh curve whose third-order term matches the unit's near balance."""
     sweep = first_column(table)
     current = sign * table[probe.lower()]
-    current = current - np.interp(0.0, sweep, current)
-    middle = len(sweep) // 2
-    slope = (current[middle + 1] - current[middle - 1]) / (sweep[middle + 1] - sweep[middle - 1])
-    if current[-1] <= current[0] or slope <= 0:
+    if current[-1] <= current[0]:
         raise ModelError(f"{where}: the large-signal curve does not rise")
 
-    # The top codes clip one side on the fold current first, so fit the whole sweep.
-    def misfit(vov):
-        return float(np.sum((current - gm * vov * np.tanh(sweep / vov)) ** 2))
+    # Fit the odd part, because THD at the signal levels of the filter follows the cubic term.
+    # The units clip on the fold current at about 0.13 V, which tanh cannot follow as well.
+    odd = (current - current[::-1]) / 2
+    near = (sweep > 0) & (sweep <= FIT_V * (1 + 1e-9))
+    if np.count_nonzero(near) < 4:
+        raise ModelError(f"{where}: {np.count_nonzero(near)} points within {FIT_V:g} V")
+    basis = np.vstack([sweep[near], sweep[near] ** 3, sweep[near] ** 5]).T
+    linear, cubic, _ = np.linalg.lstsq(basis, odd[near], rcond=None)[0]
+    if linear <= 0 or cubic >= 0:
+        raise ModelError(f"{where}: the curve does not bend like a pair near balance")
+    return math.sqrt(linear / (-3 * cubic))
 
-    grid = np.geomspace(0.02, 3.0, 400)
-    best = int(np.argmin([misfit(vov) for vov in grid]))
-    if best in (0, len(grid) - 1):
-        raise ModelError(f"{where}: no overdrive from 0.02 to 3 V fits the curve")
-    low, high = grid[best - 1], grid[best + 1]
-    for _ in range(60):
-        left, right = low + (high - low) * 0.382, low + (high - low) * 0.618
-        if misfit(left) < misfit(right):
-            high = right
-        else:
-            low = left
-    return (low + high) / 2
+
+def full_scale(table, probe, sign):
+    """Largest current that the unit gives either way over the sweep."""
+    current = sign * table[probe.lower()]
+    return (float(np.max(current)) - float(np.min(current))) / 2
 
 
 def sweep_window(ramps, drive, start):
@@ -346,7 +345,8 @@ def unit_parameters(values, tables, frequency):
         cout_z = y_z.imag / omega - len(x_units) * (cdiff + ccm)
         vov_z = large_signal(tables["diff"], f"e{tag}z#branch", 1, gm_z, f"{cell} Z")
         result = {"z": {"gm": gm_z, "fp": fp_z, "cdiff": cdiff, "ccm": ccm, "cout": cout_z,
-                        "gout": g_z, "vov": vov_z}}
+                        "gout": g_z, "vov": vov_z,
+                        "clip": full_scale(tables["diff"], f"e{tag}z#branch", 1)}}
 
         # X units from the z drive, outputs from the x drive
         for port, sign in (("xn", -1), ("xp", 1)):
@@ -358,11 +358,12 @@ def unit_parameters(values, tables, frequency):
             y_x = -admittance(values, "x", probe)
             g_x = -admittance(values, "x", probe, "low").real
             vov_x = large_signal(tables["z"], probe, sign, gm_x, f"{cell} {port}")
+            clip_x = full_scale(tables["z"], probe, sign)
             count = len(sharing)
             for unit in sharing:
                 result[unit[0]] = {"gm": gm_x / count, "fp": fp_x, "cdiff": cdiff, "ccm": ccm,
                                    "cout": y_x.imag / omega / count, "gout": g_x / count,
-                                   "vov": vov_x}
+                                   "vov": vov_x, "clip": clip_x / count}
         for name, unit in result.items():
             if min(unit["cout"], unit["gout"], unit["cdiff"], unit["ccm"]) < 0:
                 raise ModelError(f"{cell} unit {name}: negative capacitance or conductance {unit}")
@@ -626,6 +627,7 @@ def print_parameters(parameters, bias):
     for cell, units in parameters.items():
         for name, unit in units.items():
             print(f"{cell} {name}: gm {unit['gm'] * 1e6:.4g} uS, vov {unit['vov'] * 1e3:.4g} mV, "
+                  f"clips at {unit['clip'] * 1e6:.4g} uA, "
                   f"gout {unit['gout'] * 1e6:.4g} uS, cdiff {unit['cdiff'] * 1e15:.4g} fF, "
                   f"ccm {unit['ccm'] * 1e15:.4g} fF, "
                   f"cout {unit['cout'] * 1e15:.4g} fF, fp {unit['fp'] / 1e6:.4g} MHz", flush=True)

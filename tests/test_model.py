@@ -32,20 +32,20 @@ def test_one_pole_rejects_a_lead_and_a_sign_error():
 # large-signal fit
 
 def sweep_table(current):
-    sweep = np.linspace(-model.LARGE_SIGNAL_V, model.LARGE_SIGNAL_V, 41)
+    sweep = np.linspace(-model.LARGE_SIGNAL_V, model.LARGE_SIGNAL_V, model.SWEEP_POINTS)
     return {"v-sweep": sweep, "probe": current(sweep)}
 
 
 def test_large_signal_recovers_overdrive():
-    gm, vov = 350e-6, 0.12
-    table = sweep_table(lambda v: gm * vov * np.tanh(v / vov))
-    assert model.large_signal(table, "probe", 1, gm, "test") == pytest.approx(vov, rel=1e-6)
+    for vov in (0.15, 0.35):
+        table = sweep_table(lambda v: 350e-6 * vov * np.tanh(v / vov))
+        assert model.large_signal(table, "probe", 1, 350e-6, "test") == pytest.approx(vov, rel=0.02)
 
 
 def test_large_signal_takes_the_sign():
-    gm, vov = 350e-6, 0.12
+    gm, vov = 350e-6, 0.2
     table = sweep_table(lambda v: -gm * vov * np.tanh(v / vov))
-    assert model.large_signal(table, "probe", -1, gm, "test") == pytest.approx(vov, rel=1e-6)
+    assert model.large_signal(table, "probe", -1, gm, "test") == pytest.approx(vov, rel=0.02)
     with pytest.raises(model.ModelError):
         model.large_signal(table, "probe", 1, gm, "test")
 
@@ -60,7 +60,8 @@ def test_large_signal_fits_a_curve_clipped_on_one_side():
     gm, vov = 350e-6, 0.3
     table = sweep_table(lambda v: np.minimum(gm * vov * np.tanh(v / vov), 0.8 * gm * vov))
     found = model.large_signal(table, "probe", 1, gm, "clipped")
-    assert 0.2 < found < 0.3
+    assert found == pytest.approx(vov, rel=0.03)
+    assert model.full_scale(table, "probe", 1) == pytest.approx((0.8 + np.tanh(2)) / 2 * gm * vov, rel=1e-3)
 
 
 # echoed values

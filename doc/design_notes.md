@@ -65,12 +65,12 @@ The circuit fault swaps the inputs of VDTA I in the top level, so it feeds back 
 
 ### Verilog-A model
 
-The model bench characterises every VDTA on its own mirror output with the reference and mirror bank at the trimmed code, holds each port at vcm through an E source, and fits one unit model per unit (gm, a pole for the excess phase at the transistors' fc, output conductance at 100 kHz, capacitances at fc, and the tanh overdrive fitted by least squares to a slow ramp of the differential input to 0.6 V either way).
+The model bench characterises every VDTA on its own mirror output with the reference and mirror bank at the trimmed code, holds each port at vcm through an E source, and fits one unit model per unit (gm, a pole for the excess phase at the transistors' fc, output conductance at 100 kHz, capacitances at fc, and the tanh overdrive from the cubic term of a slow ramp of the differential input, fitted within 0.1 V of balance).
 
 - The first fit gave every unit one capacitance from each input to ground. The Z unit's output capacitance then came out at -142 fF, because a gate driven alone with the other gate held sees about half of the pair's gate capacitance, since the tail follows. The unit now has a capacitance across the pair and one from each gate, taken from a differential and a common-mode drive, and the output capacitances come out at 120 to 150 fF.
 - With vcm as an ideal source in the model filter, the model read Q 2.34 against 2.41 on the transistors and a passband gain 0.6 dB low at tt, with fc within 0.55 %. The X units' gates couple about 1.4 pF of signal into vcm, whose 33 pF bypass and 31 kohm output resistance let it follow the signal by a few per cent, and that ripple reaches every X unit's input. vcm is now a source behind its measured output resistance with its measured capacitance, and the model reads Q 2.43 against 2.41 and fc within 0.26 %.
 - A DC sweep of the E-source drives took about a second a point in the kit's HSPICE compatibility mode, which signoff sets, and the characterisation took 100 s against 17 s outside it. The sweeps are now slow ramps in one transient, and the characterisation takes about 22 s.
-- The first records over the trim codes stopped at codes 6 and 7, where the overdrive reaches 250 mV and a 0.4 V sweep left the units short of full scale. With a 0.6 V ramp, code 7 at ss_hot and ff_hot still stopped, because the unit's output clips on the fold current near 120 uA on one side while the other side keeps rising. The overdrive is now the least-squares fit over the whole ramp instead of the full scale at its ends.
+- The first records over the trim codes stopped at codes 6 and 7, where the overdrive reaches 250 mV and a 0.4 V sweep left the units short of full scale. With a 0.6 V ramp, code 7 at ss_hot and ff_hot still stopped, because the unit's output clips on the fold current near 120 uA on one side while the other side keeps rising. A least-squares fit over the whole ramp then gave an overdrive near 160 mV at tt, and the model read 0.32 % THD at 50 mVpp against 0.087 % on the transistors (H3 0.23 against 0.07 %). The unit is nearly linear up to about 0.12 V and then clips on the fold current near 48 to 62 uA, which no single tanh follows at both ends. The overdrive now matches the cubic term within 0.1 V of balance (about 360 mV), and the model reads about 0.12 % at 50 mVpp (H2 0.10, H3 0.05 %) in a one-off run at tt. Above about 200 mVpp at the input the model does not clip as hard as the units, so its THD there is low.
 - A check that characterised the model units themselves returned every parameter within 0.1 % except the Z units' output capacitance (6 to 8 %, about 10 fF) and the overdrive (1 %) with the first, end-point fit of the overdrive. This check was run once from a scratch script and is not part of the tests.
 
 ### Planted model fault

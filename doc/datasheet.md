@@ -44,9 +44,20 @@ The trim corrects the process, R and C spread of fc at one temperature. Trim eve
 2. For each code from 0 to 7, sweep a small sine (50 mVpp or less) at the input from 2 to 12 MHz and note the frequency of the largest output.
 3. Choose the code whose peak lies nearest to 5 MHz, and hold it on trim0 to trim2 from then on.
 
-The codes step fc by 8 to 12 % each, so the chosen code leaves fc within about 5 % of 5 MHz at the trim point. After trimming, fc moves with temperature and supply as the table above shows. On a part within the process corners the chosen code lies between 1 and 6, and the trim_code row checks that at every corner. A part that asks for code 0 or 7 is outside the corners that were simulated, and at code 7 with 1.62 V and 105 C the circuit does not keep its headroom (see Limitations).
+The codes step fc by about 8 % at the bottom of the range and up to 18 % at the top, so the chosen code leaves fc within about 6 % of 5 MHz at the trim point (9 % on the slow process, where the step near 5 MHz is widest). After trimming, fc moves with temperature and supply as the table above shows. On a part within the process corners the chosen code lies between 1 and 6, and the trim_code row checks that at every corner. A part that asks for code 0 or 7 is outside the corners that were simulated, and at code 7 with 1.62 V and 105 C the circuit does not keep its headroom (see Limitations).
 
-CODES_TABLE
+The table gives fc in MHz at every code, from the Verilog-A model with its units characterised on the extracted VDTAs and mirror bank at each code and corner (`make model-codes`, commit 9be2bfe, doc/records/model.md). Each corner is at its own temperature and supply, not at the trim point. At code 7 the ss_hot and ff_hot corners show no bandpass peak, because the units run out of headroom at that current.
+
+| code | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0 | 3.31 | 2.66 | 2.58 | 4.11 |
+| 1 | 3.57 | 2.88 | 2.78 | 4.41 |
+| 2 | 3.88 | 3.14 | 3.02 | 4.77 |
+| 3 | 4.25 | 3.46 | 3.29 | 5.20 |
+| 4 | 4.71 | 3.85 | 3.64 | 5.74 |
+| 5 | 5.28 | 4.34 | 4.05 | 6.44 |
+| 6 | 6.05 | 4.98 | 4.58 | 7.41 |
+| 7 | 7.13 | 5.86 | no peak | no peak |
 
 ## Out-of-band tones
 

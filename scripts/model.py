@@ -23,6 +23,7 @@ TOP = os.path.join(ROOT, "spice", "rufion.sp")
 TRIM_SEARCH = os.path.join(ROOT, "benches", "trim_search.inc")
 OSDI = os.path.join(ROOT, "build", "model", "rufion_unit.osdi")
 MODULE = "rufion_unit"
+RECORD_INPUTS = ("spice", "benches", "layout", "model", "signoff", "records", "scripts")
 BIAS_CELLS = ("rufion_ref", "rufion_mirrors")
 SWEEP_START_HZ = 1e5
 SWEEP_STOP_HZ = 1e8
@@ -698,8 +699,9 @@ def command_bench(args):
 def provenance(args):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # Only the sources that a record simulates count, so an edited document does not mark it.
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            *RECORD_INPUTS], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     return [f"# command: {args.record_command}",
             f"# commit: {commit}{' with uncommitted changes' if dirty else ''}",

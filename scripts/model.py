@@ -23,7 +23,8 @@ TOP = os.path.join(ROOT, "spice", "rufion.sp")
 TRIM_SEARCH = os.path.join(ROOT, "benches", "trim_search.inc")
 OSDI = os.path.join(ROOT, "build", "model", "rufion_unit.osdi")
 MODULE = "rufion_unit"
-RECORD_INPUTS = ("spice", "benches", "layout", "model", "signoff", "records", "scripts")
+RECORD_INPUTS = ("spice", "benches", "layout", "model", "signoff", "records", "scripts",
+                 ":(exclude)signoff/pending")
 BIAS_CELLS = ("rufion_ref", "rufion_mirrors")
 SWEEP_START_HZ = 1e5
 SWEEP_STOP_HZ = 1e8

@@ -114,7 +114,7 @@ scripts/model.py characterises every unit of the three drawn VDTAs at a corner, 
 |---|---|---|---|---|---|
 MODEL_TABLE
 
-The model leaves out the units' output swing limits, their noise and their supply coupling, so use it for fc, Q, linearity of the input pair and the loop product, and the transistors for noise, supply rejection and headroom. Three records are made with it, outside CI, by `make model-codes`, `make model-thd` and `make model-loop` (all three with `make records`), and doc/records/model.md holds their tables. At 50 mVpp the model's THD reads 0.11, 0.14, 0.057 and 0.095 % at tt, ss_cold, ss_hot and ff_hot (`make model-thd`, commit 9b7d2d5), against the transistors' figures in the table above. Its units clip more softly than the transistor units above about 0.13 V of differential input, so above about 200 mVpp at the input its THD is low. Q against the loop product, set through k1, rises from 1.61 at 0.3 to 3.11 at 0.6 at tt, and near one half each 1 % of loop product moves Q by about 1 %.
+The model leaves out the units' output swing limits, their noise and their supply coupling, so use it for fc, Q, linearity of the input pair and the loop product, and the transistors for noise, supply rejection and headroom. Three records are made with it, outside CI, by `make model-codes`, `make model-thd` and `make model-loop` (all three with `make records`), and doc/records/model.md holds their tables. At 50 mVpp the model's THD reads 0.11, 0.14, 0.057 and 0.095 % at tt, ss_cold, ss_hot and ff_hot (`make model-thd`, commit ba9de71), against the transistors' figures in the table above. Its units clip more softly than the transistor units above about 0.13 V of differential input, so above about 200 mVpp at the input its THD is low. Q against the loop product, set through k1, rises from 1.61 at 0.3 to 3.11 at 0.6 at tt (`make model-loop`, commit 003990e), and near one half each 1 % of loop product moves Q by about 1 %.
 
 ## Limitations
 

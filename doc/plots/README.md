@@ -1,6 +1,6 @@
 # Rufion plots
 
-These plots were drawn by `make plots` at commit f005d65. The target records every run below with `signoff sim` into build/records/, and scripts/plots.py draws the plots from those records, so you can redraw them with the same command. Transistor plots simulate the extracted netlists of the three VDTAs and the mirror bank, with the reference, the buffer and the top level as schematic. The corners are those of the sign-off, and the trim code is chosen by the trim search at 27 C and 1.80 V unless a plot says that it is forced. Every run keeps its deck (run.sp) and log (run.log) in its folder.
+These plots were drawn by `make plots` at commit ba9de71 with uncommitted changes. The target records every run below with `signoff sim` into build/records/, and scripts/plots.py draws the plots from those records, so you can redraw them with the same command. Transistor plots simulate the extracted netlists of the three VDTAs and the mirror bank, with the reference, the buffer and the top level as schematic. The corners are those of the sign-off, and the trim code is chosen by the trim search at 27 C and 1.80 V unless a plot says that it is forced. Every run keeps its deck (run.sp) and log (run.log) in its folder.
 
 ## Response over the trim codes
 
@@ -68,9 +68,15 @@ The run was recorded with this command:
 signoff sim -j 1 --samples 0 records/rufion_plots.toml startup_trace --corner tt --at ramp=1u,10u,100u --out build/records/startup_trace_tt
 ```
 
+## THD against amplitude
+
+![THD against amplitude](thd_model.png)
+
+THD at out against the input amplitude, from the Verilog-A model at tt, ss_cold, ss_hot, ff_hot.
+
 ## Layout
 
-The drawn cells are shown from their GDS, written by Magic (`make layout`) and drawn with KLayout by `make pictures` (scripts/layout_png.py) in the same run at commit f005d65.
+The drawn cells are shown from their GDS, written by Magic (`make layout`) and drawn with KLayout by `make pictures` (scripts/layout_png.py) in the same run at commit ba9de71 with uncommitted changes.
 
 ![rufion_vdta_bq](../rufion_vdta_bq.png)
 
@@ -79,9 +85,3 @@ The drawn cells are shown from their GDS, written by Magic (`make layout`) and d
 ![rufion_vdta_k2](../rufion_vdta_k2.png)
 
 ![rufion_mirrors](../rufion_mirrors.png)
-
-## Not drawn
-
-These plots could not be drawn in this run, so no picture is kept:
-
-- THD against amplitude (thd_model.png): no model THD record, build/records/model_thd_CORNER.csv is missing for every corner (tt, ss_cold, ss_hot, ff_hot). It is written from the Verilog-A model, not by make plots

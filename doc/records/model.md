@@ -58,7 +58,7 @@ ff_hot, command: make model-codes, commit: 9be2bfe, made: 2026-12-25, source: mo
 
 ## THD against input amplitude at fc
 
-tt, command: make model-thd, commit: ea6f4fd with uncommitted changes, made: 2026-12-25, source: model at trim code 4, fc 4.7133 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
+tt, command: make model-thd, commit: ba9de71, made: 2026-12-25, source: model at trim code 4, fc 4.7133 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
 
 | amplitude_mvpp | thd_pct |
 |---|---|
@@ -71,7 +71,7 @@ tt, command: make model-thd, commit: ea6f4fd with uncommitted changes, made: 202
 | 300 | 1.33 |
 | 400 | 1.953 |
 
-ss_cold, command: make model-thd, commit: ea6f4fd with uncommitted changes, made: 2026-12-25, source: model at trim code 6, fc 4.9821 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
+ss_cold, command: make model-thd, commit: ba9de71, made: 2026-12-25, source: model at trim code 6, fc 4.9821 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
 
 | amplitude_mvpp | thd_pct |
 |---|---|
@@ -84,7 +84,7 @@ ss_cold, command: make model-thd, commit: ea6f4fd with uncommitted changes, made
 | 300 | 1.69 |
 | 400 | 2.401 |
 
-ss_hot, command: make model-thd, commit: ea6f4fd with uncommitted changes, made: 2026-12-25, source: model at trim code 6, fc 4.5811 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
+ss_hot, command: make model-thd, commit: ba9de71, made: 2026-12-25, source: model at trim code 6, fc 4.5811 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
 
 | amplitude_mvpp | thd_pct |
 |---|---|
@@ -97,7 +97,7 @@ ss_hot, command: make model-thd, commit: ea6f4fd with uncommitted changes, made:
 | 300 | 0.4851 |
 | 400 | 0.753 |
 
-ff_hot, command: make model-thd, commit: ea6f4fd with uncommitted changes, made: 2026-12-25, source: model at trim code 2, fc 4.7747 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
+ff_hot, command: make model-thd, commit: ba9de71, made: 2026-12-25, source: model at trim code 2, fc 4.7747 MHz, units characterised on the extracted VDTAs and mirror bank, buffer, leads and passives from the kit.
 
 | amplitude_mvpp | thd_pct |
 |---|---|

@@ -3,9 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module rufion_unit(inp, inn, out, ref);
-    inout inp, inn, out, ref;
-    electrical inp, inn, out, ref;
+module rufion_unit(inp, inn, out, cm, ref);
+    inout inp, inn, out, cm, ref;
+    electrical inp, inn, out, cm, ref;
     electrical lag;
 
     parameter real gm = 200e-6 from (0:inf);
@@ -28,9 +28,12 @@ module rufion_unit(inp, inn, out, ref);
         I(lag) <+ V(lag) - ipair;
         I(lag) <+ ddt(V(lag)) / (`M_TWO_PI * fp);
 
-        // output current, conductance and capacitance
+        // output current, capacitance, and conductance to the common mode
+        // The conductance returns to cm, where the X- loop holds the output, so a large gout
+        // does not pull the output off vcm and overdrive the next unit's tanh.
         I(ref, out) <+ V(lag);
-        I(out, ref) <+ gout * V(out, ref) + ddt(cout * V(out, ref));
+        I(out, ref) <+ ddt(cout * V(out, ref));
+        I(out, cm) <+ gout * V(out, cm);
 
         // input capacitance, across the pair and from each gate
         I(inp, inn) <+ ddt(cdiff * V(inp, inn));

@@ -21,13 +21,12 @@ from headroom import NGSPICE_ERRORS  # noqa: E402
 
 TOP = os.path.join(ROOT, "spice", "rufion.sp")
 TRIM_SEARCH = os.path.join(ROOT, "benches", "trim_search.inc")
+AC_BENCH = os.path.join(ROOT, "benches", "ac.sp")
 OSDI = os.path.join(ROOT, "build", "model", "rufion_unit.osdi")
 MODULE = "rufion_unit"
 RECORD_INPUTS = ("spice", "benches", "layout", "model", "signoff", "records", "scripts",
                  ":(exclude)signoff/pending")
 BIAS_CELLS = ("rufion_ref", "rufion_mirrors")
-SWEEP_START_HZ = 1e5
-SWEEP_STOP_HZ = 1e8
 LARGE_SIGNAL_V = 0.6
 RAMP_S = 100e-6
 RAMP_EDGE_S = 1e-6
@@ -386,7 +385,7 @@ def model_cells(parameters, k1_scale=1.0):
             unit = dict(parameters[cell][name])
             if cell == "rufion_vdta_k1" and dest == "z":
                 unit["gm"] *= k1_scale
-            lines.append(f"n{name} {inp} {inn} {dest} vss {cell}_{name}")
+            lines.append(f"n{name} {inp} {inn} {dest} vcm vss {cell}_{name}")
             lines.append(f".model {cell}_{name} {MODULE} gm={unit['gm']:.6g} vov={unit['vov']:.6g} "
                          f"gout={unit['gout']:.6g} cdiff={unit['cdiff']:.6g} ccm={unit['ccm']:.6g} "
                          f"cout={unit['cout']:.6g} "
@@ -454,24 +453,28 @@ def bench_top(header, netlist, code, include):
     ]
 
 
-def model_ac_deck(header, netlist, filter_path, code, listing):
-    return "\n".join([
-        "Rufion model filter response",
-        ".control",
-        f"pre_osdi {OSDI}",
-        ".endc",
-        *bench_top(header, netlist, code, [f".include {filter_path}"]),
-        "vsig src 0 dc 0.9 ac 1",
-        "rsrc src in 1k",
-        "xdut in out trim0 trim1 trim2 vdd 0 rufion_model",
-        "cload out 0 2p",
-        *CONTROL_HEAD,
-        f"ac dec 400 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}",
-        f"wrdata {listing} vdb(out)",
-        ".endc",
-        ".end",
-        "",
-    ])
+def ac_bench(header, netlist, includes, cell, listing, search):
+    """benches/ac.sp with the cells, the DUT cell and the listing of this run, so both filters
+    see the same source, load and sweep."""
+    with open(AC_BENCH) as handle:
+        text = handle.read()
+    swaps = [(".include ../spice/rufion.sp",
+              "\n".join(f".include {path}" for path in (header, netlist, *includes))),
+             (".include trim_search.inc", f".include {TRIM_SEARCH}" if search else ""),
+             ("xdut in out trim0 trim1 trim2 vdd 0 rufion\n",
+              f"xdut in out trim0 trim1 trim2 vdd 0 {cell}\n"),
+             ("wrdata ac.txt vdb(out)", f"wrdata {listing} vdb(out)")]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise ModelError(f"{AC_BENCH}: expected one {old.strip()!r}")
+        text = text.replace(old, new)
+    return text
+
+
+def model_ac_deck(header, netlist, filter_path, listing):
+    return "\n".join(["Rufion model filter response", ".control", f"pre_osdi {OSDI}", ".endc",
+                      *ac_bench(header, netlist, [filter_path], "rufion_model", listing,
+                                False).splitlines()[1:], ""])
 
 
 def model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes, listing):
@@ -504,28 +507,7 @@ def model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes, li
 
 
 def transistor_ac_deck(header, netlist, listing):
-    with open(TRIM_SEARCH) as handle:
-        search = handle.read()
-    return "\n".join([
-        "Rufion transistor response for the model comparison",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {TOP}",
-        "vsupply vdd 0 dc {vdd}",
-        *["rt0h trim0 vdd 1e9", "rt0l trim0 0 1", "rt1h trim1 vdd 1e9", "rt1l trim1 0 1",
-          "rt2h trim2 vdd 1e9", "rt2l trim2 0 1"],
-        "vsig src 0 dc 0.9 ac 1",
-        "rsrc src in 1k",
-        "xdut in out trim0 trim1 trim2 vdd 0 rufion",
-        "cload out 0 2p",
-        search,
-        *CONTROL_HEAD,
-        f"ac dec 400 {SWEEP_START_HZ:g} {SWEEP_STOP_HZ:g}",
-        f"wrdata {listing} vdb(out)",
-        ".endc",
-        ".end",
-        "",
-    ])
+    return ac_bench(header, netlist, [TOP], "rufion", listing, True)
 
 
 # Runs
@@ -617,7 +599,7 @@ def model_response(header, netlist, workdir, parameters, bias, code, name="model
                    leads=True):
     filter_path = write_filter(workdir, parameters, bias, f"{name}_filter.sp", k1_scale, leads)
     listing = f"{name}.txt"
-    run_ngspice(model_ac_deck(header, netlist, filter_path, code, listing), workdir, name)
+    run_ngspice(model_ac_deck(header, netlist, filter_path, listing), workdir, name)
     return response(os.path.join(workdir, listing))
 
 

@@ -2,7 +2,6 @@
 """Rufion datasheet plots"""
 
 import argparse
-import csv
 import io
 import os
 import re
@@ -18,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from model import ModelError, read_record  # noqa: E402
 from measure import (InputError, bandpass_figures, first_column, integrated_noise,  # noqa: E402
                      magnitude_db, read_scalars, read_table, ring_ratio)
 
@@ -127,29 +127,16 @@ class Records:
 
 
 def read_model_thd(path):
-    """Amplitude (mVpp) and THD (%) columns of a model record, '#' lines being comments."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: file not found")
-    with open(path) as handle:
-        lines = [line for line in handle.read().splitlines()
-                 if line.strip() and not line.lstrip().startswith("#")]
-    if not lines:
-        raise InputError(f"{path}: no header line")
-    rows = list(csv.reader(io.StringIO("\n".join(lines))))
-    header = [name.strip() for name in rows[0]]
-    if header != MODEL_THD_COLUMNS:
-        raise InputError(f"{path}: header {','.join(header)!r}, expected {','.join(MODEL_THD_COLUMNS)!r}")
-    if len(rows) < 3:
+    """Amplitude (mVpp) and THD (%) columns of a model record."""
+    try:
+        _, columns, rows = read_record(path)
+    except ModelError as error:
+        raise InputError(str(error))
+    if columns != MODEL_THD_COLUMNS:
+        raise InputError(f"{path}: header {','.join(columns)!r}, expected {','.join(MODEL_THD_COLUMNS)!r}")
+    if len(rows) < 2:
         raise InputError(f"{path}: fewer than two data rows")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 2:
-            raise InputError(f"{path}: data row {number - 1}: {len(row)} fields, expected 2")
-        try:
-            values.append([float(field) for field in row])
-        except ValueError:
-            raise InputError(f"{path}: data row {number - 1}: not a number: {','.join(row)!r}")
-    data = np.array(values)
+    data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise InputError(f"{path}: holds nan or inf")
     if np.any(data[:, 0] <= 0) or np.any(data[:, 1] < 0):

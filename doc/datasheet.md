@@ -68,7 +68,7 @@ The trim corrects the process, R and C spread of fc at one temperature. Trim eve
 
 The codes step fc by about 8 % at the bottom of the range and up to 18 % at the top, so the chosen code leaves fc within about 6 % of 5 MHz at the trim point (9 % on the slow process, where the step near 5 MHz is widest). After trimming, fc moves with temperature and supply as the table above shows. On a part within the process corners the chosen code lies between 1 and 6, and the trim_code row checks that at every corner. A part that asks for code 0 or 7 is outside the corners that were simulated, and at code 7 with 1.62 V and 105 C the circuit does not keep its headroom (see Limitations).
 
-The table gives fc in MHz at every code, from the Verilog-A model with its units characterised on the extracted VDTAs and mirror bank at each code and corner (`make model-codes`, commit 9be2bfe, doc/records/model.md). Each corner is at its own temperature and supply, not at the trim point. At code 7 the ss_hot and ff_hot corners show no bandpass peak, because the units run out of headroom at that current.
+The table gives fc in MHz at every code, from the Verilog-A model with its units characterised on the extracted VDTAs and mirror bank at each code and corner (`make model-codes`, commit 9be2bfe, doc/records/model.md). Each corner is at its own temperature and supply, not at the trim point. At code 7 the model shows no bandpass peak at ss_hot and ff_hot, because the units lose their headroom there and the model is not valid. The transistors still peak at ss_hot on code 7, but with every headroom and rejection row lost (see Limitations).
 
 | code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

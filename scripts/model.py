@@ -32,7 +32,6 @@ RAMP_S = 100e-6
 RAMP_EDGE_S = 1e-6
 RAMP_START_S = 2 * RAMP_EDGE_S + RAMP_S + 1e-6
 SWEEP_POINTS = 121
-FIT_V = 0.1
 LOW_HZ = 1e5
 TIMEOUT_S = 1800
 CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -45,6 +44,10 @@ class ModelError(Exception):
 
 class NoPeak(ModelError):
     pass
+
+
+class Unfit(ModelError):
+    """A unit whose measured curves break the model's premises."""
 
 
 # Netlist text
@@ -275,29 +278,35 @@ def one_pole(transfer, frequency, where):
     """gm and pole frequency of a one-pole transconductance that matches transfer at frequency."""
     lag = -math.atan2(transfer.imag, transfer.real)
     if not 0 < lag < math.pi / 4:
-        raise ModelError(f"{where}: lag of {math.degrees(lag):.3g} degrees at {frequency:.4g} Hz "
+        raise Unfit(f"{where}: lag of {math.degrees(lag):.3g} degrees at {frequency:.4g} Hz "
                          f"is not a small excess phase")
     return abs(transfer) / math.cos(lag), frequency / math.tan(lag)
 
 
 def large_signal(table, probe, sign, gm, where):
-    """Overdrive of the tanh curve whose third-order term matches the unit's near balance."""
+    """Overdrive of the tanh curve whose third-order term matches the unit's below its clip."""
     sweep = first_column(table)
     current = sign * table[probe.lower()]
     if current[-1] <= current[0]:
-        raise ModelError(f"{where}: the large-signal curve does not rise")
+        raise Unfit(f"{where}: the large-signal curve does not rise")
+    middle = len(sweep) // 2
+    centre = current[middle + 1] - current[middle - 1]
+    ends = min(current[1] - current[0], current[-1] - current[-2]) * 2
+    if ends > 0.2 * centre:
+        raise Unfit(f"{where}: the unit clips on neither side within {LARGE_SIGNAL_V:g} V")
 
-    # Fit the odd part, because THD at the signal levels of the filter follows the cubic term.
-    # The units clip on the fold current at about 0.13 V, which tanh cannot follow as well.
+    # The units clip on the fold current at a knee of full scale over gm. Fit the odd part's cubic
+    # term within half the knee, since THD at the filter's signal levels follows it, and take the
+    # knee itself where the unit stays straight up to its clip.
+    knee = full_scale(table, probe, sign) / gm
     odd = (current - current[::-1]) / 2
-    near = (sweep > 0) & (sweep <= FIT_V * (1 + 1e-9))
-    if np.count_nonzero(near) < 4:
-        raise ModelError(f"{where}: {np.count_nonzero(near)} points within {FIT_V:g} V")
-    basis = np.vstack([sweep[near], sweep[near] ** 3, sweep[near] ** 5]).T
-    linear, cubic, _ = np.linalg.lstsq(basis, odd[near], rcond=None)[0]
-    if linear <= 0 or cubic >= 0:
-        raise ModelError(f"{where}: the curve does not bend like a pair near balance")
-    return math.sqrt(linear / (-3 * cubic))
+    near = (sweep > 0) & (sweep <= 0.5 * knee)
+    if np.count_nonzero(near) >= 4:
+        basis = np.vstack([sweep[near], sweep[near] ** 3, sweep[near] ** 5]).T
+        linear, cubic, _ = np.linalg.lstsq(basis, odd[near], rcond=None)[0]
+        if linear > 0 and cubic * (0.5 * knee) ** 2 < -1e-3 * linear:
+            return max(math.sqrt(linear / (-3 * cubic)), knee)
+    return knee
 
 
 def full_scale(table, probe, sign):
@@ -367,7 +376,7 @@ def unit_parameters(values, tables, frequency):
                                    "vov": vov_x, "clip": clip_x / count}
         for name, unit in result.items():
             if min(unit["cout"], unit["gout"], unit["cdiff"], unit["ccm"]) < 0:
-                raise ModelError(f"{cell} unit {name}: negative capacitance or conductance {unit}")
+                raise Unfit(f"{cell} unit {name}: negative capacitance or conductance {unit}")
         cells[cell] = result
     return cells
 
@@ -730,10 +739,10 @@ def command_codes(args):
     failures = []
     frequency = 5e6
     for code in range(8):
-        # Record a code whose model filter shows no bandpass peak, and go on with the next.
+        # Record a code whose units the model cannot fit or whose filter shows no peak, and go on.
         try:
             model, bias, parameters = code_response(header, netlist, workdir, code, frequency)
-        except NoPeak as error:
+        except (NoPeak, Unfit) as error:
             print(f"model: code {code} gave no response figures: {error}", flush=True)
             failures.append(f"# code {code}: no figures, {error}")
             rows.append((code, math.nan, math.nan, math.nan, math.nan))

@@ -170,3 +170,9 @@ def test_sweep_window_fails_on_a_window_off_the_ramp():
     ramps = ramp_table(model.RAMP_EDGE_S, 2 * model.RAMP_EDGE_S + model.RAMP_S)
     with pytest.raises(model.ModelError):
         model.sweep_window(ramps, "v(dsweep)", model.RAMP_START_S + model.RAMP_EDGE_S)
+
+
+def test_large_signal_takes_the_knee_of_a_straight_unit():
+    gm = 350e-6
+    table = sweep_table(lambda v: gm * np.clip(v, -0.1, 0.1))
+    assert model.large_signal(table, "probe", 1, gm, "knee") == pytest.approx(0.1, rel=1e-6)

@@ -68,13 +68,13 @@ The trim corrects the process, R and C spread of fc at one temperature. Trim eve
 
 The codes step fc by about 8 % at the bottom of the range and up to 18 % at the top, so the chosen code leaves fc within about 6 % of 5 MHz at the trim point (9 % on the slow process, where the step near 5 MHz is widest). After trimming, fc moves with temperature and supply as the table above shows. On a part within the process corners the chosen code lies between 1 and 6, and the trim_code row checks that at every corner. A part that asks for code 0 or 7 is outside the corners that were simulated, and at code 7 with 1.62 V and 105 C the circuit does not keep its headroom (see Limitations).
 
-The table gives fc in MHz at every code, from the Verilog-A model with its units characterised on the extracted VDTAs and mirror bank at each code and corner (`make model-codes`, commit 9be2bfe, doc/records/model.md). Each corner is at its own temperature and supply, not at the trim point. At code 7 the model shows no bandpass peak at ss_hot and ff_hot, because the units lose their headroom there and the model is not valid. The transistors still peak at ss_hot on code 7, but with every headroom and rejection row lost (see Limitations).
+The table gives fc in MHz at every code, from the Verilog-A model with its units characterised on the extracted VDTAs and mirror bank at each code and corner (`make model-codes`, commit c7fb3e5, doc/records/model.md). Each corner is at its own temperature and supply, not at the trim point. At code 7 the model gives no figures at ss_hot and ff_hot, because there the units no longer clip like a pair within 0.6 V and the model cannot be fitted. The transistors still peak at ss_hot on code 7, but with every headroom and rejection row lost (see Limitations).
 
 | code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | 0 | 3.31 | 2.66 | 2.58 | 4.11 |
-| 1 | 3.57 | 2.88 | 2.78 | 4.41 |
-| 2 | 3.88 | 3.14 | 3.02 | 4.77 |
+| 1 | 3.57 | 2.88 | 2.78 | 4.42 |
+| 2 | 3.88 | 3.14 | 3.02 | 4.78 |
 | 3 | 4.25 | 3.46 | 3.29 | 5.20 |
 | 4 | 4.71 | 3.85 | 3.64 | 5.74 |
 | 5 | 5.28 | 4.34 | 4.05 | 6.44 |
@@ -139,7 +139,7 @@ scripts/model.py characterises every unit of the three drawn VDTAs at a corner, 
 | ss_hot | 4.591 | 4.581 | 0.22 | 2.283 | 2.300 |
 | ff_hot | 4.790 | 4.775 | 0.31 | 2.387 | 2.404 |
 
-The model leaves out the units' output swing limits, their noise and their supply coupling, so use it for fc, Q, linearity of the input pair and the loop product, and the transistors for noise, supply rejection and headroom. Three records are made with it, outside CI, by `make model-codes`, `make model-thd` and `make model-loop` (all three with `make records`), and doc/records/model.md holds their tables. At 50 mVpp the model's THD reads 0.11, 0.14, 0.057 and 0.095 % at tt, ss_cold, ss_hot and ff_hot (`make model-thd`, commit ba9de71), against the transistors' figures in the table above. The transistor units clip on the fold current above about 0.13 V of differential input, earlier and harder than the model's tanh, whose overdrive is fitted to the cubic term near balance. The model's THD above about 200 mVpp at the input is therefore likely to read low, and that range was not compared with the transistors. Q against the loop product, set through k1, rises from 1.61 at 0.3 to 3.11 at 0.6 at tt (`make model-loop`, commit 003990e), and near one half each 1 % of loop product moves Q by about 1 %.
+The model leaves out the units' output swing limits, their noise and their supply coupling, so use it for fc, Q, linearity of the input pair and the loop product, and the transistors for noise, supply rejection and headroom. Three records are made with it, outside CI, by `make model-codes`, `make model-thd` and `make model-loop` (all three with `make records`), and doc/records/model.md holds their tables. At 50 mVpp the model's THD reads 0.095, 0.11, 0.046 and 0.089 % at tt, ss_cold, ss_hot and ff_hot (`make model-thd`, commit c7fb3e5), within about 40 % of the transistors' figures in the table above. The transistor units clip on the fold current above about 0.13 V of differential input, earlier and harder than the model's tanh, whose overdrive is fitted to the cubic term near balance. The model's THD above about 200 mVpp at the input is therefore likely to read low, and that range was not compared with the transistors. Q against the loop product, set through k1, rises from 1.61 at 0.3 to 3.11 at 0.6 at tt (`make model-loop`, commit c7fb3e5), and near one half each 1 % of loop product moves Q by about 1 %.
 
 ## Limitations
 

@@ -73,7 +73,7 @@ The model bench characterises every VDTA on its own mirror output with the refer
 - The first records over the trim codes stopped at codes 6 and 7, where the overdrive reaches 250 mV and a 0.4 V sweep left the units short of full scale. With a 0.6 V ramp, code 7 at ss_hot and ff_hot still stopped, because the unit's output clips on the fold current near 120 uA on one side while the other side keeps rising. A least-squares fit over the whole ramp then gave an overdrive near 160 mV at tt, and the model read 0.32 % THD at 50 mVpp against 0.087 % on the transistors (H3 0.23 against 0.07 %). The unit is nearly linear up to about 0.12 V and then clips on the fold current near 48 to 62 uA, which no single tanh follows at both ends. The overdrive now matches the cubic term within half the clip knee (full scale over gm), about 360 mV at tt, and the model reads about 0.12 % at 50 mVpp (H2 0.10, H3 0.05 %) in a one-off run at tt. At ss, -40 C on code 1 the units clip at about 20 uA, 0.09 V from balance, and a window of 0.1 V straddled the clip, so the fitted overdrives scattered from 0.09 to 1.4 V. Half the knee keeps the fit below the clip, and a unit that stays straight up to its clip takes the knee itself. Above about 200 mVpp at the input the model does not clip as hard as the units, so its THD there is low.
 - A check that characterised the model units themselves returned every parameter within 0.1 % except the Z units' output capacitance (6 to 8 %, about 10 fF) and the overdrive (1 %) with the first, end-point fit of the overdrive. This check was run once from a scratch script and is not part of the tests.
 
-- At code 7, 1.62 V and 105 C (ss_hot) the characterisation holds every output at vcm (1.34 V), where the units have lost their headroom, and reads an output conductance near 49 uS against 0.2 uS at the trimmed codes. With that conductance returned to ground, the model's outputs sat up to 0.8 V below vcm and drove the next unit's tanh into its limit. The conductance now returns to vcm, because the X- loop holds each output there. The model then peaks near 5 MHz at -9.8 dB but passes -7 dB at 100 kHz, while the transistors peak at 5.87 MHz at -1.1 dB (doc/crossings.md). The model is not valid at code 7 on that corner, and its records show no peak there.
+- At code 7, 1.62 V and 105 C (ss_hot) the characterisation holds every output at vcm (1.34 V), where the units have lost their headroom, and reads an output conductance near 49 uS against 0.2 uS at the trimmed codes. With that conductance returned to ground, the model's outputs sat up to 0.8 V below vcm and drove the next unit's tanh into its limit. The conductance now returns to vcm, because the X- loop holds each output there. The model then peaks near 5 MHz at -9.8 dB but passes -7 dB at 100 kHz, while the transistors peak at 5.87 MHz at -1.1 dB (doc/crossings.md). The model is not valid at code 7 on that corner. Since its overdrive is fitted below the units' clip, the fit there now stops because the X units clip on neither side within 0.6 V, and its records give no figures at code 7 on ss_hot and ff_hot.
 
 ### Planted model fault
 

@@ -1,6 +1,6 @@
 # Rufion plots
 
-These plots were drawn by `make plots` at commit ba9de71 with uncommitted changes. The target records every run below with `signoff sim` into build/records/, and scripts/plots.py draws the plots from those records, so you can redraw them with the same command. Transistor plots simulate the extracted netlists of the three VDTAs and the mirror bank, with the reference, the buffer and the top level as schematic. The corners are those of the sign-off, and the trim code is chosen by the trim search at 27 C and 1.80 V unless a plot says that it is forced. Every run keeps its deck (run.sp) and log (run.log) in its folder.
+These plots were drawn by `make plots` at commit 513beea. The target records every run below with `signoff sim` into build/records/, and scripts/plots.py draws the plots from those records, so you can redraw them with the same command. Transistor plots simulate the extracted netlists of the three VDTAs and the mirror bank, with the reference, the buffer and the top level as schematic. The corners are those of the sign-off, and the trim code is chosen by the trim search at 27 C and 1.80 V unless a plot says that it is forced. Every run keeps its deck (run.sp) and log (run.log) in its folder.
 
 ## Response over the trim codes
 
@@ -76,7 +76,7 @@ THD at out against the input amplitude, from the Verilog-A model at tt, ss_cold,
 
 ## Layout
 
-The drawn cells are shown from their GDS, written by Magic (`make layout`) and drawn with KLayout by `make pictures` (scripts/layout_png.py) in the same run at commit ba9de71 with uncommitted changes.
+The drawn cells are shown from their GDS, written by Magic (`make layout`) and drawn with KLayout by `make pictures` (scripts/layout_png.py) in the same run at commit 513beea.
 
 ![rufion_vdta_bq](../rufion_vdta_bq.png)
 

@@ -252,8 +252,8 @@ def noise_shares(totals, groups):
     shares = {group: 0.0 for group in groups}
     shares["other"] = 0.0
     for name, value in leaves.items():
-        for group, marker in groups.items():
-            if marker in name:
+        for group, markers in groups.items():
+            if any(marker in name for marker in ([markers] if isinstance(markers, str) else markers)):
                 shares[group] += value ** 2
                 break
         else:
@@ -313,7 +313,7 @@ def command_noise(args):
     if args.summary:
         groups = {"vdta_bq": "xdut.xbq.", "vdta_k1": "xdut.xk1.", "vdta_k2": "xdut.xk2.",
                   "mirrors": "xdut.xmir.", "reference": "xdut.xref.", "buffer": "xdut.xbuf.",
-                  "rb": "xdut.xrb", "rq": "xdut.xrq", "source": "rsrc"}
+                  "rb": "xdut.xrb", "leads": ("xdut.xql", "xdut.xmlead"), "source": "rsrc"}
         shares = noise_shares(read_scalars(args.summary), groups)
         for group, value in shares.items():
             print(f"share_{group}_uvrms = {value * 1e6:.4g}")
@@ -328,6 +328,31 @@ def command_function(args):
     power = -np.mean(table["v(vdd)"][chosen] * table["vsupply#branch"][chosen])
     print(f"selectivity_db = {figure:.4g}")
     print(f"power_mw = {power * 1e3:.4g}")
+
+
+def command_power(args):
+    table = read_table(args.file, ["v(src)", "v(out)", "v(vdd)", "vsupply#branch"])
+    time, _ = uniform(first_column(table), table["v(vdd)"])
+    power = -table["v(vdd)"] * table["vsupply#branch"]
+    end = time[-1]
+    early = (time >= end - 2 * args.window - 1e-15) & (time < end - args.window - 1e-15)
+    late = time >= end - args.window - 1e-15
+    if time[0] > end - 2 * args.window or np.count_nonzero(early) < 8:
+        raise InputError(f"record shorter than two windows of {args.window:g} s")
+    settled = np.mean(power[late])
+    drift = 100 * abs(settled - np.mean(power[early])) / abs(settled)
+    if drift > args.drift:
+        raise InputError(f"supply power still moves {drift:.2f} % between the windows, not settled")
+
+    # a dead or stuck part draws little power, so ask for the pilot at out
+    pilot = tone_amplitude(time[late][:-1], table["v(out)"][late][:-1] - np.mean(table["v(out)"][late]), args.pilot)
+    source = tone_amplitude(time[late][:-1], table["v(src)"][late][:-1] - np.mean(table["v(src)"][late]), args.pilot)
+    gain_db = 20 * math.log10(pilot / source)
+    if gain_db < args.min_gain:
+        raise InputError(f"pilot gain {gain_db:.1f} dB is under {args.min_gain:g} dB, the filter is not running")
+    print(f"power_mw = {settled * 1e3:.4g}")
+    print(f"power_drift_pct = {drift:.3g}")
+    print(f"pilot_gain_db = {gain_db:.4g}")
 
 
 def command_step(args):
@@ -373,6 +398,14 @@ def main(argv=None):
     function.add_argument("--low-tone", type=float, default=1e6)
     function.add_argument("--high-tone", type=float, default=25e6)
     function.set_defaults(run=command_function)
+
+    power = sub.add_parser("power", help="settled supply power after start-up")
+    power.add_argument("file")
+    power.add_argument("--window", type=float, default=1e-6)
+    power.add_argument("--drift", type=float, default=1.0, help="largest change between windows, per cent")
+    power.add_argument("--pilot", type=float, default=5e6)
+    power.add_argument("--min-gain", type=float, default=-10.0, help="pilot gain at out, dB")
+    power.set_defaults(run=command_power)
 
     step = sub.add_parser("step", help="ringing ratio after an input step")
     step.add_argument("file")

@@ -128,11 +128,14 @@ def test_noise_white_density():
         handle.write("onoise_total_m.xdut.xbq.xm1.msky130_fd_pr__nfet_01v8_id = 2.9e-05\n")
         handle.write("onoise_total_m.xdut.xbq.xm2.msky130_fd_pr__nfet_01v8 = 4.0e-05\n")
         handle.write("onoise_total_rsrc = 1.0e-05\n")
+        handle.write("onoise_total.m.xdut.xql1.msky130_fd_pr__nfet_01v8 = 6.0e-06\n")
+        handle.write("onoise_total.m.xdut.xmlead.msky130_fd_pr__nfet_01v8 = 8.0e-06\n")
     code, figures, _ = run("noise", path, "--summary", summary)
     assert code == 0
     assert figures["output_uvrms"] == pytest.approx(50e-9 * math.sqrt(9e6) * 1e6, rel=1e-6)
     assert figures["share_vdta_bq_uvrms"] == pytest.approx(50.0, rel=1e-6)
     assert figures["share_source_uvrms"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["share_leads_uvrms"] == pytest.approx(10.0, rel=1e-6)
 
 
 def test_noise_sloped_density():
@@ -163,6 +166,58 @@ def test_function_selectivity_and_power():
     assert code == 0
     assert figures["selectivity_db"] == pytest.approx(20 * math.log10(16 / 2), abs=0.01)
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
+
+
+# Settled power
+
+def power_record(name, current_of_time, pilot_out=0.008):
+    step = 1e-9
+    time = np.arange(0, 8e-6 + step / 2, step)
+    source = 0.9 + 0.01 * np.sin(2 * math.pi * 5e6 * time)
+    output = 0.4 + pilot_out * np.sin(2 * math.pi * 5e6 * time + 0.3)
+    vdd = np.full_like(time, 1.8)
+    return write_table(name, ["time", "v(src)", "v(out)", "v(vdd)", "vsupply#branch"],
+                       [time, source, output, vdd, current_of_time(time)])
+
+
+def test_power_settled():
+    path = power_record("power_settled.txt", lambda t: np.where(t < 3e-6, -0.3e-3, -1.0e-3))
+    code, figures, _ = run("power", path)
+    assert code == 0
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["pilot_gain_db"] == pytest.approx(20 * math.log10(0.8), abs=0.01)
+
+
+def test_power_reads_the_last_window():
+    path = power_record("power_step.txt", lambda t: np.where(t < 6.5e-6, -0.5e-3, -1.0e-3))
+    code, _, error = run("power", path, "--drift", "100")
+    assert code == 0
+    path = power_record("power_late.txt", lambda t: np.where(t < 7e-6, -1.0e-3, -1.002e-3))
+    code, figures, _ = run("power", path)
+    assert code == 0
+    assert figures["power_mw"] == pytest.approx(1.8036, abs=5e-4)
+    assert figures["power_drift_pct"] == pytest.approx(0.1996, rel=1e-2)
+
+
+def test_power_unsettled_fails():
+    path = power_record("power_ramp.txt", lambda t: -1e-3 * t / 8e-6)
+    code, _, error = run("power", path)
+    assert code == 1
+    assert "not settled" in error
+
+
+def test_power_dead_filter_fails():
+    path = power_record("power_dead.txt", lambda t: np.full_like(t, -1e-6), pilot_out=1e-5)
+    code, _, error = run("power", path)
+    assert code == 1
+    assert "not running" in error
+
+
+def test_power_missing_column_fails():
+    path = write_table("power_garbled.txt", ["time", "v(vdd)"], [np.arange(10) * 1e-9, np.ones(10)])
+    code, _, error = run("power", path)
+    assert code == 1
+    assert "missing columns" in error
 
 
 # Step response

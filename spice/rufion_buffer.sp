@@ -18,4 +18,6 @@ cw_in in vss 10f $ estimate
 cw_out out vss 15f $ estimate
 cw_ib ib vss 5f $ estimate
 cw_gate gate vss 5f $ estimate
+* XMF's p-well to deep n-well junction at zero bias, estimated for a well 1.5 um past the device (94 um2, 54 um of edge)
+cw_pwell_xmf out vdd 57f $ estimate
 .ends

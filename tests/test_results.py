@@ -38,10 +38,10 @@ def test_startup_keeps_the_slowest_ramp_in_either_order():
 
 def test_headroom_keeps_the_smallest_margin():
     rows = [row for row in every_row() if row[0] != "headroom"]
-    rows += [("headroom", c, v) for c, v in zip(results.CORNERS, (58.0, 47.4, 44.9, 47.9))]
+    rows += [("headroom", c, v) for c, v in zip(results.CORNERS, (58.0, 47.4, 44.9, 47.9, 44.6))]
     text = results.table(results.read_values(write_values("results_headroom.txt", rows)))
     line = next(line for line in text.splitlines() if "saturation margin" in line)
-    assert [field.strip() for field in line.split("|")[3:7]] == ["58.0", "47.4", "44.9", "47.9"]
+    assert [field.strip() for field in line.split("|")[3:8]] == ["58.0", "47.4", "44.9", "47.9", "44.6"]
 
 
 def test_mismatch_is_printed_in_percent():

@@ -5,13 +5,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time as clock
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngspice_runner  # noqa: E402
 from crossings import parse_output  # noqa: E402
-from headroom import NGSPICE_ERRORS  # noqa: E402
 from measure import (InputError, bandpass_figures, first_column, read_table,  # noqa: E402
                      tone_amplitude, uniform, whole_periods)
 
@@ -168,28 +167,6 @@ def tran_deck(header, netlist, code, pilot_hz, tone_hz, tone_vpp, listing):
 
 # Runs
 
-def check_output(output, returncode, log):
-    if returncode != 0:
-        raise BlockersError(f"ngspice exited with {returncode}, see {log}")
-    match = NGSPICE_ERRORS.search(output)
-    if match:
-        line = output[output.rfind("\n", 0, match.start()) + 1:].splitlines()[0]
-        raise BlockersError(f"ngspice: {line.strip()}, see {log}")
-
-
-def run_ngspice(workdir, name, deck):
-    with open(os.path.join(workdir, f"{name}.sp"), "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                            text=True)
-    output = result.stdout + result.stderr
-    log = f"{name}.log"
-    with open(os.path.join(workdir, log), "w") as handle:
-        handle.write(output)
-    check_output(output, result.returncode, log)
-    return output
-
-
 def echoed_code(output):
     matches = re.findall(r"^trim_code\s*=\s*(\S+)\s*$", output, re.M)
     if not matches or not re.fullmatch(r"[0-7]", matches[-1]):
@@ -212,8 +189,9 @@ class Bench:
         self.runs += 1
         name = f"tran_{self.runs:02d}"
         listing = f"{name}.txt"
-        run_ngspice(self.workdir, name, tran_deck(self.header, self.netlist, self.code,
-                                                  self.pilot_hz, tone_hz, tone_vpp, listing))
+        deck = tran_deck(self.header, self.netlist, self.code, self.pilot_hz, tone_hz, tone_vpp,
+                         listing)
+        ngspice_runner.run(deck, self.workdir, name, [listing])
         table = read_table(os.path.join(self.workdir, listing), ["v(out)"])
         amplitudes = pilot_amplitudes(first_column(table), table["v(out)"], self.pilot_hz,
                                       1 / GRID_HZ)
@@ -226,22 +204,16 @@ class Bench:
 
 
 def run_bench():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"blockers.py: {missing} is not set", file=sys.stderr)
-        return 1
-    trim_force = os.environ.get("SIGNOFF_TRIM_FORCE")
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
     started = clock.monotonic()
-
     try:
+        header, netlist, workdir, corner, trim_force = ngspice_runner.environment()
+        corner = corner or "unnamed corner"
+
         # trim search and fc
         print(f"blockers: trim search and AC sweep at {corner}", flush=True)
         listing = "blockers_ac.txt"
-        output = run_ngspice(workdir, "blockers_ac", ac_deck(header, netlist, trim_force, listing))
+        output = ngspice_runner.run(ac_deck(header, netlist, trim_force, listing), workdir,
+                                    "blockers_ac", [listing])
         code = echoed_code(output)
         table = read_table(os.path.join(workdir, listing), ["vdb(out)"])
         fc = bandpass_figures(first_column(table), table["vdb(out)"])["fc"]
@@ -285,7 +257,7 @@ def run_bench():
         print(f"settle_db = {bench.worst_drift_db:.3g}")
         print(f"blockers: {bench.runs} transients in {(clock.monotonic() - started) / 60:.1f} min",
               flush=True)
-    except (BlockersError, InputError, OSError) as error:
+    except (BlockersError, ngspice_runner.RunError, InputError, OSError) as error:
         print(f"blockers.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,12 +4,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngspice_runner  # noqa: E402
 from measure import InputError, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,12 +22,6 @@ SEARCH_LOW_HZ = 2e6
 SEARCH_HIGH_HZ = 12e6
 POINTS_PER_PERIOD = 200
 SETTLE_S = 2e-6
-TIMEOUT_S = 1800
-NGSPICE_ERRORS = re.compile(
-    r"^\s*(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted|"
-    r"no such (vector|variable)|undefined (parameter|variable)|unknown (model|subckt)|"
-    r"could not find",
-    re.I | re.M)
 
 
 class HeadroomError(Exception):
@@ -272,24 +266,6 @@ def bench_deck(header, files, devices, trim_force, listing_op, listing_tran):
     return "\n".join(lines)
 
 
-def run_ngspice(deck, workdir):
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise HeadroomError(f"ngspice ran past {TIMEOUT_S} s")
-    output = result.stdout + result.stderr
-    with open(os.path.join(workdir, "headroom_ngspice.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise HeadroomError(f"ngspice exited with {result.returncode}, see headroom_ngspice.log")
-    match = NGSPICE_ERRORS.search(output)
-    if match:
-        line = output[output.rfind("\n", 0, match.start()) + 1:].splitlines()[0]
-        raise HeadroomError(f"ngspice: {line.strip()}, see headroom_ngspice.log")
-    return output
-
-
 def echoed(output, name):
     matches = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
     if not matches:
@@ -299,15 +275,8 @@ def echoed(output, name):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"headroom.py: {missing} is not set", file=sys.stderr)
-        return 1
-    trim_force = os.environ.get("SIGNOFF_TRIM_FORCE")
+        header, netlist, workdir, _, trim_force = ngspice_runner.environment()
 
-    try:
         # Devices are read by their schematic paths, which extraction renames.
         print(f"headroom: judging the schematic from {SPICE}, whatever netlist signoff supplies",
               flush=True)
@@ -327,12 +296,11 @@ def main():
             print(f"headroom: trim code forced to {trim_force}", flush=True)
         print(f"headroom: {len(devices)} devices in {len(files)} files, running ngspice", flush=True)
 
-        deck = os.path.join(workdir, "headroom.sp")
         listing_op = "headroom_op.txt"
         listing_tran = "headroom_tran.txt"
-        with open(deck, "w") as handle:
-            handle.write(bench_deck(header, files, devices, trim_force, listing_op, listing_tran))
-        output = run_ngspice(deck, workdir)
+        output = ngspice_runner.run(
+            bench_deck(header, files, devices, trim_force, listing_op, listing_tran), workdir,
+            "headroom", [listing_op, listing_tran], log="headroom_ngspice.log")
 
         trim_code = echoed(output, "trim_code")
         signal_hz = echoed(output, "signal_hz")
@@ -357,7 +325,7 @@ def main():
         worst = worst_device(margins)
         print(f"worst device over the period: {worst}")
         print(f"margin_mv = {margins[worst] * 1e3:.4g}")
-    except (HeadroomError, OSError) as error:
+    except (HeadroomError, ngspice_runner.RunError, OSError) as error:
         print(f"headroom.py: {error}", file=sys.stderr)
         return 1
     return 0

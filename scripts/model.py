@@ -17,7 +17,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "spice"))
 from measure import InputError, bandpass_figures, first_column, read_table, thd  # noqa: E402
 from gen_vdta import CELLS  # noqa: E402
-from headroom import NGSPICE_ERRORS  # noqa: E402
+import ngspice_runner  # noqa: E402
 
 TOP = os.path.join(ROOT, "spice", "rufion.sp")
 TRIM_SEARCH = os.path.join(ROOT, "benches", "trim_search.inc")
@@ -33,7 +33,6 @@ RAMP_EDGE_S = 1e-6
 RAMP_START_S = 2 * RAMP_EDGE_S + RAMP_S + 1e-6
 SWEEP_POINTS = 121
 LOW_HZ = 1e5
-TIMEOUT_S = 1800
 CONTROL_HEAD = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                 "option numdgt=8"]
 
@@ -521,27 +520,6 @@ def transistor_ac_deck(header, netlist, listing):
 
 # Runs
 
-def run_ngspice(deck_text, workdir, name):
-    deck = os.path.join(workdir, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice ran past {TIMEOUT_S} s")
-    output = result.stdout + result.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    match = NGSPICE_ERRORS.search(output)
-    if match:
-        line = output[output.rfind("\n", 0, match.start()) + 1:].splitlines()[0]
-        raise ModelError(f"{name}: ngspice: {line.strip()}, see {name}.log")
-    return output
-
-
 def response(path):
     try:
         table = read_table(path, ["vdb(out)"])
@@ -563,8 +541,8 @@ def trim_code(output):
 def characterise(header, netlist, workdir, code, frequency, name="characterise"):
     """Bias and unit parameters at one trim code, from the blocks in netlist."""
     listings = {"ramps": f"{name}_ramps.txt"}
-    output = run_ngspice(characterisation_deck(header, netlist, code, frequency, listings),
-                         workdir, name)
+    output = ngspice_runner.run(characterisation_deck(header, netlist, code, frequency, listings),
+                                workdir, name, list(listings.values()))
     values = echoed_values(output)
     bias = {}
     for key in ("k1_a", "k2_a", "bq_a", "sf_a", "lead_a", "vcm_v"):
@@ -608,7 +586,7 @@ def model_response(header, netlist, workdir, parameters, bias, code, name="model
                    leads=True):
     filter_path = write_filter(workdir, parameters, bias, f"{name}_filter.sp", k1_scale, leads)
     listing = f"{name}.txt"
-    run_ngspice(model_ac_deck(header, netlist, filter_path, listing), workdir, name)
+    ngspice_runner.run(model_ac_deck(header, netlist, filter_path, listing), workdir, name, [listing])
     return response(os.path.join(workdir, listing))
 
 
@@ -642,10 +620,7 @@ def loop_product(parameters):
 
 
 def environment():
-    try:
-        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        raise ModelError(f"{missing} is not set")
+    return ngspice_runner.environment()[:3]
 
 
 def require_osdi():
@@ -658,8 +633,8 @@ def require_osdi():
 def trimmed(header, netlist, workdir):
     """Trim code from the transistors' search, and their response at the corner."""
     print("model: transistor response with the trim search", flush=True)
-    output = run_ngspice(transistor_ac_deck(header, netlist, "transistor_ac.txt"), workdir,
-                         "transistor_ac")
+    output = ngspice_runner.run(transistor_ac_deck(header, netlist, "transistor_ac.txt"), workdir,
+                                "transistor_ac", ["transistor_ac.txt"])
     code = trim_code(output)
     transistors = response(os.path.join(workdir, "transistor_ac.txt"))
     print(f"model: trim code {code}, transistors peak at {transistors['fc'] / 1e6:.4g} MHz",
@@ -694,7 +669,7 @@ def provenance(args):
     # Only the sources that a record simulates count, so an edited document does not mark it.
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
                             *RECORD_INPUTS], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    corner = ngspice_runner.corner("unknown")
     return [f"# command: {args.record_command}",
             f"# commit: {commit}{' with uncommitted changes' if dirty else ''}",
             f"# corner: {corner}",
@@ -712,7 +687,7 @@ def write_record(path, head, columns, rows):
 
 
 def record_path(args, kind):
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    corner = ngspice_runner.corner("unknown")
     return os.path.join(args.records, f"model_{kind}_{corner}.csv")
 
 
@@ -775,8 +750,9 @@ def command_thd(args):
     filter_path = os.path.join(workdir, "model_ac_filter.sp")
     listing = "model_thd_{index}.txt"
     print(f"model: THD at {frequency / 1e6:.4g} MHz over {len(amplitudes)} amplitudes", flush=True)
-    run_ngspice(model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes, listing),
-                workdir, "model_thd")
+    ngspice_runner.run(model_thd_deck(header, netlist, filter_path, code, frequency, amplitudes,
+                                      listing), workdir, "model_thd",
+                       [listing.format(index=index) for index in range(len(amplitudes))])
     rows = []
     for index, amplitude in enumerate(amplitudes):
         try:
@@ -930,7 +906,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (ModelError, OSError) as error:
+    except (ModelError, ngspice_runner.RunError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     return 0

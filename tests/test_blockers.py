@@ -171,12 +171,8 @@ def test_search_error_stops_the_search():
 
 # ngspice output
 
-def test_ngspice_output_checks():
-    blockers.check_output("Note: True gmin stepping completed\ntrim_code = 4\n", 0, "x.log")
-    with pytest.raises(blockers.BlockersError, match="exited with 1"):
-        blockers.check_output("", 1, "x.log")
-    with pytest.raises(blockers.BlockersError, match="Timestep too small"):
-        blockers.check_output("doAnalyses: TRAN:  Timestep too small\n", 0, "x.log")
+def test_trim_code_is_read():
+    print("reading the trim code that ngspice echoes")
     assert blockers.echoed_code("forcing trim code 5\ntrim_code = 5\n") == 5
     for output in ["", "trim_code = 9\n", "trim_code = $best_code\n"]:
         with pytest.raises(blockers.BlockersError, match="no trim code"):

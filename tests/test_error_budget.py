@@ -3,6 +3,7 @@
 import math
 import os
 import shutil
+import statistics
 import sys
 
 import pytest
@@ -12,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import error_budget  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "error_budget")
+EXPECTED = os.path.join(ROOT, "tests", "expected", "error_budget.md")
 
 
 def fresh_runs(name):
@@ -269,3 +271,139 @@ def test_point_folders_are_told_apart():
     assert error_budget.parse_point("tt_sample_12", "tt") == (("sample", 12.0),)
     assert error_budget.parse_point("tt_rc_high", "tt") is None
     assert error_budget.parse_point("ss_cold", "ss") is None
+
+
+# A whole set of runs
+
+def write_run(runs, name, command, bench, points, csv_rows=(), figures_file="post.log"):
+    """Log, point folders and values.csv of one signoff sim run, points keyed by folder name."""
+    with open(os.path.join(runs, f"{name}.log"), "w") as handle:
+        handle.write(command + f" --out build/budget/{name}\n")
+    for folder, (post, run) in points.items():
+        point = os.path.join(runs, name, "spec", bench, folder)
+        os.makedirs(point)
+        with open(os.path.join(point, figures_file), "w") as handle:
+            handle.write("".join(f"{key} = {value}\n" for key, value in post.items()))
+        if run is not None:
+            with open(os.path.join(point, "run.log"), "w") as handle:
+                handle.write("".join(f"{key} = {value}\n" for key, value in run.items()))
+    with open(os.path.join(runs, name, "spec", "values.csv"), "w") as handle:
+        handle.write("\n".join(["row,where,value,unit,netlist", *csv_rows]) + "\n")
+
+
+def ac_point(fc, q, code):
+    return {"fc_mhz": f"{fc:.4f}", "q": f"{q:.4f}", "gain_db": "-1.3641"}, {"trim_code": code}
+
+
+def ac_rows(where, fc, q, code):
+    return [f"centre_frequency,{where},{fc:.4f},MHz,extracted",
+            f"quality_factor,{where},{q:.4f},,extracted",
+            f"trim_code,{where},{code}.0,,extracted"]
+
+
+def nearest_code(codes, target):
+    return min(codes, key=lambda code: (abs(codes[code] - target), code))
+
+
+def build_budget_case(runs):
+    """Every run that error_budget.py reads, with figures that move smoothly from corner to corner."""
+    shutil.rmtree(runs, ignore_errors=True)
+    os.makedirs(runs)
+    with open(os.path.join(runs, "commit.txt"), "w") as handle:
+        handle.write("abc1234\n M spice/rufion.sp\n")
+    ac = "signoff sim -j 1 --samples 0 signoff/rufion.toml ac --corner {corner}"
+    trim_at = "--at temp=27 --at vdd=1.8"
+
+    for index, corner in enumerate(error_budget.CORNERS):
+        scale = 0.95 + 0.025 * index
+        codes = {code: fc * scale for code, fc in TT_CODES.items()}
+        trimmed = nearest_code(codes, 5.0)
+        trim_fc, trim_q = codes[trimmed], 2.45 - 0.02 * index
+        schematic = {(): (trim_fc - 0.07 * index + 0.01, trim_q + 0.03 * index)}
+        if corner == error_budget.FAST_COLD[0]:
+            schematic[error_budget.FAST_COLD[1]] = (trim_fc + 0.18, trim_q + 0.21)
+        extracted = {at: (fc - 0.06 - 0.01 * index, q - 0.04 + 0.005 * index)
+                     for at, (fc, q) in schematic.items()}
+
+        # runs 1 and 2, extracted and schematic
+        for name, figures, extra in ((f"ac_{corner}", extracted, ""),
+                                     (f"schematic_{corner}", schematic, " --schematic")):
+            points, rows = {}, []
+            for at, (fc, q) in figures.items():
+                folder = corner + "".join(f"_{key}_{value:.1f}" for key, value in at)
+                where = corner + "".join(f" {key}={value:.1f}" for key, value in at)
+                points[folder] = ac_point(fc, q, trimmed)
+                rows += ac_rows(where, fc, q, trimmed) if not at else [
+                    f"q_fast_cold,{where},{q:.4f},,extracted"]
+            write_run(runs, name, ac.format(corner=corner) + extra, "ac", points, rows)
+
+        # run 3, trim point
+        write_run(runs, f"trim_point_{corner}", ac.format(corner=corner) + f" --schematic {trim_at}",
+                  "ac", {f"{corner}_temp_27.0_vdd_1.8": ac_point(trim_fc, trim_q, trimmed)})
+
+        # run 4, model phase
+        for name, at in [(f"phase_{corner}", ())] + (
+                [("phase_fast_cold", error_budget.FAST_COLD[1])]
+                if corner == error_budget.FAST_COLD[0] else []):
+            fc, q = extracted[at]
+            folder = corner + "".join(f"_{key}_{value:.1f}" for key, value in at)
+            command = (f"signoff sim -j 1 --samples 0 records/rufion_model.toml model_phase "
+                       f"--corner {corner}" + "".join(f" --at {key}={value:g}" for key, value in at))
+            figures = {"trim_code": trimmed, "transistor_fc_mhz": f"{fc:.4f}",
+                       "transistor_q": f"{q:.4f}", "fc_mhz": f"{fc * 1.004:.4f}",
+                       "q": f"{q * 0.99:.4f}", "no_phase_fc_mhz": f"{fc * 0.98:.4f}",
+                       "no_phase_q": f"{q * 0.75:.4f}", "phase_fc_pct": f"{2.0 + 0.1 * index:.2f}",
+                       "phase_q_pct": f"{30.0 + 2.5 * index:.2f}", "ideal_fc_mhz": f"{fc * 0.995:.4f}",
+                       "ideal_q": f"{q * 1.12:.4f}", "residual_fc_pct": f"{0.5 - 0.1 * index:.2f}",
+                       "residual_q_pct": f"{-11.0 + 0.4 * index:.2f}"}
+            write_run(runs, name, command, "model_phase", {folder: (figures, None)},
+                      figures_file="command.log")
+
+        # run 7, forced codes
+        points, rows = {}, []
+        for code, fc in codes.items():
+            where = f"{corner} temp=27.0 trim_force={code}.0 vdd=1.8"
+            points[where.replace(" ", "_").replace("=", "_")] = ac_point(fc, 2.2 + 0.01 * code, code)
+            rows.append(f"centre_frequency,{where},{fc:.4f},MHz,schematic")
+        write_run(runs, f"codes_{corner}", ac.format(corner=corner) + f" --schematic {trim_at} "
+                  "--at trim_force=0,1,2,3,4,5,6,7", "ac", points, rows)
+
+    # run 5, crossings
+    for index, crossing in enumerate(error_budget.CROSSINGS):
+        fc, q = 4.62 + 0.11 * index, 2.36 + 0.05 * index
+        write_run(runs, f"crossing_{crossing}",
+                  f"signoff sim -j 1 --samples 0 crossings/rufion_crossings.toml ac --corner {crossing}",
+                  "ac", {crossing: ac_point(fc, q, 4)}, ac_rows(crossing, fc, q, 4))
+
+    # run 6, mismatch samples on two codes
+    corner = error_budget.MISMATCH_CORNER
+    points, q_values = {}, []
+    for sample in range(1, error_budget.MISMATCH_SAMPLES + 1):
+        code = 5 if sample % 3 == 0 else 4
+        fc = (4.71 if code == 4 else 5.31) + 0.004 * (sample % 7 - 3)
+        q = 2.40 + 0.003 * (sample % 5 - 2) + 0.02 * (code - 4)
+        points[f"{corner}_sample_{sample}"] = ac_point(fc, q, code)
+        q_values.append(float(f"{q:.4f}"))
+    ratio = statistics.stdev(q_values) / statistics.fmean(q_values)
+    write_run(runs, f"mismatch_{corner}", f"signoff sim -j 2 signoff/rufion.toml ac --corner {corner}",
+              "ac", points, [f"q_mismatch,{corner},{ratio:.6g},,extracted"])
+    return runs
+
+
+def test_the_document_is_unchanged(tmp_path):
+    print("writing the error budget from a synthetic set of runs and comparing it with the kept page")
+    runs = build_budget_case(os.path.join(CASES, "document"))
+    output = tmp_path / "error_budget.md"
+    assert error_budget.main(["--runs", runs, "--output", str(output)]) == 0
+    with open(EXPECTED, "rb") as handle:
+        expected = handle.read()
+    assert output.read_bytes() == expected
+
+
+def test_a_missing_run_stops_the_document(tmp_path):
+    print("writing the error budget without the mismatch run")
+    runs = build_budget_case(os.path.join(CASES, "document_without_mismatch"))
+    shutil.rmtree(os.path.join(runs, f"mismatch_{error_budget.MISMATCH_CORNER}"))
+    output = tmp_path / "error_budget.md"
+    assert error_budget.main(["--runs", runs, "--output", str(output)]) == 1
+    assert not output.exists()

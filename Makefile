@@ -61,7 +61,7 @@ crossings:
 	$(PYTHON) scripts/crossings.py
 
 # model records at every corner, two corners at a time, outside CI
-RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot ss_hot_rc_low
 
 model-codes model-thd model-loop: model layout
 	@mkdir -p build/records
@@ -76,7 +76,7 @@ records: model-codes model-thd model-loop
 PLOT_CONFIG := records/rufion_plots.toml
 RECORDS := build/records
 RECORD := signoff sim -j 1 --samples 0 $(PLOT_CONFIG)
-PLOT_CORNERS := tt ss_cold ss_hot ff_hot
+PLOT_CORNERS := tt ss_cold ss_hot ff_hot ss_hot_rc_low
 PLOT_RECORDS := startup_trace_tt response_tt step_tt $(PLOT_CORNERS:%=psrr_%) $(PLOT_CORNERS:%=noise_%)
 
 record_response_tt := response --corner tt --at trim_force=0,1,2,3,4,5,6,7
@@ -116,7 +116,7 @@ clean:
 # higher code stops here and error_budget.py reads every figure it needs
 .PHONY: error-budget error-budget-runs
 BUDGET := build/budget
-BUDGET_CORNERS := tt ss_cold ss_hot ff_hot
+BUDGET_CORNERS := tt ss_cold ss_hot ff_hot ss_hot_rc_low
 BUDGET_CROSSINGS := tt_rc_high tt_rc_low ss_rc_low ff_rc_high
 BUDGET_SIM := signoff sim -j 1 --samples 0
 BUDGET_INPUTS := spice benches layout model signoff crossings records scripts/measure.py scripts/model.py
@@ -132,6 +132,7 @@ error-budget-runs: model layout
 	    echo "codes_$$corner signoff/rufion.toml ac --corner $$corner --schematic --at temp=27 --at vdd=1.8 --at trim_force=0,1,2,3,4,5,6,7"; \
 	  done; \
 	  echo "phase_fast_cold records/rufion_model.toml model_phase --corner ff_hot --at temp=-40"; \
+	  echo "phase_slow_cold records/rufion_model.toml model_phase --corner ss_hot_rc_low --at temp=-40"; \
 	  for crossing in $(BUDGET_CROSSINGS); do \
 	    echo "crossing_$$crossing crossings/rufion_crossings.toml ac --corner $$crossing"; \
 	  done; } | xargs -P 2 -L 1 sh -c \

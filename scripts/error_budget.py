@@ -14,7 +14,7 @@ from measure import InputError, read_scalars  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "budget")
 OUTPUT = os.path.join(ROOT, "doc", "error_budget.md")
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_hot_rc_low")
 CROSSINGS = ("tt_rc_high", "tt_rc_low", "ss_rc_low", "ff_rc_high")
 MISMATCH_CORNER = "tt"
 MISMATCH_SAMPLES = 30
@@ -23,16 +23,20 @@ LINES = ("trim", "drift", "extraction")
 CODES = tuple(range(8))
 TRIM_POINT = {"temp": 27.0, "vdd": 1.8}
 
-# CI judges Q, and not fc, on the ff_hot corner taken to -40 C as well.
+# CI judges Q, and not fc, on two corners taken to -40 C as well, each by its own row.
 FAST_COLD = ("ff_hot", (("temp", -40.0),))
+SLOW_COLD = ("ss_hot_rc_low", (("temp", -40.0),))
+COLD_POINTS = {"fast_cold": FAST_COLD, "slow_cold": SLOW_COLD}
+COLD_ROWS = ("q_fast_cold", "q_slow_cold_rc_low")
 POINTS = {
     "fc": [(corner, ()) for corner in CORNERS],
-    "q": [(corner, ()) for corner in CORNERS] + [FAST_COLD],
+    "q": [(corner, ()) for corner in CORNERS] + list(COLD_POINTS.values()),
 }
 
 # values.csv rows that repeat a figure of the ac bench
 CSV_ROWS = {"centre_frequency": "fc", "quality_factor": "q", "trim_code": "code",
-            "q_fast_cold": "q", "q_mismatch": None}
+            "q_fast_cold": "q", "q_slow_cold_rc_low": "q", "q_mismatch": None}
+COUNTS = {4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
 
 
 class BudgetError(Exception):
@@ -369,7 +373,8 @@ def read_runs(runs):
     commands = {kind: [] for kind in ("ac", "schematic", "trim_point", "phase", "codes", "crossing")}
     data = {"commit": read_commit(runs), "points": {}, "phase": {}, "codes": {}, "crossings": {}}
     judged = {corner: [()] for corner in CORNERS}
-    judged[FAST_COLD[0]].append(FAST_COLD[1])
+    for corner, at in COLD_POINTS.values():
+        judged[corner].append(at)
 
     for corner in CORNERS:
         command, extracted = read_ac(runs, f"ac_{corner}", corner, judged[corner])
@@ -392,8 +397,10 @@ def read_runs(runs):
         commands["codes"].append(command)
         report(f"read {corner}")
 
-    fast_command, data["phase"][FAST_COLD] = read_phase(runs, "phase_fast_cold", *FAST_COLD)
-    report(f"read the model at {point_label(*FAST_COLD)}")
+    cold_commands = {}
+    for kind, point in COLD_POINTS.items():
+        cold_commands[kind], data["phase"][point] = read_phase(runs, f"phase_{kind}", *point)
+        report(f"read the model at {point_label(*point)}")
 
     for crossing in CROSSINGS:
         command, points = read_ac(runs, f"crossing_{crossing}", crossing, [()])
@@ -408,7 +415,7 @@ def read_runs(runs):
     data["forms"] = {kind: command_form(found, CROSSINGS if kind == "crossing" else CORNERS)
                      for kind, found in commands.items()}
     data["forms"]["mismatch"] = command
-    data["forms"]["phase_fast_cold"] = fast_command
+    data["forms"].update({f"phase_{kind}": command for kind, command in cold_commands.items()})
     return data
 
 
@@ -475,6 +482,10 @@ def number(value, digits=4):
 
 def plain(value, digits=4):
     return f"{value:.{digits}f}"
+
+
+def count(items):
+    return COUNTS.get(len(items), str(len(items)))
 
 
 def line_table(data, figure, result, unit):
@@ -699,8 +710,9 @@ def method_section(commit):
         "- Extraction. fc with the extracted VDTAs and mirror bank at the corner (run 1), minus run 2.",
         "",
         "Q is split the same way against 2.5. Its first line is the schematic's offset from 2.5 at the "
-        "trim point, because the trim sets fc only. CI judges fc at the four corners and Q also at "
-        "ff_hot taken to -40 C (the fast-cold row), so the Q tables hold five points. Run 1 is the CI "
+        f"trim point, because the trim sets fc only. CI judges fc at the {count(CORNERS)} corners and Q "
+        f"also at {' and '.join(corner for corner, _ in COLD_POINTS.values())} taken to -40 C (rows "
+        f"{' and '.join(COLD_ROWS)}), so the Q tables hold {count(POINTS['q'])} points. Run 1 is the CI "
         "configuration and bench at the CI corners, so its figures are those that CI measures on the "
         "same commit. At tt, runs 2 and 3 are at the same temperature and supply, so the temperature "
         "line must read zero there.",
@@ -764,7 +776,7 @@ def q_shift_text(data, results):
 def phase_section(data):
     """Excess phase of the units and the residual against ideal units, both from the model."""
     phase = data["phase"]
-    points = [(corner, ()) for corner in CORNERS] + [FAST_COLD]
+    points = POINTS["q"]
     out = ["## Excess phase", "",
            "The Verilog-A model (run 4) takes its units from a characterisation of the extracted VDTAs "
            "and mirror bank at each point, with the leads, passives and buffer from the kit. Its filter "
@@ -803,7 +815,7 @@ def phase_section(data):
                 for figure in ("fc", "q")}
     out += ["", f"Against ideal units the model's fc lies {min(residual['fc']):+.2f} % to "
             f"{max(residual['fc']):+.2f} % off and its Q {min(residual['q']):+.2f} % to "
-            f"{max(residual['q']):+.2f} % off over the five points.", ""]
+            f"{max(residual['q']):+.2f} % off over the {count(points)} points.", ""]
     return out
 
 
@@ -890,14 +902,15 @@ def runs_section(data):
     """The command behind every run, with the corner written as C."""
     out = ["", "## Runs", "",
            "Every run uses one ngspice thread, except run 6, which uses two. C stands for each CI "
-           "corner (tt, ss_cold, ss_hot, ff_hot) or, in run 5, for each crossing "
+           f"corner ({', '.join(CORNERS)}) or, in run 5, for each crossing "
            f"({', '.join(CROSSINGS)}).", "",
            "| Run | Netlist | Command | Commit |", "|---|---|---|---|"]
     runs = [("1", "ac", "extracted VDTAs and mirror bank, schematic reference, buffer and top level"),
             ("2", "schematic", "schematic of every block"),
             ("3", "trim_point", "schematic of every block"),
             ("4", "phase", "model, with its units characterised on the extracted VDTAs and mirror bank"),
-            ("4", "phase_fast_cold", "as run 4, at ff_hot taken to -40 C"),
+            *[("4", f"phase_{kind}", f"as run 4, at {corner} taken to -40 C")
+              for kind, (corner, _) in COLD_POINTS.items()],
             ("5", "crossing", "as run 1"),
             ("6", "mismatch", "as run 1"),
             ("7", "codes", "schematic of every block")]
@@ -905,7 +918,8 @@ def runs_section(data):
         out.append(f"| {label} | {netlist} | `{data['forms'][kind]}` | {data['commit']} |")
     out += ["", "Runs 3 and 7 give --at once for each name, because one --at sets one name and its commas "
             "make a sweep. A forced code skips the trim search. Runs 1, 2 and 5 also hold the corner taken "
-            "to -40 C, from the fast-cold row, and only ff_hot's is used. CI's own `signoff run` was not "
+            f"to -40 C, from the rows {' and '.join(COLD_ROWS)}, and only those of "
+            f"{' and '.join(corner for corner, _ in COLD_POINTS.values())} are used. CI's own `signoff run` was not "
             "made for this page, nor mismatch away from tt, or the other crossings of the crossings "
             "configuration. You can make the runs and this page again with `make error-budget`, which "
             "makes runs 1 to 5 and 7 two at a time and then run 6 alone.", ""]

@@ -24,7 +24,7 @@ from measure import (InputError, bandpass_figures, first_column, integrated_nois
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECORDS = "build/records"
 OUTPUT = "doc/plots"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ss_hot_rc_low"]
 CORNER_FILE = "signoff/corners.toml"
 TRANSISTORS = "transistors, extracted core"
 MODEL = "Verilog-A model"
@@ -227,9 +227,9 @@ def draw_rejection(records, labels, path):
     axis.set_ylabel("passband gain less vdd to out (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title(f"Supply rejection at the four corners, trimmed code\n{TRANSISTORS}", fontsize=9)
+    axis.set_title(f"Supply rejection at the sign-off corners, trimmed code\n{TRANSISTORS}", fontsize=9)
     save(fig, path)
-    return ("The passband gain at fc less the gain from vdd to out, from 100 kHz to 20 MHz, at the four "
+    return ("The passband gain at fc less the gain from vdd to out, from 100 kHz to 20 MHz, at the sign-off "
             "corners with the code chosen by the trim search. Its least value is the supply rejection "
             f"figure of the psrr bench ({TRANSISTORS}).")
 
@@ -249,9 +249,9 @@ def draw_noise(records, labels, path):
     axis.set_ylim(bottom=0)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, title="corner, integrated 1 to 10 MHz", title_fontsize=7)
-    axis.set_title(f"Output noise density at the four corners, trimmed code\n{TRANSISTORS}", fontsize=9)
+    axis.set_title(f"Output noise density at the sign-off corners, trimmed code\n{TRANSISTORS}", fontsize=9)
     save(fig, path)
-    return ("The noise density at out from 1 to 10 MHz at the four corners, with its integral over that "
+    return ("The noise density at out from 1 to 10 MHz at the sign-off corners, with its integral over that "
             f"band in the legend ({TRANSISTORS}).")
 
 

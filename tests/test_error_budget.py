@@ -320,8 +320,10 @@ def build_budget_case(runs):
         trimmed = nearest_code(codes, 5.0)
         trim_fc, trim_q = codes[trimmed], 2.45 - 0.02 * index
         schematic = {(): (trim_fc - 0.07 * index + 0.01, trim_q + 0.03 * index)}
-        if corner == error_budget.FAST_COLD[0]:
-            schematic[error_budget.FAST_COLD[1]] = (trim_fc + 0.18, trim_q + 0.21)
+        cold = {kind: at for kind, (name, at) in error_budget.COLD_POINTS.items() if name == corner}
+        for kind, at in cold.items():
+            schematic[at] = (trim_fc + 0.18, trim_q + 0.21) if kind == "fast_cold" else (
+                trim_fc + 0.12, trim_q + 0.09)
         extracted = {at: (fc - 0.06 - 0.01 * index, q - 0.04 + 0.005 * index)
                      for at, (fc, q) in schematic.items()}
 
@@ -334,7 +336,7 @@ def build_budget_case(runs):
                 where = corner + "".join(f" {key}={value:.1f}" for key, value in at)
                 points[folder] = ac_point(fc, q, trimmed)
                 rows += ac_rows(where, fc, q, trimmed) if not at else [
-                    f"q_fast_cold,{where},{q:.4f},,extracted"]
+                    f"{row},{where},{q:.4f},,extracted" for row in error_budget.COLD_ROWS]
             write_run(runs, name, ac.format(corner=corner) + extra, "ac", points, rows)
 
         # run 3, trim point
@@ -342,9 +344,7 @@ def build_budget_case(runs):
                   "ac", {f"{corner}_temp_27.0_vdd_1.8": ac_point(trim_fc, trim_q, trimmed)})
 
         # run 4, model phase
-        for name, at in [(f"phase_{corner}", ())] + (
-                [("phase_fast_cold", error_budget.FAST_COLD[1])]
-                if corner == error_budget.FAST_COLD[0] else []):
+        for name, at in [(f"phase_{corner}", ())] + [(f"phase_{kind}", at) for kind, at in cold.items()]:
             fc, q = extracted[at]
             folder = corner + "".join(f"_{key}_{value:.1f}" for key, value in at)
             command = (f"signoff sim -j 1 --samples 0 records/rufion_model.toml model_phase "

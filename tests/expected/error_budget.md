@@ -12,7 +12,7 @@ For each point that CI judges, the deviation of fc from 5 MHz is split into thre
 - Temperature and supply. fc on the schematic at the corner (run 2), minus run 3.
 - Extraction. fc with the extracted VDTAs and mirror bank at the corner (run 1), minus run 2.
 
-Q is split the same way against 2.5. Its first line is the schematic's offset from 2.5 at the trim point, because the trim sets fc only. CI judges fc at the four corners and Q also at ff_hot taken to -40 C (the fast-cold row), so the Q tables hold five points. Run 1 is the CI configuration and bench at the CI corners, so its figures are those that CI measures on the same commit. At tt, runs 2 and 3 are at the same temperature and supply, so the temperature line must read zero there.
+Q is split the same way against 2.5. Its first line is the schematic's offset from 2.5 at the trim point, because the trim sets fc only. CI judges fc at the five corners and Q also at ff_hot and ss_hot_rc_low taken to -40 C (rows q_fast_cold and q_slow_cold_rc_low), so the Q tables hold seven points. Run 1 is the CI configuration and bench at the CI corners, so its figures are those that CI measures on the same commit. At tt, runs 2 and 3 are at the same temperature and supply, so the temperature line must read zero there.
 
 The worst-case spread is the largest deviation minus the smallest over the points. The share of each line is its value at the highest point minus its value at the lowest, so the shares add up exactly. Each line's own range over the points is given beside its share. The sum of those ranges is a worst-case bound, which is reached only if every line peaks at the same two points.
 
@@ -22,69 +22,69 @@ The excess phase of the units (run 4, from the model) is already inside the thre
 
 ## Centre frequency
 
-| Line (MHz) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| Trim point on the schematic, minus the design value | +0.1087 | +0.2432 | -0.2021 | -0.0822 |
-| Temperature and supply after trimming, schematic | +0.0100 | -0.0600 | -0.1300 | -0.2000 |
-| Extraction of the VDTAs and mirror bank | -0.0600 | -0.0700 | -0.0800 | -0.0900 |
-| Sum of the lines | +0.0587 | +0.1132 | -0.4121 | -0.3722 |
-| Deviation on the extracted core (run 1) | +0.0587 | +0.1132 | -0.4121 | -0.3722 |
-| Value on the extracted core (run 1) | 5.0587 | 5.1132 | 4.5879 | 4.6278 |
-| Trim code, schematic and extracted | 5, 5 | 5, 5 | 4, 4 | 4, 4 |
+| Line (MHz) | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| Trim point on the schematic, minus the design value | +0.1087 | +0.2432 | -0.2021 | -0.0822 | +0.0378 |
+| Temperature and supply after trimming, schematic | +0.0100 | -0.0600 | -0.1300 | -0.2000 | -0.2700 |
+| Extraction of the VDTAs and mirror bank | -0.0600 | -0.0700 | -0.0800 | -0.0900 | -0.1000 |
+| Sum of the lines | +0.0587 | +0.1132 | -0.4121 | -0.3722 | -0.3322 |
+| Deviation on the extracted core (run 1) | +0.0587 | +0.1132 | -0.4121 | -0.3722 | -0.3322 |
+| Value on the extracted core (run 1) | 5.0587 | 5.1132 | 4.5879 | 4.6278 | 4.6678 |
+| Trim code, schematic and extracted | 5, 5 | 5, 5 | 4, 4 | 4, 4 | 4, 4 |
 
 The worst-case spread of fc lies between ss_cold and ss_hot, and splits as follows.
 
 | Line | Share of the spread, ss_cold minus ss_hot (MHz) | Own range over the points (MHz) |
 |---|---|---|
 | Trim point | +0.4453 | 0.4453 |
-| Temperature and supply | +0.0700 | 0.2100 |
-| Extraction | +0.0100 | 0.0300 |
-| Sum | 0.5253 | 0.6853 |
+| Temperature and supply | +0.0700 | 0.2800 |
+| Extraction | +0.0100 | 0.0400 |
+| Sum | 0.5253 | 0.7653 |
 | Worst-case spread on the extracted core (run 1) | 0.5253 | |
 
 ## Trim resolution
 
 Run 7 forces each code on the schematic at 27 C and 1.80 V, on the corner's process, R and C. The table gives fc in MHz.
 
-| Code | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| 0 | 3.1995 | 3.2837 | 3.3679 | 3.4521 |
-| 1 | 3.4519 | 3.5428 | 3.6336 | 3.7244 |
-| 2 | 3.7538 | 3.8526 | 3.9514 | 4.0502 |
-| 3 | 4.1092 | 4.2174 | 4.3255 | 4.4336 |
-| 4 | 4.5580 | 4.6780 | 4.7979 | 4.9178 |
-| 5 | 5.1087 | 5.2432 | 5.3776 | 5.5120 |
-| 6 | 5.8545 | 6.0085 | 6.1626 | 6.3167 |
-| 7 | 6.9036 | 7.0852 | 7.2669 | 7.4486 |
-| Codes that straddle 5 MHz | 4, 5 | 4, 5 | 4, 5 | 4, 5 |
-| Code step S (MHz) | 0.5507 | 0.5652 | 0.5797 | 0.5942 |
-| Code chosen by the trim search (run 3) | 5 | 5 | 4 | 4 |
+| Code | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| 0 | 3.1995 | 3.2837 | 3.3679 | 3.4521 | 3.5363 |
+| 1 | 3.4519 | 3.5428 | 3.6336 | 3.7244 | 3.8153 |
+| 2 | 3.7538 | 3.8526 | 3.9514 | 4.0502 | 4.1490 |
+| 3 | 4.1092 | 4.2174 | 4.3255 | 4.4336 | 4.5418 |
+| 4 | 4.5580 | 4.6780 | 4.7979 | 4.9178 | 5.0378 |
+| 5 | 5.1087 | 5.2432 | 5.3776 | 5.5120 | 5.6465 |
+| 6 | 5.8545 | 6.0085 | 6.1626 | 6.3167 | 6.4707 |
+| 7 | 6.9036 | 7.0852 | 7.2669 | 7.4486 | 7.6302 |
+| Codes that straddle 5 MHz | 4, 5 | 4, 5 | 4, 5 | 4, 5 | 3, 4 |
+| Code step S (MHz) | 0.5507 | 0.5652 | 0.5797 | 0.5942 | 0.4960 |
+| Code chosen by the trim search (run 3) | 5 | 5 | 4 | 4 | 4 |
 
 The widest step that straddles 5 MHz is 0.5942 MHz, between codes 4 and 5 at ff_hot, and it is the trim band of the fc total.
 
 ## Quality factor
 
-| Line | tt | ss_cold | ss_hot | ff_hot | ff_hot at -40 C |
-|---|---|---|---|---|---|
-| Trim point on the schematic, minus the design value | -0.0500 | -0.0700 | -0.0900 | -0.1100 | -0.1100 |
-| Temperature and supply after trimming, schematic | 0.0000 | +0.0300 | +0.0600 | +0.0900 | +0.2100 |
-| Extraction of the VDTAs and mirror bank | -0.0400 | -0.0350 | -0.0300 | -0.0250 | -0.0250 |
-| Sum of the lines | -0.0900 | -0.0750 | -0.0600 | -0.0450 | +0.0750 |
-| Deviation on the extracted core (run 1) | -0.0900 | -0.0750 | -0.0600 | -0.0450 | +0.0750 |
-| Value on the extracted core (run 1) | 2.4100 | 2.4250 | 2.4400 | 2.4550 | 2.5750 |
-| Trim code, schematic and extracted | 5, 5 | 5, 5 | 4, 4 | 4, 4 | 4, 4 |
+| Line | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | ff_hot at -40 C | ss_hot_rc_low at -40 C |
+|---|---|---|---|---|---|---|---|
+| Trim point on the schematic, minus the design value | -0.0500 | -0.0700 | -0.0900 | -0.1100 | -0.1300 | -0.1100 | -0.1300 |
+| Temperature and supply after trimming, schematic | 0.0000 | +0.0300 | +0.0600 | +0.0900 | +0.1200 | +0.2100 | +0.0900 |
+| Extraction of the VDTAs and mirror bank | -0.0400 | -0.0350 | -0.0300 | -0.0250 | -0.0200 | -0.0250 | -0.0200 |
+| Sum of the lines | -0.0900 | -0.0750 | -0.0600 | -0.0450 | -0.0300 | +0.0750 | -0.0600 |
+| Deviation on the extracted core (run 1) | -0.0900 | -0.0750 | -0.0600 | -0.0450 | -0.0300 | +0.0750 | -0.0600 |
+| Value on the extracted core (run 1) | 2.4100 | 2.4250 | 2.4400 | 2.4550 | 2.4700 | 2.5750 | 2.4400 |
+| Trim code, schematic and extracted | 5, 5 | 5, 5 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
 
 The worst-case spread of Q lies between ff_hot at -40 C and tt, and splits as follows.
 
 | Line | Share of the spread, ff_hot at -40 C minus tt | Own range over the points |
 |---|---|---|
-| Trim point | -0.0600 | 0.0600 |
+| Trim point | -0.0600 | 0.0800 |
 | Temperature and supply | +0.2100 | 0.2100 |
-| Extraction | +0.0150 | 0.0150 |
-| Sum | 0.1650 | 0.2850 |
+| Extraction | +0.0150 | 0.0200 |
+| Sum | 0.1650 | 0.3100 |
 | Worst-case spread on the extracted core (run 1) | 0.1650 | |
 
-The code step that straddles 5 MHz moves Q by at most 0.0100 at the trim point (at tt, run 7). The sigma of Q over all mismatch samples holds that shift for the samples that change code.
+The code step that straddles 5 MHz moves Q by at most 0.0100 at the trim point (at ss_hot_rc_low, run 7). The sigma of Q over all mismatch samples holds that shift for the samples that change code.
 
 ## Excess phase
 
@@ -96,9 +96,11 @@ The Verilog-A model (run 4) takes its units from a characterisation of the extra
 | ss_cold | +2.10 | +32.50 | 1.8187 | +0.40 | -1.00 |
 | ss_hot | +2.20 | +35.00 | 1.8300 | +0.40 | -1.00 |
 | ff_hot | +2.30 | +37.50 | 1.8413 | +0.40 | -1.00 |
+| ss_hot_rc_low | +2.40 | +40.00 | 1.8525 | +0.40 | -1.00 |
 | ff_hot at -40 C | +2.30 | +37.50 | 1.9313 | +0.40 | -1.00 |
+| ss_hot_rc_low at -40 C | +2.40 | +40.00 | 1.8300 | +0.40 | -1.00 |
 
-The excess phase raises Q by 30.0 % at tt to 37.5 % at ff_hot at -40 C. That difference of 7.5 % of Q is part of the three lines above.
+The excess phase raises Q by 30.0 % at tt to 40.0 % at ss_hot_rc_low at -40 C. That difference of 10.0 % of Q is part of the three lines above.
 
 A third simulation also shorts the Q leads, which gives the filter that ideal units would make. The residual is the model, with its excess phase and leads, against that ideal filter, so it is the net of the units' lag and of the leads that were sized against it.
 
@@ -108,9 +110,11 @@ A third simulation also shorts the Q leads, which gives the filter that ideal un
 | ss_cold | 5.0876 | 2.7160 | +0.40 | -10.60 |
 | ss_hot | 4.5650 | 2.7328 | +0.30 | -10.20 |
 | ff_hot | 4.6047 | 2.7496 | +0.20 | -9.80 |
+| ss_hot_rc_low | 4.6445 | 2.7664 | +0.10 | -9.40 |
 | ff_hot at -40 C | 4.9828 | 2.8840 | +0.20 | -9.80 |
+| ss_hot_rc_low at -40 C | 5.0325 | 2.7328 | +0.10 | -9.40 |
 
-Against ideal units the model's fc lies +0.20 % to +0.50 % off and its Q -11.00 % to -9.80 % off over the five points.
+Against ideal units the model's fc lies +0.10 % to +0.50 % off and its Q -11.00 % to -9.40 % off over the seven points.
 
 ## R and C against the transistors
 
@@ -146,12 +150,12 @@ On code 4 the samples peak 0.291 MHz below 5 MHz on average, and on code 5 0.311
 | fc line | fc (MHz) | Added as |
 |---|---|---|
 | Trim band, widest code step at the trim point (ff_hot, run 7) | 0.5942 | worst case |
-| Temperature and supply, own range over the CI points (runs 2 and 3) | 0.2100 | worst case |
-| Extraction, own range over the CI points (runs 1 and 2) | 0.0300 | worst case |
+| Temperature and supply, own range over the CI points (runs 2 and 3) | 0.2800 | worst case |
+| Extraction, own range over the CI points (runs 1 and 2) | 0.0400 | worst case |
 | R and C crossings outside the CI points (run 5) | 0.0000 | worst case |
-| Worst-case sum | 0.8342 | |
+| Worst-case sum | 0.9142 | |
 | Mismatch, 2 x 3 sigma within one code (run 6) | 0.0487 | root sum |
-| Total | 0.8356 | |
+| Total | 0.9155 | |
 | Measured over runs 1, 5 and 6 together | 0.7341 | |
 | Lowest and highest of those runs | 4.5879 to 5.3220 | |
 
@@ -170,12 +174,12 @@ On code 4 the samples peak 0.291 MHz below 5 MHz on average, and on code 5 0.311
 
 - At tt the schematic fc differs from the trim point by +0.0100, although both runs are at 27 C and 1.80 V.
 - The excess-phase figures rest on the model, which misses the transistors by up to 0.40 % in fc (at ff_hot) and 1.00 % in Q (at ss_cold).
-- fc closes. With the trim band in place of the nominal parts' trim-point line, the total is 0.8356 MHz against the measured 0.7341 MHz, with 0.1015 MHz to spare. The band is the step of 0.5942 MHz between codes 4 and 5 at ff_hot. The band, the ranges of temperature and supply (0.2100 MHz) and of extraction (0.0300 MHz) and the crossings outside (0.0000 MHz) add up to a worst case of 0.8342 MHz, to which 2 x 3 sigma within one code (0.0487 MHz) is added in root sum. The total is a bound. Only parts at opposite edges of their code steps at two corners, with temperature, supply and extraction at their extremes at the same two corners, would reach it. The band comes from ff_hot, where no run of this page moves a trimmed part across its code step, because mismatch is drawn at tt only. At tt the step is 0.5507 MHz. With the nominal parts' trim-point line in place of the band, the total would be 0.5276 MHz, 0.2065 MHz short. 10 of the 30 samples lie outside the range of the CI points (4.5879 to 5.1132 MHz), at 5.2980 to 5.3220 MHz.
+- fc closes. With the trim band in place of the nominal parts' trim-point line, the total is 0.9155 MHz against the measured 0.7341 MHz, with 0.1814 MHz to spare. The band is the step of 0.5942 MHz between codes 4 and 5 at ff_hot. The band, the ranges of temperature and supply (0.2800 MHz) and of extraction (0.0400 MHz) and the crossings outside (0.0000 MHz) add up to a worst case of 0.9142 MHz, to which 2 x 3 sigma within one code (0.0487 MHz) is added in root sum. The total is a bound. Only parts at opposite edges of their code steps at two corners, with temperature, supply and extraction at their extremes at the same two corners, would reach it. The band comes from ff_hot, where no run of this page moves a trimmed part across its code step, because mismatch is drawn at tt only. At tt the step is 0.5507 MHz. With the nominal parts' trim-point line in place of the band, the total would be 0.5276 MHz, 0.2065 MHz short. 10 of the 30 samples lie outside the range of the CI points (4.5879 to 5.1132 MHz), at 5.2980 to 5.3220 MHz.
 - Q closes. The total of 0.2166, with the sigma within one code (0.0044), covers the 0.2150 that the runs measure, with 0.0016 to spare, because the mismatch samples are drawn at tt only and never at the extreme points. 20 of the 30 samples lie outside the range of the CI points (2.4100 to 2.5750), at 2.3940 to 2.4060. They are samples on code 4 instead of the code 5 that tt trims to without mismatch.
 
 ## Runs
 
-Every run uses one ngspice thread, except run 6, which uses two. C stands for each CI corner (tt, ss_cold, ss_hot, ff_hot) or, in run 5, for each crossing (tt_rc_high, tt_rc_low, ss_rc_low, ff_rc_high).
+Every run uses one ngspice thread, except run 6, which uses two. C stands for each CI corner (tt, ss_cold, ss_hot, ff_hot, ss_hot_rc_low) or, in run 5, for each crossing (tt_rc_high, tt_rc_low, ss_rc_low, ff_rc_high).
 
 | Run | Netlist | Command | Commit |
 |---|---|---|---|
@@ -184,8 +188,9 @@ Every run uses one ngspice thread, except run 6, which uses two. C stands for ea
 | 3 | schematic of every block | `signoff sim -j 1 --samples 0 signoff/rufion.toml ac --corner C --schematic --at temp=27 --at vdd=1.8 --out build/budget/trim_point_C` | abc1234 with uncommitted changes in spice/rufion.sp |
 | 4 | model, with its units characterised on the extracted VDTAs and mirror bank | `signoff sim -j 1 --samples 0 records/rufion_model.toml model_phase --corner C --out build/budget/phase_C` | abc1234 with uncommitted changes in spice/rufion.sp |
 | 4 | as run 4, at ff_hot taken to -40 C | `signoff sim -j 1 --samples 0 records/rufion_model.toml model_phase --corner ff_hot --at temp=-40 --out build/budget/phase_fast_cold` | abc1234 with uncommitted changes in spice/rufion.sp |
+| 4 | as run 4, at ss_hot_rc_low taken to -40 C | `signoff sim -j 1 --samples 0 records/rufion_model.toml model_phase --corner ss_hot_rc_low --at temp=-40 --out build/budget/phase_slow_cold` | abc1234 with uncommitted changes in spice/rufion.sp |
 | 5 | as run 1 | `signoff sim -j 1 --samples 0 crossings/rufion_crossings.toml ac --corner C --out build/budget/crossing_C` | abc1234 with uncommitted changes in spice/rufion.sp |
 | 6 | as run 1 | `signoff sim -j 2 signoff/rufion.toml ac --corner tt --out build/budget/mismatch_tt` | abc1234 with uncommitted changes in spice/rufion.sp |
 | 7 | schematic of every block | `signoff sim -j 1 --samples 0 signoff/rufion.toml ac --corner C --schematic --at temp=27 --at vdd=1.8 --at trim_force=0,1,2,3,4,5,6,7 --out build/budget/codes_C` | abc1234 with uncommitted changes in spice/rufion.sp |
 
-Runs 3 and 7 give --at once for each name, because one --at sets one name and its commas make a sweep. A forced code skips the trim search. Runs 1, 2 and 5 also hold the corner taken to -40 C, from the fast-cold row, and only ff_hot's is used. CI's own `signoff run` was not made for this page, nor mismatch away from tt, or the other crossings of the crossings configuration. You can make the runs and this page again with `make error-budget`, which makes runs 1 to 5 and 7 two at a time and then run 6 alone.
+Runs 3 and 7 give --at once for each name, because one --at sets one name and its commas make a sweep. A forced code skips the trim search. Runs 1, 2 and 5 also hold the corner taken to -40 C, from the rows q_fast_cold and q_slow_cold_rc_low, and only those of ff_hot and ss_hot_rc_low are used. CI's own `signoff run` was not made for this page, nor mismatch away from tt, or the other crossings of the crossings configuration. You can make the runs and this page again with `make error-budget`, which makes runs 1 to 5 and 7 two at a time and then run 6 alone.

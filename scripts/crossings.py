@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import datetime
+import math
 import os
 import re
 import subprocess
@@ -18,17 +19,22 @@ RUNS = "build/crossings"
 PARALLEL = 2
 PRINT_LOCK = threading.Lock()
 
-# Benches in order, with the points each one runs at. {temp} is the crossing's temperature, given
+# Benches in order, with the points each run takes. {temp} is the crossing's temperature, given
 # to thd so that the -40 C point of its fast-cold row is not run a second time at every crossing.
+# Each start-up ramp is a run of its own, so that its row gets a verdict of its own.
 BENCHES = [
     ("reference", []),
     ("stability", []),
     ("psrr", []),
+    ("noise", []),
+    ("startup", ["ramp=1u"]),
     ("startup", ["ramp=10u"]),
+    ("startup", ["ramp=100u"]),
     ("ac", []),
     ("thd", ["temp={temp}"]),
     ("headroom", []),
 ]
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # The start-up bench runs codes 0 and 7 itself and has no trim search to force.
 FORCED_CODES = {"tt_hot_code7": 7, "ss_hot_code7": 7, "ff_hot_code7": 7}
@@ -78,6 +84,29 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def fixed_points(points):
+    """Points of a run that are the same at every crossing."""
+    return [point for point in points if "{" not in point]
+
+
+def run_name(bench, points):
+    """Folder of a run, the bench with its fixed points (startup_ramp_1u)."""
+    return "_".join([bench] + [point.replace("=", "_") for point in fixed_points(points)])
+
+
+def run_label(bench, points):
+    """Name of a run in the report, the bench with its fixed points (startup ramp=1u)."""
+    return " ".join([bench] + fixed_points(points))
+
+
+def chosen_benches(names):
+    """Entries of BENCHES whose bench or run name is among names, all of them for None."""
+    if names is None:
+        return list(BENCHES)
+    return [(bench, points) for bench, points in BENCHES
+            if bench in names or run_name(bench, points) in names]
+
+
 def corner_text(corner, forced):
     parts = [f"Process {corner['process']}", f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
     if "res" in corner:
@@ -96,34 +125,70 @@ def report(message):
         print(f"crossings: {message}", flush=True)
 
 
-def command_for(crossing, corner, bench, points):
+def point_values(text):
+    """Names and values of points such as 'ramp=1u temp=-40.0', or None for a garbled one."""
+    values = {}
+    for item in text.split():
+        name, _, value = item.partition("=")
+        match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", value.lower())
+        if not name or not match:
+            return None
+        try:
+            values[name] = float(match[1]) * SUFFIXES.get(match[2], 1.0)
+        except ValueError:
+            return None
+    return values
+
+
+def same_point(printed, asked):
+    """Whether the point that signoff prints is the one that the command asked for."""
+    printed, asked = point_values(printed), point_values(" ".join(asked))
+    if printed is None or asked is None or set(printed) != set(asked):
+        return False
+    return all(math.isclose(printed[name], asked[name], rel_tol=1e-9, abs_tol=1e-15)
+               for name in asked)
+
+
+def command_for(crossing, corner, bench, points, runs=RUNS):
     at = [point.format(temp=f"{corner['temp']:g}") for point in points]
     forced = FORCED_CODES.get(crossing)
     if forced is not None and bench not in UNFORCED_BENCHES:
         at.append(f"trim_force={forced}")
     command = ["signoff", "sim", "-j", "1", "--samples", "0",
-               "--out", f"{RUNS}/{crossing}/{bench}", CONFIG, bench, "--corner", crossing]
+               "--out", f"{runs}/{crossing}/{run_name(bench, points)}", CONFIG, bench,
+               "--corner", crossing]
     for point in at:
         command += ["--at", point]
     return command
 
 
+def asked_points(command):
+    return [command[index + 1] for index, word in enumerate(command[:-1]) if word == "--at"]
+
+
 def run_entry(entry):
-    crossing, bench, command = entry
-    log = os.path.join(ROOT, RUNS, crossing, f"{bench}.log")
+    crossing, bench, points, command = entry
+    name = run_name(bench, points)
+    folder = command[command.index("--out") + 1]
+    log = os.path.join(ROOT, f"{folder}.log")
     os.makedirs(os.path.dirname(log), exist_ok=True)
-    report(f"start {bench} at {crossing}")
+    report(f"start {name} at {crossing}")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n" + output)
-    report(f"done {bench} at {crossing}, exit {result.returncode}")
-    return parse_output(bench, crossing, output, result.returncode)
+    report(f"done {name} at {crossing}, exit {result.returncode}")
+    return parse_output(bench, crossing, output, result.returncode, asked_points(command))
 
 
-def parse_output(bench, crossing, output, returncode):
-    """Figures, row verdicts and failures of one signoff sim run."""
+def parse_output(bench, crossing, output, returncode, asked=()):
+    """Figures, row verdicts and failures of one signoff sim run.
+
+    Figures at the point that the command asked for go to figures, and those at a point that a row
+    adds (the -40 C point of the ac bench, say) go to other_points under the printed point.
+    """
     figures = {}
+    other_points = {}
     verdicts = {}
     failures = []
     for line in output.splitlines():
@@ -137,14 +202,20 @@ def parse_output(bench, crossing, output, returncode):
         match = FIGURE_LINE.match(line)
         if match and match["bench"] == bench and match["corner"] == crossing:
             items = [FIGURE.match(item) for item in match["body"].split(", ")]
-            if all(items):
-                figures.update((item["name"], item["value"]) for item in items)
-            else:
+            if not all(items):
                 failures.append(match["body"])
+                continue
+            at = match["at"].strip()
+            found = figures if same_point(at, asked) else other_points.setdefault(at, {})
+            found.update((item["name"], item["value"]) for item in items)
+
+    # A run that printed one point only printed the asked one, however it wrote the values.
+    if not figures and len(other_points) == 1:
+        figures = other_points.popitem()[1]
     if not figures and not failures:
         failures.append(f"no figures printed, signoff exited with {returncode}")
-    return {"figures": figures, "verdicts": verdicts, "failures": failures,
-            "returncode": returncode}
+    return {"figures": figures, "other_points": other_points, "verdicts": verdicts,
+            "failures": failures, "returncode": returncode}
 
 
 # Report
@@ -171,53 +242,109 @@ def result_text(row, result, forced):
     return f"{status}: {detail}"
 
 
+def row_matches(row, values):
+    """Whether a row's own points (its at table) hold the printed point."""
+    if "at" not in row or values is None:
+        return False
+    for name, allowed in row["at"].items():
+        allowed = allowed if isinstance(allowed, list) else [allowed]
+        wanted = [point_values(f"{name}={value}") for value in allowed]
+        if name not in values or not any(
+                point and math.isclose(point[name], values[name], rel_tol=1e-9, abs_tol=1e-15)
+                for point in wanted):
+            return False
+    return True
+
+
+def point_rows(bench, points, result, rows):
+    """Label, figures and judging rows of every point of one run, the asked point first.
+
+    A row whose at table holds a point that a row added goes with that point, and every other row
+    with the asked point.
+    """
+    others = {at: point_values(at) for at in result["other_points"]}
+    placed = []
+    for label, at, figures in [(run_label(bench, points), None, result["figures"])] + [
+            (f"{bench} {at}", at, figures) for at, figures in result["other_points"].items()]:
+        judged = {}
+        for name in figures:
+            found = rows.get(f"{bench}.{name}", [])
+            if at is None:
+                found = [row for row in found
+                         if not any(row_matches(row, values) for values in others.values())]
+            else:
+                found = [row for row in found if row_matches(row, others[at])]
+            judged[name] = found
+        placed.append((label, figures, judged))
+    return placed
+
+
 def crossing_table(bench_results, rows, forced):
     lines = ["| Bench | Figure | Value | Row | Limit | Result |",
              "|---|---|---|---|---|---|"]
-    for bench, result in bench_results:
+    for bench, points, result in bench_results:
         for failure in result["failures"]:
-            lines.append(f"| {bench} | | | | | failed: {failure.replace('|', '/')} |")
-        for name, value in result["figures"].items():
-            judged = rows.get(f"{bench}.{name}", [])
-            if not judged:
-                lines.append(f"| {bench} | {name} | {value} | | | |")
-            for row in judged:
-                lines.append(f"| {bench} | {name} | {value} | {row['name']} | {limit_text(row)} | "
-                             f"{result_text(row, result, forced)} |")
+            lines.append(f"| {run_label(bench, points)} | | | | | failed: {failure.replace('|', '/')} |")
+        for label, figures, judged in point_rows(bench, points, result, rows):
+            for name, value in figures.items():
+                if not judged[name]:
+                    lines.append(f"| {label} | {name} | {value} | | | |")
+                for row in judged[name]:
+                    lines.append(f"| {label} | {name} | {value} | {row['name']} | {limit_text(row)} | "
+                                 f"{result_text(row, result, forced)} |")
     return lines
 
 
 def counts(bench_results, rows, forced):
+    """Rows met and missed, each counted once for each run, and runs that failed."""
     met = missed = failed = 0
-    for bench, result in bench_results:
+    for bench, points, result in bench_results:
         failed += bool(result["failures"])
-        for name in result["figures"]:
-            for row in rows.get(f"{bench}.{name}", []):
-                if row.get("stretch"):
-                    continue
-                text = result_text(row, result, forced)
-                met += text == "met"
-                missed += text == "missed"
+        judged = {row["name"]: row for _, _, found in point_rows(bench, points, result, rows)
+                  for group in found.values() for row in group if not row.get("stretch")}
+        for row in judged.values():
+            text = result_text(row, result, forced)
+            met += text == "met"
+            missed += text == "missed"
     return met, missed, failed
 
 
-def write_report(path, invocation, started, state, corners, results, rows):
+def summary_text(results, rows):
+    missed = failed = 0
+    for crossing, result in results.items():
+        _, crossing_missed, crossing_failed = counts(result["benches"], rows,
+                                                     FORCED_CODES.get(crossing))
+        missed += crossing_missed
+        failed += crossing_failed
+    runs = "no run failed" if not failed else f"{failed} runs failed"
+    where = "the one crossing" if len(results) == 1 else f"the {len(results)} crossings"
+    return f"{missed} rows missed over {where}, {runs}"
+
+
+def write_report(path, invocation, started, state, corners, results, rows, runs=RUNS):
     lines = [
         "# Rufion crossings",
         "",
-        "These are the schematic figures of the whole IP at crossings of process, temperature, supply, "
-        "R and C that the sign-off corners do not reach. Each bench is judged against the rows of "
-        "signoff/rufion.limits.toml and signoff/rufion.toml as signoff applies them, and a stretch row "
-        "gates nothing. The crossings are not part of CI. The corners are defined in "
-        f"{CONFIG}, and every run keeps its deck and log in {RUNS}/CROSSING/BENCH.",
+        "These are the figures of the whole IP at crossings of process, temperature, supply, R and C "
+        "that the sign-off corners do not reach. As in CI, the three VDTAs and the mirror bank are "
+        "simulated from their extracted layouts and the reference, buffer and top level from their "
+        "schematics, while the headroom bench always judges the schematic. Each bench is judged "
+        "against the rows of signoff/rufion.limits.toml and signoff/rufion.toml as signoff applies "
+        "them, and a stretch row gates nothing. The start-up bench runs once for each supply ramp, "
+        "named in the Bench column. A row that adds a point of its own also runs it at every "
+        "crossing (the -40 C point of the ac bench, say), and its figures are listed under the bench "
+        "with that point. A row's result is signoff's verdict over every point of its run. The "
+        f"crossings are not part of CI. The corners are defined in {CONFIG}, and every run keeps its "
+        f"deck and log in {runs}/CROSSING/RUN, where RUN is the bench with its ramp (startup_ramp_1u).",
         "",
         "| Run | |",
         "|---|---|",
         f"| command | `{invocation}` |",
         f"| date | {started} |",
+        f"| result | {summary_text(results, rows)} |",
         f"| commit | {state} |",
         "",
-        "| Crossing | Corner | Rows met | Rows missed | Benches failed |",
+        "| Crossing | Corner | Rows met | Rows missed | Runs failed |",
         "|---|---|---|---|---|",
     ]
     for crossing, corner in corners.items():
@@ -237,32 +364,34 @@ def write_report(path, invocation, started, state, corners, results, rows):
         handle.write("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the benches at the crossings.")
     parser.add_argument("--crossings", help="these crossings, with commas between them")
-    parser.add_argument("--benches", help="these benches, with commas between them")
+    parser.add_argument("--benches", help="these benches or runs (startup_ramp_1u), with commas "
+                        "between them")
     parser.add_argument("--output", default=OUTPUT, help=f"report to write (default {OUTPUT})")
+    parser.add_argument("--runs", default=RUNS, help=f"folder of the runs (default {RUNS})")
     parser.add_argument("--parallel", type=int, default=PARALLEL, help=f"runs at once (default {PARALLEL})")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
     files = load_toml(CONFIG)
     corners = {corner["name"]: corner for corner in files[0][1].get("corner", [])}
     rows = read_rows(files)
     chosen = args.crossings.split(",") if args.crossings else list(corners)
-    benches = [(bench, points) for bench, points in BENCHES
-               if not args.benches or bench in args.benches.split(",")]
+    names = args.benches.split(",") if args.benches else None
+    benches = chosen_benches(names)
     unknown = [name for name in chosen if name not in corners]
-    unknown += [name for name in (args.benches or "").split(",")
-                if name and name not in dict(BENCHES)]
+    unknown += [name for name in names or [] if not chosen_benches([name])]
     if unknown or not benches:
         print(f"crossings: unknown crossing or bench: {', '.join(unknown) or 'none chosen'}",
               file=sys.stderr)
         return 2
 
-    invocation = " ".join(["python3", "scripts/crossings.py"] + sys.argv[1:])
+    invocation = " ".join(["python3", "scripts/crossings.py"] + (sys.argv[1:] if argv is None else argv))
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     state = git_state()
-    entries = [(crossing, bench, command_for(crossing, corners[crossing], bench, points))
+    entries = [(crossing, bench, points,
+                command_for(crossing, corners[crossing], bench, points, args.runs))
                for crossing in chosen for bench, points in benches]
     report(f"{len(entries)} runs at {len(chosen)} crossings, {args.parallel} at once")
 
@@ -270,11 +399,11 @@ def main():
         outcomes = list(pool.map(run_entry, entries))
 
     results = {}
-    for (crossing, bench, command), outcome in zip(entries, outcomes):
+    for (crossing, bench, points, command), outcome in zip(entries, outcomes):
         result = results.setdefault(crossing, {"benches": [], "commands": []})
-        result["benches"].append((bench, outcome))
+        result["benches"].append((bench, points, outcome))
         result["commands"].append(" ".join(command))
-    write_report(args.output, invocation, started, state, corners, results, rows)
+    write_report(args.output, invocation, started, state, corners, results, rows, args.runs)
     report(f"wrote {args.output}")
 
     bad = 0

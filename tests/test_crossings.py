@@ -82,3 +82,94 @@ def test_crashes_are_kept():
     assert error["failures"] == ["SIGNOFF ERROR: bad configuration"]
     silent = crossings.parse_output("ac", "tt_rc_low", "", 1)
     assert silent["failures"] == ["no figures printed, signoff exited with 1"]
+
+
+# Benches and points
+
+def test_noise_and_every_ramp_run_at_each_crossing():
+    print("listing the runs of one crossing")
+    _, corners = configuration()
+    benches = [bench for bench, _ in crossings.BENCHES]
+    assert "noise" in benches
+    ramps = [points for bench, points in crossings.BENCHES if bench == "startup"]
+    assert ramps == [["ramp=1u"], ["ramp=10u"], ["ramp=100u"]]
+    commands = [crossings.command_for("ss_hot_code7", corners["ss_hot_code7"], bench, points)
+                for bench, points in crossings.BENCHES]
+    folders = [command[command.index("--out") + 1] for command in commands]
+    assert len(set(folders)) == len(folders)
+    assert f"{crossings.RUNS}/ss_hot_code7/startup_ramp_100u" in folders
+    assert f"{crossings.RUNS}/ss_hot_code7/thd" in folders
+    noise = commands[benches.index("noise")]
+    assert noise[-2:] == ["--at", "trim_force=7"]
+
+
+def test_runs_are_chosen_by_bench_or_run_name():
+    print("choosing runs by bench and by run name")
+    assert len(crossings.chosen_benches(["startup"])) == 3
+    assert crossings.chosen_benches(["startup_ramp_1u"]) == [("startup", ["ramp=1u"])]
+    assert crossings.chosen_benches(["noise", "ac"]) == [("noise", []), ("ac", [])]
+    assert crossings.chosen_benches(["startup_1u"]) == []
+    assert crossings.main(["--benches", "startup_1u", "--output", "/dev/null"]) == 2
+
+
+def test_points_are_compared_by_value():
+    print("comparing printed points with the asked ones")
+    assert crossings.point_values("ramp=1u temp=-40.0") == {"ramp": 1e-6, "temp": -40.0}
+    assert crossings.same_point("ramp=1u", ["ramp=1e-6"])
+    assert crossings.same_point("temp=-40.0 trim_force=7.0", ["temp=-40", "trim_force=7"])
+    assert crossings.same_point("", [])
+    assert not crossings.same_point("temp=-40.0", [])
+    assert not crossings.same_point("ramp=10u", ["ramp=1u"])
+    assert crossings.point_values("ramp=1x") is None
+    assert crossings.point_values("ramp=") is None
+
+
+# A start-up run at one ramp, as signoff sim printed it at tt_rc_low
+STARTUP_OUTPUT = """\
+startup tt_rc_low ramp=1u: time_us=5.8189, final_ua=40.986, end_ua=41.016
+row startup_time, met on the schematic: 5.8189 us (at most 10) at tt_rc_low ramp=1u
+Not a sign-off. Schematic of rufion_ref, rufion_buffer; runs in /tmp/runs/scripts/crossing_startup_tt_rc_low/spec
+"""
+
+
+def test_a_startup_ramp_is_read_and_tabled():
+    print("parsing a start-up run at the 1 us ramp and writing its rows")
+    files, _ = configuration()
+    rows = crossings.read_rows(files)
+    result = crossings.parse_output("startup", "tt_rc_low", STARTUP_OUTPUT, 0, ["ramp=1u"])
+    assert result["failures"] == [] and result["other_points"] == {}
+    assert result["figures"] == {"time_us": "5.8189", "final_ua": "40.986", "end_ua": "41.016"}
+    table = crossings.crossing_table([("startup", ["ramp=1u"], result)], rows, None)
+    assert "| startup ramp=1u | time_us | 5.8189 | startup_time | at most 10 us | met |" in table
+    assert "| startup ramp=1u | final_ua | 40.986 | | | |" in table
+    assert crossings.counts([("startup", ["ramp=1u"], result)], rows, None) == (1, 0, 0)
+
+
+def test_an_added_point_is_kept_apart():
+    print("parsing an ac run whose cold Q rows add a -40 C point")
+    files, _ = configuration()
+    rows = crossings.read_rows(files)
+    output = "\n".join([
+        "ac ff_hot_1v62: search_fpk=3.4e+06..6.1e+06, trim_code=3, fc_mhz=5.02, q=2.45",
+        "ac ff_hot_1v62 temp=-40.0: search_fpk=3.4e+06..6.1e+06, trim_code=3, fc_mhz=5.31, q=2.95",
+        "row centre_frequency, met on the schematic: 5.02 MHz (at least 4, at most 6) at ff_hot_1v62",
+        "row quality_factor, met on the schematic: 2.45 (at least 2.1, at most 2.9) at ff_hot_1v62",
+        "row q_fast_cold, missed on the schematic: 2.95 (at least 2.1, at most 2.9) at ff_hot_1v62 temp=-40.0",
+        "row trim_code, met on the schematic: 3 (at least 1, at most 6) at ff_hot_1v62",
+    ])
+    result = crossings.parse_output("ac", "ff_hot_1v62", output, 1, [])
+    assert result["figures"]["q"] == "2.45"
+    assert result["other_points"] == {"temp=-40.0": {"search_fpk": "3.4e+06..6.1e+06",
+                                                     "trim_code": "3", "fc_mhz": "5.31", "q": "2.95"}}
+    table = crossings.crossing_table([("ac", [], result)], rows, None)
+    assert "| ac | q | 2.45 | quality_factor | 2.1 to 2.9 | met |" in table
+    assert "| ac temp=-40.0 | q | 2.95 | q_fast_cold | 2.1 to 2.9 | missed |" in table
+    assert not any(line.startswith("| ac | q |") and "q_fast_cold" in line for line in table)
+    assert "| ac temp=-40.0 | fc_mhz | 5.31 | | | |" in table
+    assert crossings.counts([("ac", [], result)], rows, None) == (3, 1, 0)
+
+
+def test_a_garbled_figure_line_fails():
+    print("parsing a figure line that is not name=value")
+    result = crossings.parse_output("noise", "tt_rc_low", "noise tt_rc_low: output_uvrms 120\n", 0, [])
+    assert result["failures"] == ["output_uvrms 120"]

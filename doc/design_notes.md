@@ -87,6 +87,10 @@ signoff refuses a corner parameter that a deck never uses, so a corner with `par
 
 signoff also refuses a command bench that never reads `$SIGNOFF_NETLIST`. The headroom script reads it and compares its XM devices with the schematic, and it prints a note when they differ (a layout renames them), because its figures are always the schematic's.
 
+A row with its own `at` table adds that point to every run of its bench, whatever corner `--corner` names. The ac bench therefore also runs at -40 C (for q_fast_cold and q_slow_cold_rc_low) at every crossing, and the crossings script merged the figure lines of both points into one set, so a figure printed at both kept whichever line came last. It now keeps the figures of an added point apart and lists them under the bench with that point. The same point puts a q_slow_cold_rc_low row into the values.csv of every ac run, which the error budget would have refused as a row it does not know, so that row is now read as Q.
+
+The model, headroom and blockers scripts run ngspice through scripts/ngspice_runner.py. A run fails there on a missing ngspice, a nonzero exit, a time-out of 1800 s, an ngspice error line or a listing that the deck did not write, and every listing is deleted before its run so that an earlier one is never read. The blockers script had no time-out before.
+
 ## First cut
 
 ### Bias by current instead of by voltage

@@ -794,14 +794,14 @@ def phase_section(data):
         out.append(f"| {point_label(*point)} | {item['phase_fc_pct']:+.2f} | {item['phase_q_pct']:+.2f} | "
                    f"{item['no_phase_q']:.4f} | {fc_error:+.2f} | {q_error:+.2f} |")
 
-    # spread of the Q shift over the points
+    # span the Q shift over the points
     q_shift = {point_label(*point): phase[point]["phase_q_pct"] for point in points}
     top, bottom = extremes(q_shift)
     out += ["", f"The excess phase raises Q by {q_shift[bottom]:.1f} % at {bottom} to "
             f"{q_shift[top]:.1f} % at {top}. That difference of {q_shift[top] - q_shift[bottom]:.1f} % "
             "of Q is part of the three lines above.", ""]
 
-    # residual against ideal units
+    # compare with ideal units
     out += ["A third simulation also shorts the Q leads, which gives the filter that ideal units would "
             "make. The residual is the model, with its excess phase and leads, against that ideal filter, "
             "so it is the net of the units' lag and of the leads that were sized against it.", "",
@@ -850,7 +850,7 @@ def mismatch_section(data, results):
         out.append(f"| {name} | {result['mean']:.4f} | {result['sigma']:.4f} | {3 * result['sigma']:.4f} | "
                    f"{result['sigma'] / result['mean'] * 100:.3f} | {result['within']:.4f} |")
 
-    # samples by code
+    # group the samples by code
     fc, q = results["fc"], results["q"]
     out += ["", "| Trim code | Samples | fc mean (MHz) | fc range (MHz) | Q mean | Q range |",
             "|---|---|---|---|---|---|"]

@@ -51,8 +51,9 @@ def forced_code(text):
         value = float(text)
     except ValueError:
         raise RunError(f"SIGNOFF_TRIM_FORCE is not a number: {text!r}")
-    if not math.isfinite(value) or value != int(value) or not 0 <= value <= 7:
-        raise RunError(f"SIGNOFF_TRIM_FORCE {text!r} is not a code from 0 to 7")
+    # -1 is the trim search's own default, which runs the search.
+    if not math.isfinite(value) or value != int(value) or not -1 <= value <= 7:
+        raise RunError(f"SIGNOFF_TRIM_FORCE {text!r} is neither a code from 0 to 7 nor -1")
     return text
 
 
@@ -92,7 +93,7 @@ def run(deck, workdir, name, outputs=(), log=None, timeout=TIMEOUT_S):
         handle.write(output)
     check_output(output, result.returncode, name, log)
 
-    # every listing written and not empty
+    # check that every listing was written
     for listing in outputs:
         path = os.path.join(workdir, listing)
         if not os.path.isfile(path) or os.path.getsize(path) == 0:

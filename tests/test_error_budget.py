@@ -327,7 +327,7 @@ def build_budget_case(runs):
         extracted = {at: (fc - 0.06 - 0.01 * index, q - 0.04 + 0.005 * index)
                      for at, (fc, q) in schematic.items()}
 
-        # runs 1 and 2, extracted and schematic
+        # write runs 1 and 2, extracted and schematic
         for name, figures, extra in ((f"ac_{corner}", extracted, ""),
                                      (f"schematic_{corner}", schematic, " --schematic")):
             points, rows = {}, []
@@ -339,11 +339,11 @@ def build_budget_case(runs):
                     f"{row},{where},{q:.4f},,extracted" for row in error_budget.COLD_ROWS]
             write_run(runs, name, ac.format(corner=corner) + extra, "ac", points, rows)
 
-        # run 3, trim point
+        # write run 3, the trim point
         write_run(runs, f"trim_point_{corner}", ac.format(corner=corner) + f" --schematic {trim_at}",
                   "ac", {f"{corner}_temp_27.0_vdd_1.8": ac_point(trim_fc, trim_q, trimmed)})
 
-        # run 4, model phase
+        # write run 4, the model phase
         for name, at in [(f"phase_{corner}", ())] + [(f"phase_{kind}", at) for kind, at in cold.items()]:
             fc, q = extracted[at]
             folder = corner + "".join(f"_{key}_{value:.1f}" for key, value in at)
@@ -359,7 +359,7 @@ def build_budget_case(runs):
             write_run(runs, name, command, "model_phase", {folder: (figures, None)},
                       figures_file="command.log")
 
-        # run 7, forced codes
+        # write run 7, the forced codes
         points, rows = {}, []
         for code, fc in codes.items():
             where = f"{corner} temp=27.0 trim_force={code}.0 vdd=1.8"
@@ -368,14 +368,14 @@ def build_budget_case(runs):
         write_run(runs, f"codes_{corner}", ac.format(corner=corner) + f" --schematic {trim_at} "
                   "--at trim_force=0,1,2,3,4,5,6,7", "ac", points, rows)
 
-    # run 5, crossings
+    # write run 5, the crossings
     for index, crossing in enumerate(error_budget.CROSSINGS):
         fc, q = 4.62 + 0.11 * index, 2.36 + 0.05 * index
         write_run(runs, f"crossing_{crossing}",
                   f"signoff sim -j 1 --samples 0 crossings/rufion_crossings.toml ac --corner {crossing}",
                   "ac", {crossing: ac_point(fc, q, 4)}, ac_rows(crossing, fc, q, 4))
 
-    # run 6, mismatch samples on two codes
+    # write run 6, mismatch samples on two codes
     corner = error_budget.MISMATCH_CORNER
     points, q_values = {}, []
     for sample in range(1, error_budget.MISMATCH_SAMPLES + 1):

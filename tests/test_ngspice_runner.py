@@ -131,8 +131,9 @@ def test_environment_is_read(signoff_environment, tmp_path):
     ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "file not found"),
     ({"SIGNOFF_DIR": "/nonexistent"}, "no such folder"),
     ({"SIGNOFF_TRIM_FORCE": "seven"}, "not a number"),
-    ({"SIGNOFF_TRIM_FORCE": "8"}, "not a code"),
-    ({"SIGNOFF_TRIM_FORCE": "2.5"}, "not a code"),
+    ({"SIGNOFF_TRIM_FORCE": "8"}, "neither a code"),
+    ({"SIGNOFF_TRIM_FORCE": "-2"}, "neither a code"),
+    ({"SIGNOFF_TRIM_FORCE": "2.5"}, "neither a code"),
 ])
 def test_a_missing_or_garbled_variable_fails(signoff_environment, change, message):
     print(f"reading the environment with {change}")

@@ -13,19 +13,22 @@ RES = "sky130_fd_pr__res_high_po_0p69"
 INPUT = (12, 4)
 TAIL = (8, 2)
 HALF_TAIL = (4, 2)
-QUARTER_TAIL = (2, 2)
 FOLD = (40, 1)
+FOLD_REPLICA_HALF = (23, 1)
 FOLD_RES = 2
 PCASC = (80, 0.35)
-HALF_PCASC = (40, 0.35)
+QUARTER_PCASC = (20, 0.35)
 NMIRROR = (2, 2)
 NCASC = (8, 0.5)
 QUARTER_NCASC = (2, 0.5)
-FOLD_REPLICA = (7, 1)
+FOLD_REPLICA = (1.75, 1)
 MIRROR_REPLICA = (0.42, 5)
 
-# every VDTA places the same unit, two D units per side
-SCALE = 2
+# unit counts, every VDTA places the same unit
+PAIR_UNITS = 8
+TAIL_UNITS = 8
+FOLD_UNITS = 4
+BRANCH_UNITS = 2
 
 CELLS = {
     "rufion_vdta_k1": {
@@ -64,35 +67,35 @@ def unit(cell):
     lines = [f".subckt {cell}_unit inp inn out vbt vbp vbpc vbnc vdd vss"]
 
     lines.append("")
-    lines.append(f"* input pair, {SCALE} D per side, body on the tail in an isolated p-well to lower vcm")
-    for k in range(1, SCALE + 1):
+    lines.append(f"* input pair, {PAIR_UNITS} D per side, body on the tail in an isolated p-well to lower vcm")
+    for k in range(1, PAIR_UNITS + 1):
         lines.append(mos(f"XMINP{k}", "folda", "inp", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
         lines.append(mos(f"XMINN{k}", "foldb", "inn", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
 
     lines.append("")
-    lines.append(f"* tail, {4 * SCALE} NT units at 10 uA")
-    for k in range(1, 4 * SCALE + 1):
+    lines.append(f"* tail, {TAIL_UNITS} NT units at half of ib each")
+    for k in range(1, TAIL_UNITS + 1):
         lines.append(mos(f"XMT{k}", "tail", "vbt", "vss", "vss", NFET, TAIL, "NT unit, 16 um2 each for matching"))
 
     lines.append("")
-    lines.append(f"* fold sources, {3 * SCALE} units of 10 uA per side")
+    lines.append(f"* fold sources, {FOLD_UNITS} units of 10 uA per side")
     lines.append("* Keep the degeneration drop near 15 mV, because the output window at 1.62 V and 105 C")
     lines.append("* has no more to give. The fold devices are short because their drain capacitance sets the fold pole.")
     for side in "ab":
-        for k in range(1, 3 * SCALE + 1):
+        for k in range(1, FOLD_UNITS + 1):
             lines.append(mos(f"XMF{side.upper()}{k}", f"fold{side}", "vbp", f"src{side}{k}", "vdd", PFET, FOLD,
                              "vdsat 0.14 V or less at 105 C, short for a fast fold node"))
             lines.append(res(f"XRF{side.upper()}{k}", "vdd", f"src{side}{k}", FOLD_RES, "about 1.2 kohm"))
 
     lines.append("")
     lines.append("* PMOS cascodes")
-    for k in range(1, SCALE + 1):
+    for k in range(1, BRANCH_UNITS + 1):
         lines.append(mos(f"XMCA{k}", "diode", "vbpc", "folda", "vdd", PFET, PCASC, "low vdsat, short for a fast fold node"))
         lines.append(mos(f"XMCB{k}", "out", "vbpc", "foldb", "vdd", PFET, PCASC, "low vdsat, short for a fast fold node"))
 
     lines.append("")
     lines.append("* wide-swing NMOS output mirror")
-    for k in range(1, SCALE + 1):
+    for k in range(1, BRANCH_UNITS + 1):
         lines.append(mos(f"XMNCA{k}", "diode", "vbnc", "mirra", "vss", NFET, NCASC, "short cascode for speed"))
         lines.append(mos(f"XMNA{k}", "mirra", "diode", "vss", "vss", NFET, NMIRROR, "narrow for low gm and noise"))
         lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC, "short cascode for speed"))
@@ -105,27 +108,39 @@ def unit(cell):
 def bias():
     return [
         "* tail reference",
-        mos("XMB1", "ib", "ib", "vss", "vss", NFET, TAIL, "NT diode taking ib"),
+        "* Run every NT device at half of ib, so that the tails keep 50 mV above vdsat at ss_hot with low R and C.",
+        mos("XMB1A", "ib", "ib", "vss", "vss", NFET, TAIL, "NT diode, two take ib"),
+        mos("XMB1B", "ib", "ib", "vss", "vss", NFET, TAIL, "NT diode"),
         "",
-        "* fold source gate",
-        mos("XMB2", "vbp", "ib", "vss", "vss", NFET, TAIL, "NT copy of ib"),
-        mos("XMB3", "vbp", "vbp", "srcp", "vdd", PFET, FOLD, "replica of one fold unit"),
-        res("XRB3", "vdd", "srcp", FOLD_RES, "same degeneration as the fold units"),
+        "* fold source gate, half current",
+        "* Run each fold unit at 7/8 of ib, so that every output branch carries about 1.7 ib. A full ib per",
+        "* fold unit cost 0.14 mW, and 3/4 of ib raised THD at ss_cold to 0.95 %.",
+        mos("XMB2", "vbp", "ib", "vss", "vss", NFET, TAIL, "NT copy, half of ib"),
+        mos("XMB3", "vbp", "vbp", "srcp", "vdd", PFET, FOLD_REPLICA_HALF, "8/7 of a half fold unit"),
+        res("XRB3A", "vdd", "srcp1", FOLD_RES, "two fold resistors in series, same drop at half current"),
+        res("XRB3B", "srcp1", "srcp", FOLD_RES),
         "",
-        "* PMOS cascode gate, half current",
-        mos("XMB4", "vbpc", "ib", "vss", "vss", NFET, HALF_TAIL, "half NT copy, 5 uA"),
-        mos("XMB5", "vbpc", "vbpc", "srcpc", "vdd", PFET, HALF_PCASC, "half cascode at half current"),
+        "* PMOS cascode gate, quarter current",
+        mos("XMB4", "vbpc", "ib", "vss", "vss", NFET, HALF_TAIL, "half NT copy, a quarter of ib"),
+        mos("XMB5", "vbpc", "vbpc", "srcpc", "vdd", PFET, QUARTER_PCASC, "quarter cascode at a quarter of its current"),
         "* Set the fold vds with a weak triode device on the same gate, so that it follows the fold vdsat.",
         "* A resistor here gave the fold 144 mV at ss_hot, which the output cascode then lacked.",
         mos("XQB9", "srcpc", "vbpc", "srcq", "vdd", PFET, FOLD_REPLICA, "weaker than a fold unit at its current"),
-        res("XRB5", "vdd", "srcq", 2 * FOLD_RES, "fold resistor drop at half current"),
+        res("XRB5A", "vdd", "srcq1", 2 * FOLD_RES, "fold resistor drop at a quarter of the current"),
+        res("XRB5B", "srcq1", "srcq", 2 * FOLD_RES),
         "",
         "* NMOS cascode gate, quarter current",
         "* Run the source at a quarter of the fold density, because vbnc sits within 0.3 V of vdd at ss_hot",
         "* and a fold-density source would need 0.17 V of it.",
-        mos("XMB8", "vbl", "ib", "vss", "vss", NFET, QUARTER_TAIL, "quarter NT copy, 2.5 uA"),
-        mos("XMB9", "vbl", "vbl", "vdd", "vdd", PFET, FOLD, "fold-size diode at a quarter of the fold current"),
-        mos("XMB6", "vbnc", "vbl", "vdd", "vdd", PFET, FOLD, "copy of XMB9, low vdsat"),
+        mos("XMB8", "vbl", "ib", "vss", "vss", NFET, HALF_TAIL, "half NT copy, a quarter of ib"),
+        "* Three fold units each, because at 1.2 times the trimmed current one fold unit left XMB6 39 mV",
+        "* at ss_hot and two left it 47 mV.",
+        mos("XMB9A", "vbl", "vbl", "vdd", "vdd", PFET, FOLD, "fold unit at a twelfth of the fold current"),
+        mos("XMB9B", "vbl", "vbl", "vdd", "vdd", PFET, FOLD, "fold unit"),
+        mos("XMB9C", "vbl", "vbl", "vdd", "vdd", PFET, FOLD, "fold unit"),
+        mos("XMB6A", "vbnc", "vbl", "vdd", "vdd", PFET, FOLD, "copy of XMB9, low vdsat"),
+        mos("XMB6B", "vbnc", "vbl", "vdd", "vdd", PFET, FOLD, "copy of XMB9, low vdsat"),
+        mos("XMB6C", "vbnc", "vbl", "vdd", "vdd", PFET, FOLD, "copy of XMB9, low vdsat"),
         mos("XMB7", "vbnc", "vbnc", "srcnc", "vss", NFET, QUARTER_NCASC, "cascode replica at its density"),
         "* Set the mirror vds with a weak triode device on the same gate, so that it follows the trimmed",
         "* current. A resistor here left the ff_hot mirror 6 mV, because its drop follows R. The triode drop",

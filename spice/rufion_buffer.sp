@@ -2,16 +2,16 @@
 .subckt rufion_buffer in out ib vdd vss
 
 * sink bias
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit, 10 uA from the mirror bank
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NT units at 10 uA from the mirror bank, low vdsat for the sink
 
 * filter the sink gate
-* The sink copies the diode three times, so its gate noise is filtered to 400 kHz to keep it out of the 1 to 10 MHz band.
+* The sink gate noise is filtered to 400 kHz to keep it out of the 1 to 10 MHz band.
 xrg ib gate vss sky130_fd_pr__res_high_po_0p35 l=215 $ about 200 kohm
 xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * follower
 XMF vdd in out out sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short for gm near 1 mS; body on the source in an isolated p-well, so no body-effect gain loss
-XMS out gate vss vss sky130_fd_pr__nfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three NT units, 30 uA
+XMS out gate vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NT units, 10 uA
 
 * wire loads (estimates)
 cw_in in vss 10f $ estimate

@@ -2,7 +2,9 @@
 .subckt rufion_ref trim0 trim1 trim2 nref pref vdd vss
 
 * M1 diode through its cascode
-XM1 n1d nref vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one D unit, so gm(D) tracks 1/R
+* Run M1 at the input pair's density, a quarter of ib per D unit, so that fc keeps tracking gm over the trim.
+XM1a n1d nref vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit, two at half of ib
+XM1b n1d nref vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
 XMC1 nref ncas_n n1d vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same device and current as XMC2, so M1 and M2 see the same drain voltage
 
 * M2, K = 4, and its cascode
@@ -10,37 +12,32 @@ XM2a n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58
 XM2b n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
 XM2c n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
 XM2d n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XM2e n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XM2f n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XM2g n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XM2h n2d nref nres vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
 XMC2 nx ncas_n n2d vss sky130_fd_pr__nfet_01v8 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide for a low vdsat, takes the swing of nx with vdd
 
 * PMOS diode, level-shifted
 * XM3 is a diode whose drain sits one XM8 VGS above its gate, which leaves XMC2 room to saturate at 1.62 V.
 * XM8 carries the sink current of XM7 into pref, and its body is tied to pref in an isolated p-well so the shift does not move with vdd.
 XM3a nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
-XM3b nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
-XM3c nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
-XM3d nx pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
 XM8 nx nx pref pref sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level shift, 0.4 to 0.6 V over corners
 xrs1 nx rs1 vss sky130_fd_pr__res_high_po_0p35 l=324 $ 900 kohm in all beside XM8, defines the shift before XM8 conducts
 xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p35 l=324
 xrs3 rs2 pref vss sky130_fd_pr__res_high_po_0p35 l=324
-XM7 pref nref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 3 % of I, so its drain, which follows vdd, barely moves the mirror ratio
+XM7 pref nref vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 3 % of I, so its drain, which follows vdd, barely moves the mirror ratio
 
 * PMOS mirror into M1
 XM4a ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
-XM4b ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
-XM4c ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
-XM4d ncas pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
 
 * PMOS cascode on the M1 branch
 * The gate on pref holds XM4's VSD at VSG(XM3) less VSG(XM5), which does not move with vdd.
 XM5a nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
-XM5b nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
-XM5c nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
-XM5d nref pref ncas ncas sky130_fd_pr__pfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short, body on source, for a low VSG
 
 * NMOS cascode bias
 XM9 ncas_n pref vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit, I/4
-XM10 ncas_n ncas_n vss vss sky130_fd_pr__nfet_01v8 W=1.1 L=4 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ narrow diode, VGS of a cascode plus M1's drain margin
+XM10 ncas_n ncas_n vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=4 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ narrow diode, VGS of a cascode plus M1's drain margin
 * Hold the cascodes on while the PMOS side is still off. Without this the loop can stall at ss_cold
 * with nref near 0.55 V, because the cascode gates then depend on the very current that is missing.
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po_0p35 l=380 $ 1.4 Mohm in all, about 0.5 uA at tt
@@ -51,18 +48,18 @@ xrc4 rc3 ncas_n vss sky130_fd_pr__res_high_po_0p35 l=380
 * trim resistor
 * Build every part from whole copies of one segment. Each res_high_po instance carries a fixed
 * head at its contacts, so segments of unequal length would step unevenly in R.
-xrm1 nres rm1 vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ unit segment, about 580 ohm at tt, fixed part is five units
-xrm2 rm1 rm2 vss sky130_fd_pr__res_high_po_1p41 l=1.31
-xrm3 rm2 rm3 vss sky130_fd_pr__res_high_po_1p41 l=1.31
-xrm4 rm3 rm4 vss sky130_fd_pr__res_high_po_1p41 l=1.31
-xrm5 rm4 n3 vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ eight units on code 4 give about 23 uA at tt, as the filter was trimmed
-xr2a n3 r2a vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ bit 2, four units
-xr2b r2a r2b vss sky130_fd_pr__res_high_po_1p41 l=1.31
-xr2c r2b r2c vss sky130_fd_pr__res_high_po_1p41 l=1.31
-xr2d r2c n2 vss sky130_fd_pr__res_high_po_1p41 l=1.31
-xr1a n2 r1a vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ bit 1, two units
-xr1b r1a n1 vss sky130_fd_pr__res_high_po_1p41 l=1.31
-xr0 n1 vss vss sky130_fd_pr__res_high_po_1p41 l=1.31 $ bit 0, one unit
+xrm1 nres rm1 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ unit segment, about 1.16 kohm at tt, fixed part is five units
+xrm2 rm1 rm2 vss sky130_fd_pr__res_high_po_1p41 l=3.3
+xrm3 rm2 rm3 vss sky130_fd_pr__res_high_po_1p41 l=3.3
+xrm4 rm3 rm4 vss sky130_fd_pr__res_high_po_1p41 l=3.3
+xrm5 rm4 n3 vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ eight units on code 4 give about 6 uA at tt
+xr2a n3 r2a vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ bit 2, four units
+xr2b r2a r2b vss sky130_fd_pr__res_high_po_1p41 l=3.3
+xr2c r2b r2c vss sky130_fd_pr__res_high_po_1p41 l=3.3
+xr2d r2c n2 vss sky130_fd_pr__res_high_po_1p41 l=3.3
+xr1a n2 r1a vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ bit 1, two units
+xr1b r1a n1 vss sky130_fd_pr__res_high_po_1p41 l=3.3
+xr0 n1 vss vss sky130_fd_pr__res_high_po_1p41 l=3.3 $ bit 0, one unit
 * Five fixed units leave tt on code 4, ss on 6 and ff on 2, and hold code 7 near 2.6 times the code 4 current.
 
 * trim switches
@@ -77,7 +74,7 @@ XQ0 n1 trim0 vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd
 XQ7a st1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak pull-up, 0.12 uA (ss_cold) to 0.34 uA (ff_hot)
 XQ7b st2 vss st1 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XQ7c st vss st2 vdd sky130_fd_pr__pfet_01v8 W=0.55 L=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XQ8 st nref vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/12 copy of M1, trips at 15 to 20 % of the running current on code 0
+XQ8 st nref vss vss sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/4 copy of M1, trips at 15 to 20 % of the running current on code 0
 
 * start-up injectors
 XQ9 vdd st nref vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pushes nref up from vdd while the loop is off

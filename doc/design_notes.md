@@ -1,6 +1,81 @@
 # Rufion design notes
 
-These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first section holds the second revision, which replaced most of the first cut's sizes. The older notes below it are kept where they still explain the circuit.
+These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first section holds the third revision, which cut the standing power. The second revision below it replaced most of the first cut's sizes, and the older notes are kept where they still explain the circuit.
+
+## Third revision
+
+The unit now runs its input pair at a quarter of ib per D unit, and the reference's M1 runs at the same density, so fc still tracks gm over the trim. Each unit has eight D units per side on a tail of eight NT units at half of ib each, four fold sources per side at 7/8 of ib, and two PMOS cascodes and two mirror legs per side, so every output branch carries about 1.7 ib (22 uA at tt). At tt the part trims to code 4 at 5.16 MHz and draws 1.76 mW, which is 1.65 mW at 5.0 MHz when scaled by fc to the power 2.2 (benches `power` and `ac`, schematic). The second revision drew 2.37 mW at 4.73 MHz on code 4 (extracted VDTAs), 2.68 mW at 5.0 MHz.
+
+Every figure in this section comes from `signoff sim` on the schematic (`--schematic`) with the vcm replica XMVR of the mirror bank at W = 48 um, L = 4 um in a copy, because the unit's lower pair density needs a lower vcm (see The vcm the unit needs). The layout of the VDTAs still holds the second revision's unit.
+
+### Sizes
+
+| part | second revision | third revision |
+|---|---|---|
+| input pair, per side | 2 D units at 2 ib each | 8 D units at ib/4 each |
+| tail | 8 NT units at ib each | 8 NT units at ib/2 each, XMB1 is two NT units |
+| fold sources, per side | 6 at ib | 4 at 7/8 of ib |
+| PMOS cascodes and mirror legs, per side | 2 | 2 |
+| fold gate replica | NT copy into a fold unit at ib | NT copy at ib/2 into 8/7 of a half fold unit (W = 23 um) with two fold resistors in series |
+| PMOS cascode gate replica | half current | quarter current, XMB5 W = 20 um, XQB9 W = 1.75 um, XRB5 two segments of l = 4 um |
+| NMOS cascode gate source XMB6 and diode XMB9 | one fold unit each | three fold units each |
+| M1, M2 | 1 D and 4 D at 20 uA | 4 D and 16 D at ib |
+| reference PMOS (XM3, XM4, XM5) | 4 units each | 2 units each |
+| trim unit | one res_high_po_1p41 segment, l = 1.31 um | two res_high_po_1p41 segments of l = 3.5 um in parallel |
+| XM7, XQ8, XM10 | W = 0.42, 1 and 1.1 um | W = 2.5, 6 and 1.6 um |
+| XMLEAD | W = 6 um, L = 4 um | W = 48 um, L = 4 um (four D units at ib) |
+| XQL1, XQL2 | W = 160 um, L = 4 um | W = 250 um, L = 2 um |
+| buffer sink XMB, XMS | 1 and 3 NT units | 2 and 2 NT units, ib in the sink |
+
+At tt on code 4 the supply current splits as 830 uA for the three VDTAs (about 100 uA a unit with its share of the bias), 114 uA for the mirror bank, 22 uA for the reference and 13 uA for the buffer (operating point, schematic).
+
+### Power
+
+A pair at a lower density gives more gm for its current, so the trimmed ib falls for the same gm/C. The output branches then set the rest, because a unit's current is twice the sum of the pair's side current and the branch current. A pair side of 2 ib and a branch near 1.7 ib keep THD below 1 % at every corner.
+
+The following attempts were rejected:
+
+- A pair of four D units per side on four NT units (2 ib a side), with M1 at the pair's density, trimmed ib at tt to 15 uA, so the branches ran at 30 uA. The part drew 2.19 mW at 4.88 MHz (2.31 mW at 5.0 MHz), and XMB6 had 12.6 mV at ss_hot because every bias replica ran 40 % above the current it was sized for.
+- Eight D units per side with three fold sources (branches at ib, 12 uA at tt) drew 1.48 mW at 5.12 MHz, but THD read 1.58 % at tt taken to -40 C and 2.29 % at ss_cold. A pair of four D units with the same branch current gave 1.49 % at tt, -40 C, so the branch current sets the distortion and not the pair's density. Four fold sources per side read 0.31 % at tt, -40 C.
+- The same unit with one cascode and mirror leg per side would keep those devices at their density, but with two legs at half density the diode-side NMOS cascodes lost 83 mV at ss_hot. The leg count therefore follows the branch current.
+- A fold gate replica at a quarter of ib (W = 10 um) left the fold units 22 % short of ib, which took the branches to 17 uA and THD at ss_cold to 0.95 %. The replica at ib/2 with the NT copy at full width gave the fold units a full ib, and 1.91 mW at 5.16 MHz. The replica's PMOS is now 8/7 of a half fold unit, so each fold unit carries 7/8 of ib.
+- The buffer sink on two NT units at NT density had 17.5 mV at ss_hot, because the lower vcm lowers the follower's output. The sink and its diode are now both at half the NT density.
+
+### Headroom
+
+The tails limited the headroom at every corner once the pair moved (46.1 mV at ss_hot_rc_low, 51.9 mV at ff_hot) with the tail at NT density. The NT units now run at half of ib, which lowers the tail's vdsat by about 50 mV against the mirror bank's tail replica. The smallest margins over a signal period are 90.3 mV at tt (XM4 of the reference), 66.1 mV at ss_cold (XM4), 89.3 mV at ss_hot, 97.0 mV at ff_hot and 78.7 mV at ss_hot_rc_low (bench `headroom`).
+
+For 1.2 times the trimmed bias current at ss_hot, every PMOS on pfilt in a copy of the mirror bank was made 1.2 times as wide (W = 24 um for the PR copies and 48 um for the vcm copies), and the code was held with `--at trim_force=5`, the code that the search chooses at ss_hot. fc then read 5.29 MHz and the smallest margin 50.7 mV, at the NMOS cascode gate source XMB6. With one fold unit for XMB6 and XMB9 that margin was 37.6 mV, and with two 46.9 mV, so they are three fold units each.
+
+### Reference
+
+M1 runs at the pair's density, four D units at ib, with M2 of sixteen D units, and the trim unit is two copies of one segment in parallel, so the bits keep their even steps. XM10 was widened to 1.6 um, because XMC1 had 17.8 mV at ss_hot once nref fell with the density.
+
+A reference of half the current (M1 of two D units at ib/2, one PR unit per branch) saved about 0.03 mW, but start-up at ss_cold on the 1 us ramp took 11.2 us. After st fell, nx sat near 0 V for about 8 us while pref slid down at about 25 mV/us, because only XM7 and the 900 kohm beside XM8 discharged the mirror bank's pref filter. XM7 at the lower nref density carried a third of its earlier current. With the whole ib in M1 start-up still took 10.3 us (a one-off run of the start-up deck with one copy at code 7). XM7 is now W = 2.5 um, which gave 8.4 us at code 7 and 8.6 us at code 0 in the same run and raised the running current by about 7 %. The trim unit was lengthened from 3.3 to 3.5 um to take that back.
+
+### Q leads
+
+The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gives 2.33 at tt. Q on the schematic reads 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
+
+### The vcm the unit needs
+
+The vcm replica XMVR must follow the pair's density. At the second revision's 3/4 of a D unit (W = 9 um) vcm sits well above what the new pair needs and squeezes the PMOS side. W = 72 um, which keeps the old ratio of 4/3 of the pair's density, set vcm to 0.86 V at ss_hot and left the tails 18 to 29 mV, because the flatter VGS of a low-density pair takes a larger step in density for the same margin. W = 48 um (four D units at 20 uA, twice the pair's density) sets vcm to 0.85 V at tt, 0.87 V at ss_cold, 0.88 V at ss_hot, 0.82 V at ff_hot and 0.84 V at ss_hot_rc_low. The tail replica XQ1 to XQ3 stays as it is.
+
+### Results
+
+| row (bench) | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| fc, MHz (`ac`) | 5.16 | 4.72 | 4.64 | 4.78 | 4.76 |
+| Q (`ac`) | 2.33 | 2.23 | 2.21 | 2.45 | 2.56 |
+| trim code (`ac`) | 4 | 5 | 5 | 1 | 1 |
+| output noise, uVrms (`noise`) | 135.6 | 111.4 | 144.2 | 166.1 | 168.5 |
+| THD, % (`thd`) | 0.42 | 0.51 | 0.24 | 0.42 | 0.44 |
+| headroom, mV (`headroom`) | 90.3 | 66.1 | 89.3 | 97.0 | 78.7 |
+| phase margin, degrees (`stability`) | 61.2 | 60.9 | 62.1 | 62.0 | 60.3 |
+| loop product (`kratio`) | 0.509 | 0.506 | 0.504 | 0.512 | 0.516 |
+| step ringing ratio (`step`) | 0.33 | 0.31 | 0.29 | 0.35 | 0.37 |
+
+At -40 C, Q reads 2.46 on ff_hot and 2.60 on ss_hot_rc_low, and THD 0.76 % and 0.81 %.
 
 ## Second revision
 

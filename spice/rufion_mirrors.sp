@@ -1,4 +1,4 @@
-* rufion_mirrors: wide-swing cascoded PMOS mirror bank with triode-replica vcm generator
+* rufion_mirrors: wide-swing cascoded PMOS mirror bank with a filtered triode-replica vcm generator
 * Drawn, so the wire-load estimates are left out and the extraction carries the real capacitance.
 .subckt rufion_mirrors nref pref ibk1 ibk2 ibbq ibsf iblead vcm vdd vss
 
@@ -47,22 +47,41 @@ XMLDA sld pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 
 XMLDB sld pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ PR unit
 XMLDC iblead vcp sld sld sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide cascode, low VSG leaves room for XMBN
 
-* source the vcm current
-* Leave the vcm copies without a cascode. At ss_hot vdd - vcm is about 0.45 V and a PR copy alone needs 0.38 V of it.
-XMV1 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
-XMV2 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
-XMV3 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
-XMV4 vcm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
+* source the vcm replica current
+* Half the former current is enough, because vcm now sits behind a 1 Mohm filter and no longer
+* has to charge its bypass from the copies once the start-up bypass has opened.
+XMV1 vref pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
+XMV2 vref pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
 
 * replicate the input half
-* XMVR is a D unit at 20 uA made 3/4 as wide, with its body on vss. Its extra VGS over the pair
+* XMVR runs at 4/3 of the input pair's density with its body on vss. Its extra VGS over the pair
 * follows the pair's overdrive, so the tail margin above vdsat stays within 66 to 90 mV over corners.
-* XQ1..XQ3 are 17/16 of a tail unit run at 10 uA per unit, in triode just below saturation.
+* XQ1 and XQ2 are 17/16 of a tail unit per 10 uA, in triode just below saturation.
 * A resistor in place of the width step followed R and the bias current and gave ss_hot 25 mV more than tt.
-XMVR vcm vcm vr vss sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 3/4 D unit at 20 uA
+XMVR vref vref vr vss sky130_fd_pr__nfet_01v8 W=4.5 L=4 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ 3/8 D unit at 10 uA
 XQ1 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
-XQ2 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
-XQ3 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth NT, sets how close to saturation
+XQ2 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ sets how close to saturation, trimmed to the former vcm
+
+* filter vcm
+* The replica follows the reference current, whose own supply ripple near 3 %/V at ss_hot gave
+* vdd to vcm about -42 dB even with an ideal source. With the bypass below the corner is near 4 kHz.
+* No DC current flows in the filter, because vcm only meets gates and the AC-coupled Rb.
+xrv1 vref rv1 vss sky130_fd_pr__res_high_po_0p35 l=350 $ about 330 kohm
+xrv2 rv1 rv2 vss sky130_fd_pr__res_high_po_0p35 l=350
+xrv3 rv2 vcm vss sky130_fd_pr__res_high_po_0p35 l=350
+
+* bypass the filter at start-up
+* A slow ramp on tm holds the switches on for about 25 to 35 us after the reference starts, so vcm
+* settles as fast as the replica. The gates end at the rails, so the switches add no supply path.
+XQSP vref st vcm vref sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ conducts near vcm at 1.62 V
+XQSN vref sb vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts while vref is still low
+XQTM tm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 60 nA into tm at tt
+xctm1 tm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF with xctm2
+xctm2 tm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XQTP sb pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+XQTN sb tm vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQTQ st pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+XQTS st sb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass vcm
 XCV1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, seventeen give 31 pF

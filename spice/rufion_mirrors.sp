@@ -48,19 +48,20 @@ XMLDB sld pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 
 XMLDC iblead vcp sld sld sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide cascode, low VSG leaves room for XMBN
 
 * source the vcm replica current
-* Half the former current is enough, because vcm now sits behind a 1 Mohm filter and no longer
-* has to charge its bypass from the copies once the start-up bypass has opened.
 XMV1 vref pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
 XMV2 vref pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
+XMV3 vref pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
+XMV4 vref pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=7.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ near twice the PR length for half the output conductance, shortened to carry a PR current
 
 * replicate the input half
-* XMVR runs at 4/3 of the input pair's density with its body on vss. Its extra VGS over the pair
+* XMVR is a D unit at 20 uA made 3/4 as wide, with its body on vss. Its extra VGS over the pair
 * follows the pair's overdrive, so the tail margin above vdsat stays within 66 to 90 mV over corners.
-* XQ1 and XQ2 are 17/16 of a tail unit per 10 uA, in triode just below saturation.
+* XQ1..XQ3 are 17/16 of a tail unit run at 10 uA per unit, in triode just below saturation.
 * A resistor in place of the width step followed R and the bias current and gave ss_hot 25 mV more than tt.
-XMVR vref vref vr vss sky130_fd_pr__nfet_01v8 W=4.5 L=4 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ 3/8 D unit at 10 uA
+XMVR vref vref vr vss sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 3/4 D unit at 20 uA
 XQ1 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
-XQ2 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ sets how close to saturation, trimmed to the former vcm
+XQ2 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NT unit
+XQ3 vr vntf vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eighth NT, sets how close to saturation
 
 * filter vcm
 * The replica follows the reference current, whose own supply ripple near 3 %/V at ss_hot gave
@@ -78,9 +79,9 @@ XQSN vref sb vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 XQTM tm pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 60 nA into tm at tt
 xctm1 tm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF with xctm2
 xctm2 tm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XQTP sb pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+XQTP sb pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, the only standing current
 XQTN sb tm vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQTQ st pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+XQTQ st pfilt vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
 XQTS st sb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass vcm

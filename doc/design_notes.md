@@ -1,6 +1,52 @@
 # Rufion design notes
 
-These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first section holds the second revision, which replaced most of the first cut's sizes. The older notes below it are kept where they still explain the circuit.
+These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first section holds the third revision, which rebuilt the vcm generator, and the second holds the second revision, which replaced most of the first cut's sizes. The older notes below them are kept where they still explain the circuit.
+
+## Third revision: vcm generator
+
+### Filtered vcm
+
+The replica that sets vcm is unchanged (four PR copies into XMVR and the tail replica XQ1 to XQ3), but it now drives a node vref, and vcm is taken from vref through 1 Mohm of res_high_po (xrv1 to xrv3) into the 31 pF bypass. No DC current flows in that resistor, because vcm only meets gates and the AC-coupled Rb, so vcm equals the replica's level at every corner and every VDTA tail keeps its margin. The filter's corner is near 4.5 kHz, so the supply ripple that the replica passes at 100 kHz is about 22 dB down on vcm.
+
+The filter alone would leave vcm settling with a time constant near 33 us. A CMOS switch pair (XQSP, XQSN) therefore shorts the filter while the IP starts. The switches are held on by tm, a 3.6 pF MIM charged by a 60 nA PR copy (XQTM), through two inverters (XQTN, XQTS) with weak pull-ups. They open 18 us (ff_hot) to 28 us (ss_hot) after the supply ramp starts, when vcm has settled to within 4 mV. In steady state tm sits at vdd, sb at vss and st at vdd, so neither switch gate carries supply ripple, and the only standing current is the pull-up XQTP (a few nA). XQTM, XQTN, XQTS and the switches are named XQ because they end in triode or off by design.
+
+After the switches open, vcm dips by 5 to 9 mV as Cc shares its charge through Rb, and recovers through the filter within about 60 us. You will see this dip in any transient that starts from a supply ramp. A bench that starts from the operating point sees the switches open.
+
+| corner | psrr.vcm_db | psrr.rejection_db | noise.output_uvrms | noise.share_mirrors_uvrms | headroom.margin_mv |
+|---|---|---|---|---|---|
+| tt | -55.5 | 39.8 | 154.8 | 6.1 | 58.0 |
+| ss_cold | -56.3 | 39.9 | 128.7 | 4.8 | 47.5 |
+| ss_hot | -54.2 | 33.7 | 168.9 | 6.1 | 44.9 |
+| ff_hot | -54.1 | 39.3 | 186.8 | 7.7 | 48.0 |
+| ss_hot_rc_low | -53.8 | 38.8 | 190.7 | 8.3 | 44.6 |
+
+The table comes from `signoff sim` of the benches psrr, noise and headroom at each corner on the schematic. Before this revision the same psrr runs read vcm_db of -36.6 (tt), -34.5 (ss_cold), -28.7 (ss_hot), -37.4 (ff_hot) and -36.2 dB (ss_hot_rc_low), and the noise run at tt read 158.7 uVrms with a mirror share of 34.7 uVrms.
+
+### Why the ripple could not be removed at its source
+
+The reference current itself moves by about 3 to 5 %/V of vdd at ss_hot on code 6, flat from DC to 100 kHz (the VSG of pfilt moves 4.5 to 7 mV/V). The replica turns a change of its current into a change of vcm of about 0.33 V per unit, mostly through XMVR's I/gm, which must follow the input pair. With an ideal cascode that held the VSD of a quarter-current copy, a scratch AC deck of the whole IP at code 6 (schematic, ss_hot) read -42.5 dB at 1 kHz and -47.6 dB at 100 kHz, and a real source only adds to that. So no better current source meets -45 dB with margin, and the filter is what you need. A design that removes this ripple in the reference would let the filter shrink.
+
+### Attempts that failed
+
+Every figure below comes from a scratch AC deck of the whole IP at the trimmed code (code 6 at ss_hot, code 4 at tt), on the schematic, with vcm trimmed back to its former level unless the note says otherwise.
+
+- A quarter of the replica current with the copy uncascoded read -34.9 dB at ss_hot, and -34.6 dB with the copy twice as long (vcm within 18 mV of its former level). At ss_hot the copy sits 0.19 V above its vdsat of 0.24 V, where its output conductance (0.37 uS at 10 uA) hardly depends on length.
+- A PR copy with a real cascode from a weak PMOS diode read -40.3 dB at ss_hot. Between vdd and vcm (0.42 V) the copy kept 44 mV above its vdsat and the cascode 52 mV, so neither device was a good current source.
+- A weak-inversion source (a cascoded PR copy into a low-density NMOS diode, a cascoded NMOS sink and a self-cascode PMOS mirror) read -40.0 dB at ss_hot. The chain added about 1 %/V of ripple to the reference's 3.4 %/V.
+- A self-cascode copy (a PR unit in triode under two 80 um units) at a quarter of the current read -38.2 dB at ss_hot and tracked the PR current within 1.5 %, but vcm was 42 mV short at 20 us in a supply-ramp transient at ss_cold.
+- A resistor-degenerated copy read -46.8 dB at ss_hot, but vcm moved by -75 mV at ss_hot and +93 mV at tt, because the degenerated current follows R and not the reference.
+- A series resistor between the replica and vcm with a comparator-driven charger read -44.5 dB (100 kohm) to -49.2 dB (400 kohm) at ss_hot. The resistor pulls the replica toward vcm while it charges, so the comparator stopped 37 to 70 mV short of the final vcm and the rest settled over tens of microseconds. The timed switch replaced the comparator.
+- Half the replica current behind the filter met the ripple at every corner, but the half-width replica set vcm 6 mV low at ff_hot and the headroom row there fell from 47.9 to 42.2 mV (headroom, schematic). The full replica keeps vcm exactly, so the revision keeps the former 20 uA.
+
+### Replica for a lower input-pair density
+
+XMVR runs at 4/3 of the input pair's density. For a pair of four D units per side at 5 uA per D unit, you replace XMVR by three D units at the same 20 uA and keep the tail replica, because the tail stays at NT density:
+
+```
+XMVR1 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit, three at 20 uA give 4/3 of the pair's density
+XMVR2 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XMVR3 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+```
 
 ## Second revision
 
@@ -28,7 +74,7 @@ The vcm replica XMVR ran at three times a D unit's density and set vcm 0.13 V hi
 
 A triode tail replica whose gate noise reaches vcm gave 8 % of the output noise power at ff_hot (XMTD's channel noise). A 200 kohm and 1.8 pF low-pass on the replica gates and 31 pF of vcm bypass took the mirror bank's share from 84 to 30 uVrms and the output noise at ff_hot from 218 to 198 uVrms (schematic). That filter then cost supply rejection at ss_hot, which fell to 24.6 dB (extracted VDTAs and schematic mirror bank), because vnt's own supply ripple reaches vcm with the opposite sign to the copies' and the filter's phase at 100 kHz spoilt the partial cancellation. With 60 kohm (corner near 1.5 MHz) the rejection at ss_hot read 26.2 dB and the noise at ff_hot 197.4 uVrms, and at 30 kohm 26.2 dB and 198.8 uVrms. Cascoding XMTR with the bank's cascode gate did not help the supply rejection and stretched start-up at ss_cold, so it was taken out.
 
-The vdd-to-vcm gain is -36 dB at tt and -28 dB at ss_hot against -45 dB. The copies drive vcm uncascoded, because at ss_hot vdd - vcm leaves about 0.43 V for a copy and a cascode, and the tail replica near saturation makes vcm a high-impedance node at low frequency. Doubling the copies' length cut the gain by about 6 dB. The row stays open (see signoff/pending).
+The vdd-to-vcm gain was -36 dB at tt and -28 dB at ss_hot against -45 dB. The copies drive the replica uncascoded, because at ss_hot vdd - vcm leaves about 0.43 V for a copy and a cascode, and the tail replica near saturation makes the replica node a high-impedance node at low frequency. Doubling the copies' length cut the gain by about 6 dB. The third revision filters vcm instead (see Filtered vcm).
 
 The PR units were widened from W = 10 um to 20 um. At ss_hot on code 6 the reference's own sink XM7 and cascode-bias copy XM9 had -61 and -72 mV, because a PR unit needed 1.24 V of VSG there. The wider units lower that VSG and every copy's vdsat. XM10 was widened from 0.85 to 1.1 um to lower the NMOS cascode gate of the reference, which had 0.1 V more than M1 needed at ss_hot.
 

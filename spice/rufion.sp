@@ -7,9 +7,12 @@ xmir nref pref ibk1 ibk2 ibbq ibsf iblead vcm vdd vss rufion_mirrors
 
 * input coupling
 * Cc is large against VDTA II's gate capacitance, which is nonlinear and would otherwise add second harmonic.
-xcc1 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cc, three of 1.85 pF, high-pass corner near 30 kHz with Rb
+xcc1 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cc, six of 1.85 pF, against about 2 pF of VDTA II's gates
 xcc2 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc3 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc4 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc5 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc6 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrb1 inac rb1 vss sky130_fd_pr__res_high_po_0p35 l=250 $ Rb, four segments of 250 kohm to vcm
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 l=250
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 l=250

@@ -11,13 +11,14 @@ xcg gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * follower
 XMF vdd in out out sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short for gm near 1 mS; body on the source in an isolated p-well, so no body-effect gain loss
-XMS out gate vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two NT units, 10 uA
+XMS out gate vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four NT units at half density, 20 uA for the follower gm, at a vdsat that the lower vcm leaves room for
 
 * wire loads (estimates)
 cw_in in vss 10f $ estimate
 cw_out out vss 15f $ estimate
 cw_ib ib vss 5f $ estimate
 cw_gate gate vss 5f $ estimate
-* XMF's p-well to deep n-well junction at zero bias, estimated for a well 1.5 um past the device (94 um2, 54 um of edge)
-cw_pwell_xmf out vdd 57f $ estimate
+* XMF's p-well to deep n-well junction, estimated for a well 1.5 um past the device (94 um2, 54 um of edge)
+* at about 1.5 V of reverse bias, from the kit's pw2dn junction coefficients
+cw_pwell_xmf out vdd 40f $ estimate
 .ends

@@ -8,9 +8,9 @@ These notes keep each design failure met while the blocks were built, with its c
 
 The replica that sets vcm is unchanged (four PR copies into XMVR and the tail replica XQ1 to XQ3), but it now drives a node vref, and vcm is taken from vref through 1 Mohm of res_high_po (xrv1 to xrv3) into the 31 pF bypass. No DC current flows in that resistor, because vcm only meets gates and the AC-coupled Rb, so vcm equals the replica's level at every corner and every VDTA tail keeps its margin. The filter's corner is near 4.5 kHz, so the supply ripple that the replica passes at 100 kHz is about 22 dB down on vcm.
 
-The filter alone would leave vcm settling with a time constant near 33 us. A CMOS switch pair (XQSP, XQSN) therefore shorts the filter while the IP starts. The switches are held on by tm, a 3.6 pF MIM charged by a 60 nA PR copy (XQTM), through two inverters (XQTN, XQTS) with weak pull-ups. They open 18 us (ff_hot) to 28 us (ss_hot) after the supply ramp starts, when vcm has settled to within 4 mV. In steady state tm sits at vdd, sb at vss and st at vdd, so neither switch gate carries supply ripple, and the only standing current is the pull-up XQTP (a few nA). XQTM, XQTN, XQTS and the switches are named XQ because they end in triode or off by design.
+The filter alone would leave vcm settling with a time constant near 33 us. A CMOS switch pair (XQSP, XQSN) therefore shorts the filter while the IP starts. The switches are held on by tm, a 3.6 pF MIM charged by a 60 nA PR copy (XQTM), through two inverters (XQTN, XQTS) with weak pull-ups. On a 2 us supply ramp they open between about 18 us (ff_hot) and 30 us (ss_cold) after the ramp starts, when vcm has settled to within 4 mV. In steady state tm sits at vdd, sb at vss and st at vdd, so neither switch gate carries supply ripple, and the only standing current added is the pull-up XQTP (73 nA at tt). XQTM, XQTN, XQTS and the switches are named XQ because they end in triode or off by design.
 
-After the switches open, vcm dips by 5 to 9 mV as Cc shares its charge through Rb, and recovers through the filter within about 60 us. You will see this dip in any transient that starts from a supply ramp. A bench that starts from the operating point sees the switches open.
+After the switches open, vcm dips by 1 to 9 mV as Cc shares its charge through Rb, and recovers through the filter within about 60 us. You will see this dip in any transient that starts from a supply ramp. A bench that starts from the operating point sees the switches open.
 
 | corner | psrr.vcm_db | psrr.rejection_db | noise.output_uvrms | noise.share_mirrors_uvrms | headroom.margin_mv |
 |---|---|---|---|---|---|
@@ -20,7 +20,7 @@ After the switches open, vcm dips by 5 to 9 mV as Cc shares its charge through R
 | ff_hot | -54.1 | 39.3 | 186.8 | 7.7 | 48.0 |
 | ss_hot_rc_low | -53.8 | 38.8 | 190.7 | 8.3 | 44.6 |
 
-The table comes from `signoff sim` of the benches psrr, noise and headroom at each corner on the schematic. Before this revision the same psrr runs read vcm_db of -36.6 (tt), -34.5 (ss_cold), -28.7 (ss_hot), -37.4 (ff_hot) and -36.2 dB (ss_hot_rc_low), and the noise run at tt read 158.7 uVrms with a mirror share of 34.7 uVrms.
+The table comes from `signoff sim` of the benches psrr, noise and headroom at each corner on the schematic. The start-up bench (schematic) reads 6.0, 5.1 and 0 us at tt for the 1, 10 and 100 us ramps, 8.7, 7.1 and 0 us at ss_cold, 7.1, 5.2 and 0 us at ss_hot, 3.7, 3.7 and 2.0 us at ff_hot, and 7.0, 5.4 and 0 us at ss_hot_rc_low. Ten mismatch samples of psrr at ss_hot read a supply rejection of 32.7 to 35.7 dB. Before this revision the same psrr runs read vcm_db of -36.6 (tt), -34.5 (ss_cold), -28.7 (ss_hot), -37.4 (ff_hot) and -36.2 dB (ss_hot_rc_low), and the noise runs read 158.7, 132.7, 172.4, 191.0 and 194.8 uVrms in the same order, with mirror shares of 32 to 40 uVrms.
 
 ### Why the ripple could not be removed at its source
 

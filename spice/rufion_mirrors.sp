@@ -72,7 +72,7 @@ xrv2 rv1 rv2 vss sky130_fd_pr__res_high_po_0p35 l=350
 xrv3 rv2 vcm vss sky130_fd_pr__res_high_po_0p35 l=350
 
 * bypass the filter at start-up
-* A slow ramp on tm holds the switches on for about 25 to 35 us after the reference starts, so vcm
+* A slow ramp on tm holds the switches on until 18 to 30 us into a 2 us supply ramp, so vcm
 * settles as fast as the replica. The gates end at the rails, so the switches add no supply path.
 XQSP vref st vcm vref sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ conducts near vcm at 1.62 V
 XQSN vref sb vcm vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts while vref is still low

@@ -1,6 +1,127 @@
 # Rufion design notes
 
-These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first section holds the second revision, which replaced most of the first cut's sizes. The older notes below it are kept where they still explain the circuit.
+These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first sections hold the third revision, which cut the standing power and rebuilt the vcm generator. The second revision below them replaced most of the first cut's sizes, and the older notes are kept where they still explain the circuit.
+
+## Third revision: unit and reference
+
+The unit now runs its input pair at a quarter of ib per D unit, and the reference's M1 runs at the same density, so fc still tracks gm over the trim. Each unit has eight D units per side on a tail of eight NT units at half of ib each, four fold sources per side at 7/8 of ib, and two PMOS cascodes and two mirror legs per side, so every output branch carries about 1.7 ib (22 uA at tt). At tt the part trims to code 4 at 5.16 MHz and draws 1.76 mW, which is 1.65 mW at 5.0 MHz when scaled by fc to the power 2.2 (benches `power` and `ac`, schematic). The second revision drew 2.37 mW at 4.73 MHz on code 4 (extracted VDTAs), 2.68 mW at 5.0 MHz.
+
+Every figure in this section comes from `signoff sim` on the schematic (`--schematic`) with the vcm replica XMVR of the mirror bank at W = 48 um, L = 4 um in a copy, because the unit's lower pair density needs a lower vcm (see The vcm the unit needs). The layout of the VDTAs still holds the second revision's unit.
+
+### Sizes
+
+| part | second revision | third revision |
+|---|---|---|
+| input pair, per side | 2 D units at 2 ib each | 8 D units at ib/4 each |
+| tail | 8 NT units at ib each | 8 NT units at ib/2 each, XMB1 is two NT units |
+| fold sources, per side | 6 at ib | 4 at 7/8 of ib |
+| PMOS cascodes and mirror legs, per side | 2 | 2 |
+| fold gate replica | NT copy into a fold unit at ib | NT copy at ib/2 into 8/7 of a half fold unit (W = 23 um) with two fold resistors in series |
+| PMOS cascode gate replica | half current | quarter current, XMB5 W = 20 um, XQB9 W = 1.75 um, XRB5 two segments of l = 4 um |
+| NMOS cascode gate source XMB6 and diode XMB9 | one fold unit each | three fold units each |
+| M1, M2 | 1 D and 4 D at 20 uA | 4 D and 16 D at ib |
+| reference PMOS (XM3, XM4, XM5) | 4 units each | 2 units each |
+| trim unit | one res_high_po_1p41 segment, l = 1.31 um | two res_high_po_1p41 segments of l = 3.5 um in parallel |
+| XM7, XQ8, XM10 | W = 0.42, 1 and 1.1 um | W = 2.5, 6 and 1.6 um |
+| XMLEAD | W = 6 um, L = 4 um | W = 48 um, L = 4 um (four D units at ib) |
+| XQL1, XQL2 | W = 160 um, L = 4 um | W = 250 um, L = 2 um |
+| buffer sink XMB, XMS | 1 and 3 NT units | 2 and 2 NT units, ib in the sink |
+
+At tt on code 4 the supply current splits as 830 uA for the three VDTAs (about 100 uA a unit with its share of the bias), 114 uA for the mirror bank, 22 uA for the reference and 13 uA for the buffer (operating point, schematic).
+
+### Power
+
+A pair at a lower density gives more gm for its current, so the trimmed ib falls for the same gm/C. The output branches then set the rest, because a unit's current is twice the sum of the pair's side current and the branch current. A pair side of 2 ib and a branch near 1.7 ib keep THD below 1 % at every corner.
+
+The following attempts were rejected:
+
+- A pair of four D units per side on four NT units (2 ib a side), with M1 at the pair's density, trimmed ib at tt to 15 uA, so the branches ran at 30 uA. The part drew 2.19 mW at 4.88 MHz (2.31 mW at 5.0 MHz), and XMB6 had 12.6 mV at ss_hot because every bias replica ran 40 % above the current it was sized for.
+- Eight D units per side with three fold sources (branches at ib, 12 uA at tt) drew 1.48 mW at 5.12 MHz, but THD read 1.58 % at tt taken to -40 C and 2.29 % at ss_cold. A pair of four D units with the same branch current gave 1.49 % at tt, -40 C, so the branch current sets the distortion and not the pair's density. Four fold sources per side read 0.31 % at tt, -40 C.
+- The same unit with one cascode and mirror leg per side would keep those devices at their density, but with two legs at half density the diode-side NMOS cascodes lost 83 mV at ss_hot. The leg count therefore follows the branch current.
+- A fold gate replica at a quarter of ib (W = 10 um) left the fold units 22 % short of ib, which took the branches to 17 uA and THD at ss_cold to 0.95 %. The replica at ib/2 with the NT copy at full width gave the fold units a full ib, and 1.91 mW at 5.16 MHz. The replica's PMOS is now 8/7 of a half fold unit, so each fold unit carries 7/8 of ib.
+- The buffer sink on two NT units at NT density had 17.5 mV at ss_hot, because the lower vcm lowers the follower's output. The sink and its diode are now both at half the NT density.
+
+### Headroom
+
+The tails limited the headroom at every corner once the pair moved (46.1 mV at ss_hot_rc_low, 51.9 mV at ff_hot) with the tail at NT density. The NT units now run at half of ib, which lowers the tail's vdsat by about 50 mV against the mirror bank's tail replica. The smallest margins over a signal period are 90.3 mV at tt (XM4 of the reference), 66.1 mV at ss_cold (XM4), 89.3 mV at ss_hot, 97.0 mV at ff_hot and 78.7 mV at ss_hot_rc_low (bench `headroom`).
+
+For 1.2 times the trimmed bias current at ss_hot, every PMOS on pfilt in a copy of the mirror bank was made 1.2 times as wide (W = 24 um for the PR copies and 48 um for the vcm copies), and the code was held with `--at trim_force=5`, the code that the search chooses at ss_hot. fc then read 5.29 MHz and the smallest margin 50.7 mV, at the NMOS cascode gate source XMB6. With one fold unit for XMB6 and XMB9 that margin was 37.6 mV, and with two 46.9 mV, so they are three fold units each.
+
+### Reference
+
+M1 runs at the pair's density, four D units at ib, with M2 of sixteen D units, and the trim unit is two copies of one segment in parallel, so the bits keep their even steps. XM10 was widened to 1.6 um, because XMC1 had 17.8 mV at ss_hot once nref fell with the density.
+
+A reference of half the current (M1 of two D units at ib/2, one PR unit per branch) saved about 0.03 mW, but start-up at ss_cold on the 1 us ramp took 11.2 us. After st fell, nx sat near 0 V for about 8 us while pref slid down at about 25 mV/us, because only XM7 and the 900 kohm beside XM8 discharged the mirror bank's pref filter. XM7 at the lower nref density carried a third of its earlier current. With the whole ib in M1 start-up still took 10.3 us (a one-off run of the start-up deck with one copy at code 7). XM7 is now W = 2.5 um, which gave 8.4 us at code 7 and 8.6 us at code 0 in the same run and raised the running current by about 7 %. The trim unit was lengthened from 3.3 to 3.5 um to take that back.
+
+### Q leads
+
+The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gives 2.33 at tt. Q on the schematic reads 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
+
+### The vcm the unit needs
+
+The vcm replica XMVR must follow the pair's density. At the second revision's 3/4 of a D unit (W = 9 um) vcm sits well above what the new pair needs and squeezes the PMOS side. W = 72 um, which keeps the old ratio of 4/3 of the pair's density, set vcm to 0.86 V at ss_hot and left the tails 18 to 29 mV, because the flatter VGS of a low-density pair takes a larger step in density for the same margin. W = 48 um (four D units at 20 uA, twice the pair's density) sets vcm to 0.85 V at tt, 0.87 V at ss_cold, 0.88 V at ss_hot, 0.82 V at ff_hot and 0.84 V at ss_hot_rc_low. The tail replica XQ1 to XQ3 stays as it is.
+
+### Results
+
+| row (bench) | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| fc, MHz (`ac`) | 5.16 | 4.72 | 4.64 | 4.78 | 4.76 |
+| Q (`ac`) | 2.33 | 2.23 | 2.21 | 2.45 | 2.56 |
+| trim code (`ac`) | 4 | 5 | 5 | 1 | 1 |
+| output noise, uVrms (`noise`) | 135.6 | 111.4 | 144.2 | 166.1 | 168.5 |
+| THD, % (`thd`) | 0.42 | 0.51 | 0.24 | 0.42 | 0.44 |
+| headroom, mV (`headroom`) | 90.3 | 66.1 | 89.3 | 97.0 | 78.7 |
+| phase margin, degrees (`stability`) | 61.2 | 60.9 | 62.1 | 62.0 | 60.3 |
+| loop product (`kratio`) | 0.509 | 0.506 | 0.504 | 0.512 | 0.516 |
+| step ringing ratio (`step`) | 0.33 | 0.31 | 0.29 | 0.35 | 0.37 |
+
+At -40 C, Q reads 2.46 on ff_hot and 2.60 on ss_hot_rc_low, and THD 0.76 % and 0.81 %.
+
+## Third revision: vcm generator
+
+### Filtered vcm
+
+The replica that sets vcm is unchanged (four PR copies into XMVR and the tail replica XQ1 to XQ3), but it now drives a node vref, and vcm is taken from vref through 1 Mohm of res_high_po (xrv1 to xrv3) into the 31 pF bypass. No DC current flows in that resistor, because vcm only meets gates and the AC-coupled Rb, so vcm equals the replica's level at every corner and every VDTA tail keeps its margin. The filter's corner is near 4.5 kHz, so the supply ripple that the replica passes at 100 kHz is about 22 dB down on vcm.
+
+The filter alone would leave vcm settling with a time constant near 33 us. A CMOS switch pair (XQSP, XQSN) therefore shorts the filter while the IP starts. The switches are held on by tm, a 3.6 pF MIM charged by a 60 nA PR copy (XQTM), through two inverters (XQTN, XQTS) with weak pull-ups. On a 2 us supply ramp they open between about 18 us (ff_hot) and 30 us (ss_cold) after the ramp starts, when vcm has settled to within 4 mV. In steady state tm sits at vdd, sb at vss and st at vdd, so neither switch gate carries supply ripple, and the only standing current added is the pull-up XQTP (73 nA at tt). XQTM, XQTN, XQTS and the switches are named XQ because they end in triode or off by design.
+
+After the switches open, vcm dips by 1 to 9 mV as Cc shares its charge through Rb, and recovers through the filter within about 60 us. You will see this dip in any transient that starts from a supply ramp. A bench that starts from the operating point sees the switches open.
+
+| corner | psrr.vcm_db | psrr.rejection_db | noise.output_uvrms | noise.share_mirrors_uvrms | headroom.margin_mv |
+|---|---|---|---|---|---|
+| tt | -55.5 | 39.8 | 154.8 | 6.1 | 58.0 |
+| ss_cold | -56.3 | 39.9 | 128.7 | 4.8 | 47.5 |
+| ss_hot | -54.2 | 33.7 | 168.9 | 6.1 | 44.9 |
+| ff_hot | -54.1 | 39.3 | 186.8 | 7.7 | 48.0 |
+| ss_hot_rc_low | -53.8 | 38.8 | 190.7 | 8.3 | 44.6 |
+
+The table comes from `signoff sim` of the benches psrr, noise and headroom at each corner on the schematic. The start-up bench (schematic) reads 6.0, 5.1 and 0 us at tt for the 1, 10 and 100 us ramps, 8.7, 7.1 and 0 us at ss_cold, 7.1, 5.2 and 0 us at ss_hot, 3.7, 3.7 and 2.0 us at ff_hot, and 7.0, 5.4 and 0 us at ss_hot_rc_low. Ten mismatch samples of psrr at ss_hot read a supply rejection of 32.7 to 35.7 dB. Before this revision the same psrr runs read vcm_db of -36.6 (tt), -34.5 (ss_cold), -28.7 (ss_hot), -37.4 (ff_hot) and -36.2 dB (ss_hot_rc_low), and the noise runs read 158.7, 132.7, 172.4, 191.0 and 194.8 uVrms in the same order, with mirror shares of 32 to 40 uVrms.
+
+### Why the ripple could not be removed at its source
+
+The reference current itself moves by about 3 to 5 %/V of vdd at ss_hot on code 6, flat from DC to 100 kHz (the VSG of pfilt moves 4.5 to 7 mV/V). The replica turns a change of its current into a change of vcm of about 0.33 V per unit, mostly through XMVR's I/gm, which must follow the input pair. With an ideal cascode that held the VSD of a quarter-current copy, a scratch AC deck of the whole IP at code 6 (schematic, ss_hot) read -42.5 dB at 1 kHz and -47.6 dB at 100 kHz, and a real source only adds to that. So no better current source meets -45 dB with margin, and the filter is what you need. A design that removes this ripple in the reference would let the filter shrink.
+
+### Attempts that failed
+
+Every figure below comes from a scratch AC deck of the whole IP at the trimmed code (code 6 at ss_hot, code 4 at tt), on the schematic, with vcm trimmed back to its former level unless the note says otherwise.
+
+- A quarter of the replica current with the copy uncascoded read -34.9 dB at ss_hot, and -34.6 dB with the copy twice as long (vcm within 18 mV of its former level). At ss_hot the copy sits 0.19 V above its vdsat of 0.24 V, where its output conductance (0.37 uS at 10 uA) hardly depends on length.
+- A PR copy with a real cascode from a weak PMOS diode read -40.3 dB at ss_hot. Between vdd and vcm (0.42 V) the copy kept 44 mV above its vdsat and the cascode 52 mV, so neither device was a good current source.
+- A weak-inversion source (a cascoded PR copy into a low-density NMOS diode, a cascoded NMOS sink and a self-cascode PMOS mirror) read -40.0 dB at ss_hot. The chain added about 1 %/V of ripple to the reference's 3.4 %/V.
+- A self-cascode copy (a PR unit in triode under two 80 um units) at a quarter of the current read -38.2 dB at ss_hot and tracked the PR current within 1.5 %, but vcm was 42 mV short at 20 us in a supply-ramp transient at ss_cold.
+- A resistor-degenerated copy read -46.8 dB at ss_hot, but vcm moved by -75 mV at ss_hot and +93 mV at tt, because the degenerated current follows R and not the reference.
+- A series resistor between the replica and vcm with a comparator-driven charger read -44.5 dB (100 kohm) to -49.2 dB (400 kohm) at ss_hot. The resistor pulls the replica toward vcm while it charges, so the comparator stopped 37 to 70 mV short of the final vcm and the rest settled over tens of microseconds. The timed switch replaced the comparator.
+- Half the replica current behind the filter met the ripple at every corner, but the half-width replica set vcm 6 mV low at ff_hot and the headroom row there fell from 47.9 to 42.2 mV (headroom, schematic). The full replica keeps vcm exactly, so the revision keeps the former 20 uA.
+
+### Replica for a lower input-pair density
+
+XMVR runs at 4/3 of the input pair's density. For a pair of four D units per side at 5 uA per D unit, you replace XMVR by three D units at the same 20 uA and keep the tail replica, because the tail stays at NT density:
+
+```
+XMVR1 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit, three at 20 uA give 4/3 of the pair's density
+XMVR2 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+XMVR3 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
+```
 
 ## Second revision
 
@@ -28,7 +149,7 @@ The vcm replica XMVR ran at three times a D unit's density and set vcm 0.13 V hi
 
 A triode tail replica whose gate noise reaches vcm gave 8 % of the output noise power at ff_hot (XMTD's channel noise). A 200 kohm and 1.8 pF low-pass on the replica gates and 31 pF of vcm bypass took the mirror bank's share from 84 to 30 uVrms and the output noise at ff_hot from 218 to 198 uVrms (schematic). That filter then cost supply rejection at ss_hot, which fell to 24.6 dB (extracted VDTAs and schematic mirror bank), because vnt's own supply ripple reaches vcm with the opposite sign to the copies' and the filter's phase at 100 kHz spoilt the partial cancellation. With 60 kohm (corner near 1.5 MHz) the rejection at ss_hot read 26.2 dB and the noise at ff_hot 197.4 uVrms, and at 30 kohm 26.2 dB and 198.8 uVrms. Cascoding XMTR with the bank's cascode gate did not help the supply rejection and stretched start-up at ss_cold, so it was taken out.
 
-The vdd-to-vcm gain is -36 dB at tt and -28 dB at ss_hot against -45 dB. The copies drive vcm uncascoded, because at ss_hot vdd - vcm leaves about 0.43 V for a copy and a cascode, and the tail replica near saturation makes vcm a high-impedance node at low frequency. Doubling the copies' length cut the gain by about 6 dB. The row stays open (see signoff/pending).
+The vdd-to-vcm gain was -36 dB at tt and -28 dB at ss_hot against -45 dB. The copies drive the replica uncascoded, because at ss_hot vdd - vcm leaves about 0.43 V for a copy and a cascode, and the tail replica near saturation makes the replica node a high-impedance node at low frequency. Doubling the copies' length cut the gain by about 6 dB. The third revision filters vcm instead (see Filtered vcm).
 
 The PR units were widened from W = 10 um to 20 um. At ss_hot on code 6 the reference's own sink XM7 and cascode-bias copy XM9 had -61 and -72 mV, because a PR unit needed 1.24 V of VSG there. The wider units lower that VSG and every copy's vdsat. XM10 was widened from 0.85 to 1.1 um to lower the NMOS cascode gate of the reference, which had 0.1 V more than M1 needed at ss_hot.
 

@@ -19,6 +19,10 @@ cw_out out vss 15f $ estimate
 cw_ib ib vss 5f $ estimate
 cw_gate gate vss 5f $ estimate
 * XMF's p-well to deep n-well junction, estimated for a well 1.5 um past the device (94 um2, 54 um of edge)
-* at about 1.5 V of reverse bias, from the kit's pw2dn junction coefficients
-cw_pwell_xmf out vdd 40f $ estimate
+* at about 0.6 V of reverse bias, from the kit's pw2dn junction coefficients
+* Tie the deep n-well to in, not vdd, because 40 fF from vdd straight onto out limited the rejection
+* to 32.7 dB at 20 MHz. On in the junction is bootstrapped by the follower and stays reverse-biased by VGS.
+cw_pwell_xmf out in 50f $ estimate
+* deep n-well and its ring to the substrate, estimated for about 200 um2 and 60 um of edge
+cw_dnw_xmf in vss 60f $ estimate
 .ends

@@ -106,4 +106,12 @@ XCV14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCV17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* add gate capacitance under the MIMs
+* The X units' vcm gates couple about 130 fF from fold nodes that follow vdd, so vcm needs more
+* than the MIMs give in their area. These sit under the MIMs, in inversion above 0.8 V.
+XCVN1 vss vcm vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pF of gate
+XCVN2 vss vcm vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pF of gate
+XCVN3 vss vcm vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pF of gate
+XCVN4 vss vcm vss vss sky130_fd_pr__nfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pF of gate
 .ends

@@ -97,6 +97,14 @@ After the switches open, vcm dips by 1 to 9 mV as Cc shares its charge through R
 
 The table comes from `signoff sim` of the benches psrr, noise and headroom at each corner on the schematic. The start-up bench (schematic) reads 6.0, 5.1 and 0 us at tt for the 1, 10 and 100 us ramps, 8.7, 7.1 and 0 us at ss_cold, 7.1, 5.2 and 0 us at ss_hot, 3.7, 3.7 and 2.0 us at ff_hot, and 7.0, 5.4 and 0 us at ss_hot_rc_low. Ten mismatch samples of psrr at ss_hot read a supply rejection of 32.7 to 35.7 dB. Before this revision the same psrr runs read vcm_db of -36.6 (tt), -34.5 (ss_cold), -28.7 (ss_hot), -37.4 (ff_hot) and -36.2 dB (ss_hot_rc_low), and the noise runs read 158.7, 132.7, 172.4, 191.0 and 194.8 uVrms in the same order, with mirror shares of 32 to 40 uVrms.
 
+### Gate coupling into vcm
+
+With the third revision's unit (eight D units per side), the X units' vcm gates couple about 130 fF from fold nodes that follow vdd (eight D units a side with about 12 fF of Cgd each). vcm_db then read -44.9 dB at ss_hot_rc_low and -45.5 dB at ff_hot, both worst at 20 MHz, where the filter resistor no longer matters and the bypass capacitance alone divides the coupled current (`psrr`, schematic). Six filter resistors of 350 um instead of three moved vcm_db by 0.27 dB, so the filter is not the limit. Four NMOS gates of W = 30 um, L = 20 um (XCVN1 to XCVN4, about 5 pF each in inversion), meant to sit under the MIMs, bring vcm_db to -48.8 dB at ss_hot_rc_low and -49.5 dB at ff_hot. Because vcm no longer carries a share of the signal, the passband gain at fc fell by about 0.8 dB (ss_hot_rc_low -0.68 to -1.44 dB, ff_hot -1.06 to -1.82 dB), and rejection at ss_hot_rc_low fell from 31.4 to 30.7 dB, since rejection is counted against that gain.
+
+### Buffer's deep n-well
+
+The follower XMF sits in an isolated p-well tied to out. With its deep n-well on vdd, the p-well junction put about 40 fF from vdd straight onto out, which limited rejection to 32.7 dB at 20 MHz at tt. The deep n-well now goes to in, where the follower bootstraps the junction and VGS keeps it reverse-biased. Its own junction to the substrate (about 60 fF, an estimate) then loads bp instead. At tt rejection reads 35.8 dB, worst at 6.9 MHz (supply -37.8 dB, passband -2.05 dB), and vcm_db -50.5 dB. At ss_hot_rc_low rejection reads 34.8 dB, still worst at 20 MHz, and vcm_db -48.8 dB (`psrr`, schematic).
+
 ### Why the ripple could not be removed at its source
 
 The reference current itself moves by about 3 to 5 %/V of vdd at ss_hot on code 6, flat from DC to 100 kHz (the VSG of pfilt moves 4.5 to 7 mV/V). The replica turns a change of its current into a change of vcm of about 0.33 V per unit, mostly through XMVR's I/gm, which must follow the input pair. With an ideal cascode that held the VSD of a quarter-current copy, a scratch AC deck of the whole IP at code 6 (schematic, ss_hot) read -42.5 dB at 1 kHz and -47.6 dB at 100 kHz, and a real source only adds to that. So no better current source meets -45 dB with margin, and the filter is what you need. A design that removes this ripple in the reference would let the filter shrink.

@@ -1,7 +1,7 @@
 Rufion design review
 ====================
 
-The plan was read against the specification before any circuit was drawn, by readers who had no part in it. Each finding below was worked out by hand, with its failing case. A second reading of the plan added four cases (R1 to R4). A review of the first cut and of the revised plan added R5 to R19. The table keeps the failing case, its severity, the fix taken in this design and the run that covers it. A run named as ``bench.figure`` is a bench of ``signoff/rufion.toml`` and runs at every corner unless a corner is named.
+The plan was checked against the specification before any circuit was drawn. Each finding below was worked through step by step, with its failing case. A second reading of the plan added four cases (R1 to R4). A review of the first cut and of the revised plan added R5 to R19, and a review of the built second revision and of the third revision of the plan added R20 to R26 and R36 to R38 (the cases R27 to R35 and R39 belong to the parts that are not built yet, and are listed in signoff/pending). The table keeps the failing case, its severity, the fix taken in this design and the run that covers it. A run named as ``bench.figure`` is a bench of ``signoff/rufion.toml`` and runs at every corner unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,58 @@ The plan was read against the specification before any circuit was drawn, by rea
      - minor
      - Budgeted. The steps measured at tt run from about 11 % to 13 %, so up to about 6 % is left after trimming.
      - ``ac.fc_mhz`` at every corner and crossing
+   * - R20
+     - Power held for the nominal part only. At tt the nominal part trimmed to code 4 (4.73 MHz, 2.37 mW), but 12 of 30 mismatch samples trimmed to code 5, where the filter drew 3.03 mW against 2.4.
+     - serious
+     - Standing power cut to at most 1.7 mW at tt with fc at 5.0 MHz: eight D units per side at a quarter of ib each, the tail at half of ib per NT unit, four fold sources per side at 7/8 of ib, and M1 of the reference at the pair's density. Power over the 30 trimmed samples at tt is a project row, listed in signoff/pending until the trim steps fall to 1.6 %.
+     - ``power.power_mw`` at every corner, ``power_samples`` (30 samples at tt)
+   * - R21
+     - Supply rejection at ss_hot failed in 3 of 10 mismatch samples (24.1 to 24.6 dB), each worst at 100 kHz, where vdd reached out through vcm.
+     - serious
+     - vcm is taken from its replica through a 1 Mohm filter into MIM and gate bypass, with start-up switches across the filter, so vdd to vcm stays under -45 dB from 100 kHz to 20 MHz.
+     - ``psrr.vcm_db`` (project row), ``supply_rejection_samples`` (10 samples at ss_hot)
+   * - R21a
+     - The filtered vcm read -44.9 dB at 20 MHz at ss_hot_rc_low, because the X units' vcm gates couple about 130 fF from fold nodes that follow vdd.
+     - moderate
+     - Four NMOS gate capacitors of about 5 pF each under the vcm MIMs.
+     - ``psrr.vcm_db`` at ss_hot_rc_low and ff_hot
+   * - R22
+     - Q read 2.918 at ss, 1.62 V, -40 C with low R and C (code 2), above 2.9.
+     - serious
+     - The fifth corner ss_hot_rc_low is in the lock, and Q there taken to -40 C is a project row. The leads were re-centred on the new unit.
+     - ``ac.q`` at ss_hot_rc_low with its -40 C point (``q_slow_cold_rc_low``)
+   * - R23
+     - Output noise read 201.8 uVrms at ss_hot_rc_low against 200, and the crossings never ran the noise bench.
+     - serious
+     - The fifth corner carries every locked row, and noise is held at least 5 % under its limit at every corner. The crossings run the noise bench and start-up at all three ramps.
+     - ``noise.output_uvrms`` at every corner, ``make crossings``
+   * - R24
+     - With vcm held quiet, rejection on the extracted core read 30.6 to 34.0 dB, limited near 5.5 MHz by a path into the resonator, 4.5 dB worse than on the schematic.
+     - serious
+     - The split of the supply paths is recorded in the design notes, and the buffer's deep n-well is tied to its input, which removed the path to out at 20 MHz. VDTA III's own path is covered by R38.
+     - ``psrr.rejection_db`` at every corner, ``records/rufion_diagnostics.toml`` (outside CI)
+   * - R25
+     - The Z, X- and X+ units of each VDTA sat side by side from one bias diode at the row end, so a gradient was not cancelled in gm5/gm6 (about 0.6 % from the vss drop, estimated).
+     - moderate
+     - Each unit is split in two halves, placed common-centroid across its VDTA.
+     - LVS of the redrawn VDTAs, ``ac.q`` mismatch samples at tt
+   * - R26
+     - The buffer's follower sits in an isolated p-well whose junction to deep n-well was missing from its schematic. Figures in the layout guide and this table were stale, and the noise script's lead share matched no device.
+     - minor
+     - Junction estimates in the buffer's schematic, with the deep n-well on the follower's input. The lead share now sums XQL1, XQL2 and XMLEAD. The documents are written from runs.
+     - ``psrr.rejection_db``, ``noise.share_leads_uvrms``
+   * - R36
+     - The power cut was sized for the nominal part. A part one 1.6 % step above 5 MHz with 1.9 % of fc mismatch would draw 2.44 to 2.48 mW at the second revision's current.
+     - serious
+     - Standing power at most 1.7 mW at tt with fc at 5.0 MHz (scaled from the trimmed code by fc to the power 2.2), see R20.
+     - ``power.power_mw`` with ``ac.fc_mhz`` at tt
+   * - R37
+     - The low-Q setting needs 9.5 % more fc from the base biquad, and at ss_hot each 1 % of fc cost about 8.7 mV of headroom.
+     - serious
+     - Headroom of 50 mV at every corner, checked also at 1.2 times the trimmed bias current at ss_hot in a copy, recorded in the design notes. The headroom row in the low-Q setting comes with that setting.
+     - ``headroom.margin_mv`` at every corner
+   * - R38
+     - vdd to out of -40 dB with vcm held quiet cannot come from VDTA III alone, because the rest of the IP already read about -40 dB.
+     - serious
+     - VDTA III's own path and vdd to out with vcm held quiet are split at every corner, ff_hot included, and recorded in the design notes.
+     - ``psrr`` at every corner, ``records/rufion_diagnostics.toml`` (outside CI)

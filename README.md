@@ -112,7 +112,7 @@ One bench at one corner runs with `make sim BENCH=ac CORNER=tt`. `make vdta` typ
 | benches/ | ngspice testbenches, one per sign-off bench, the block benches of the drawn cells and the shared trim search |
 | model/ | the Verilog-A transconductor unit |
 | scripts/ | measure.py (fc, Q, rejection, THD, noise, selectivity, ringing from wrdata files), model.py (characterisation, model filter, model bench and records), headroom.py, crossings.py, results.py, plots.py, layout_png.py and the record scripts |
-| records/ | configurations of the records made outside CI (model, plots, out-of-band tones) |
+| records/ | configurations of the records made outside CI (model, plots, out-of-band tones, supply split) |
 | tests/ | pytest on synthetic records of known answer, netlist rules, and the planted faults (tests/faults/) |
 | signoff/ | rufion.toml, one configuration per drawn cell, the locked limits and corners, and the pending list |
 | crossings/ | the configuration of the crossings, outside CI |

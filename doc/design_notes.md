@@ -131,6 +131,64 @@ XMVR2 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58
 XMVR3 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ D unit
 ```
 
+## VDTA III supply path
+
+VDTA III's own path from vdd to out still reads -39.3 to -42.6 dB against the goal of -46 dB, and vdd to out with vcm held quiet reads -35.5 to -37.9 dB against -38 dB. The circuit is unchanged, because no change within the bias section moved the path by more than about 2 dB. The split below shows why. The fold nodes follow vdd, as the fold sources need, and the input pairs' gate-drain capacitance carries that ripple into bp, lp and e. The bias does not limit the path.
+
+### How the split is made
+
+The diagnostic bench `psrr_split` (records/rufion_diagnostics.toml, outside CI) runs a deck that benches/records/gen_psrr_split.py generates from spice/rufion.sp and spice/gen_vdta.py. You regenerate it after either file changes. Every copy of the IP in it holds VDTA III on its own supply pins and brings vcm out. The deck reads these paths:
+
+| path | on the rippled supply | on a quiet copy of vdd |
+|---|---|---|
+| own | VDTA III | the rest of the IP |
+| rest | the rest of the IP | VDTA III |
+| vcm quiet | the whole IP, with vcm held by an ideal follower | none |
+| whole | the whole IP, as in the psrr bench | none |
+
+The parts of the own path come from copies in which one group of VDTA III's devices keeps the rippled vdd and every other device sits on the quiet copy. The groups are the fold resistors (XRF), the fold wells (XMF), the PMOS cascode wells (XMC), the vbp replica (XMB3, XRB3A), the vbpc replica (XMB5, XQB9, XRB5A) and the vbnc source (XMB9, XMB6). The parts add up as phasors to the own path. Two further copies replace vbp and vbpc by ideal copies that follow vdd exactly (ideal bias), and cancel the current through the input pairs' gate-drain capacitance with ideal capacitors from an anti-phase copy of vdd (pair cancelled). That capacitance is 3.0 fF per D unit at the tt operating point, so the copy uses 24 fF for each pair side that meets bp, lp or e (two sides on bp).
+
+A trim search over all the copies takes long, so you force the corner's code, as in `signoff sim -j 1 --samples 0 --schematic --at trim_force=4 --out DIR records/rufion_diagnostics.toml psrr_split --corner tt`. The codes are 4 at tt, 5 at ss_cold and ss_hot, and 1 at ff_hot and ss_hot_rc_low, which are the codes that the search chooses. The whole path at tt reads -37.8 dB at 6.93 MHz, as in the psrr bench.
+
+### Split of the final design
+
+Every figure in the two tables comes from `psrr_split` on the schematic at the forced code of each corner.
+
+| path, worst dB from 100 kHz to 20 MHz (at MHz) | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| own | -41.0 (5.51) | -42.0 (5.14) | -42.6 (5.02) | -39.8 (5.14) | -39.3 (5.02) |
+| rest | -42.5 (9.14) | -42.6 (7.09) | -42.6 (3.17) | -42.1 (8.53) | -42.2 (8.14) |
+| vcm quiet | -36.6 (6.32) | -37.5 (5.90) | -37.9 (20.0) | -35.5 (5.63) | -35.5 (5.63) |
+| whole | -37.8 (6.93) | -38.4 (6.47) | -37.7 (20.0) | -37.0 (6.04) | -36.2 (20.0) |
+
+| part of the own path, dB at 5.5 MHz | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| fold resistors | -13.8 | -16.3 | -14.9 | -13.4 | -12.2 |
+| fold wells | -18.9 | -21.6 | -19.8 | -18.0 | -16.8 |
+| vbp replica | -17.9 | -20.6 | -19.3 | -17.9 | -16.7 |
+| PMOS cascode wells | -51.5 | -49.4 | -55.4 | -50.9 | -54.0 |
+| vbpc replica | -47.7 | -47.1 | -49.8 | -48.7 | -47.9 |
+| vbnc source | -66.3 | -67.5 | -68.4 | -65.6 | -64.7 |
+| sum, equal to the own path | -41.0 | -42.3 | -43.0 | -40.2 | -39.8 |
+| ideal bias | -41.7 | -43.3 | -43.9 | -40.7 | -40.6 |
+| pair cancelled | -63.9 | -66.4 | -64.0 | -71.3 | -56.8 |
+| pair cancelled, worst (at 20 MHz) | -49.3 | -48.4 | -47.4 | -49.4 | -45.4 |
+
+The fold resistors, the fold wells and the vbp replica are each 13 to 21 dB below vdd, but they cancel because vbp follows vdd within 0.5 % at 5.5 MHz (tt, scratch AC deck of the own copy). With vbp and vbpc replaced by ideal copies, the own path improves by 1 dB at most, so a better replica cannot reach the goal. The fold nodes sit a VSG above vbpc and follow vdd within about 8 %. Each pair side puts about 24 fF between its fold node and its gate, which is vcm, bp, lp or e. The n unit's inn and the p unit's inp lie on bp, the Z unit's inn on lp and its inp on e. With that current cancelled, the own path falls by 17 to 31 dB at 5.5 MHz, and what is left peaks at 20 MHz.
+
+The fold nodes cannot be held quiet instead, because the fold sources then see the whole ripple across their VSD. With an ideal vbp that follows vdd and an ideal quiet vbpc, the own path read -47.4 dB at 5.5 MHz but -44.8 dB at 20 MHz at tt (-48.3 and -43.5 dB at ss_hot). With the real vbp replica it read -38.7 dB at tt and -40.0 dB at ss_hot, because the fold devices' gate-drain capacitance now loads vbp against quiet nodes and vbp no longer follows vdd. A faster mirror (NMIRROR W = 1 um, L = 1 um) took the ideal case to -48.2 dB at tt, worst at 20 MHz. These figures come from scratch AC decks of the own copy at the trimmed code, schematic.
+
+### Attempts
+
+Each attempt was run on a scratch AC deck of the own copy at the trimmed code, on the schematic, at tt and ss_hot. A MIM of 20 by 20 um is about 0.8 pF.
+
+1. Two MIMs from vbpc to vdd (1.6 pF) make the fold nodes follow vdd more closely. The own path read -40.8 dB at tt and -42.3 dB at ss_hot, because the pairs' gate-drain capacitance still sees the fold ripple.
+2. Two MIMs from vbpc to vss hold the fold nodes above a few MHz. The own path read -40.3 and -41.5 dB. The pair coupling falls, but the fold sources see the ripple across VSD and vbp loses its tracking.
+3. Attempt 2 with two MIMs from vbp to vdd read -41.5 and -43.0 dB, and with six (4.8 pF) -43.0 and -43.6 dB. That is 6.4 pF of MIM in each VDTA for about 2 dB.
+4. The mirror at W = 1 um, L = 1 um (same W/L, a quarter of the gate area) read -42.0 dB at tt. Mirror error is not the path while the fold nodes follow vdd.
+
+A unit with NMOS cascodes between each pair side and its fold node (eight devices of W = 12 um, L = 0.5 um per side, gate held at 1.05 V by an ideal source) in all three VDTAs removes the path. It read -56.9 dB own, -42.4 dB with vcm quiet and -43.8 dB whole at tt, and -52.6, -42.5 and -42.9 dB at ss_hot (scratch AC deck, schematic, forced code). The cascodes also moved the peak to 4.79 MHz at +0.13 dB at tt on code 4, so Q, the leads and the trim must be set again with them. The cascode needs its own bias referred to vss, and the change restructures the unit and its layout, so it was not made here. With the circuit unchanged, the psrr rows stand as recorded under Buffer's deep n-well above.
+
 ## Second revision
 
 ### One unit for every VDTA

@@ -57,7 +57,7 @@ The three VDTAs and the mirror bank are drawn as Magic Tcl scripts in layout/ on
 | rufion_vdta_bq | 22240 | 3002 | clean, match |
 | rufion_vdta_k1 | 15856 | 2080 | clean, match |
 | rufion_vdta_k2 | 22240 | 2983 | clean, match |
-| rufion_mirrors | 39797 | 2684 | clean, match |
+| rufion_mirrors | 43310 | 3080 | clean, match |
 
 ![rufion_vdta_bq](doc/rufion_vdta_bq.png)
 

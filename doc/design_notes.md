@@ -191,6 +191,7 @@ The circuit fault swaps the inputs of VDTA I in the top level, so it feeds back 
 
 - LVS first found pfilt and vnt as one net. The bottom head of xrpf fell at y = 11 um, which is also the height of the vnt gate bus, and the local-bus helper stretched that bus to every via at its height, including the one on the resistor head. The resistor centre was moved up by 1 um, so that neither head lies at a bus height.
 - The first script stopped at its port labels, because a helper named `label` in the script's own namespace hid Magic's command of the same name, and `::label` did not reach it either. The helper is now `mirrors::port_label` and calls `magic::label`.
+- When the bank was redrawn for the filtered vcm, the metal4 vcm bus below the array first sat 16.5 um below the centres of the bottom plates. Magic DRC then reported capm.11 (a MIM plate closer than 1.34 um to unrelated metal3) at the metal3 landings of the via stacks that drop the gate capacitors' gates and the filter's vcm end to that bus, and met3.6 (metal3 area below 0.24 um2) at the same landings. The bus now sits 0.5 um lower, 17 um below the plate centres, and each landing is a 0.6 um square of metal3. If you move that bus or the array, keep every landing at least 1.34 um from the plates.
 
 ### Verilog-A model
 

@@ -71,4 +71,4 @@ The table below compares the psrr bench in three forms. "Drawn" simulates the ex
 
 The vcm_rejection row (at most -45 dB) holds in every run above. Every drawn run reads its worst vcm gain at 100 kHz, where the filter is weakest. With the bank drawn, the vcm gain is 0.5 to 0.7 dB higher than with its schematic, while the extracted VDTAs lower it by 6 to 7 dB against theirs. At ss_hot the extracted VDTAs trim to code 7 and the supply gain peaks near 4.1 MHz, whether the bank is drawn or not, so the 20.5 dB there does not come from the bank.
 
-The start-up bench at ss_cold, drawn, settles 8.78, 7.58 and 0 us after the 1.62 V crossing for the 1, 10 and 100 us ramps, against 8.92, 7.45 and 0 us on the schematic (at most 10 us).
+The start-up bench at ss_cold, drawn, settles 8.78, 7.58 and 0 us after the 1.62 V crossing for the 1, 10 and 100 us ramps, against 8.92, 7.45 and 0 us on the schematic (at most 10 us). At tt, drawn, it reads 5.89, 5.03 and 0 us.

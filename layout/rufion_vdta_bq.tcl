@@ -2,11 +2,14 @@
 
 source [file join [file dirname [info script]] vdta_unit.tcl]
 
-# Place the bias and the units in one row
+# Place the halves common-centroid around the bias
 vdta::cell rufion_vdta_bq {vp vn z xn xp vcm ib vdd vss} {
-    {xz vp vn z}
-    {xn vcm z xn}
-    {xp z vcm xp}
+    {xza vp vn z}
+    {xna vcm z xn}
+    {xpa z vcm xp}
+    {xpb z vcm xp}
+    {xnb vcm z xn}
+    {xzb vp vn z}
 }
 
 quit -noprompt

@@ -2,11 +2,14 @@
 
 source [file join [file dirname [info script]] vdta_unit.tcl]
 
-# Place the bias and the units in one row
+# Place the halves common-centroid around the bias
 vdta::cell rufion_vdta_k2 {vp vn z xn vcm ib vdd vss} {
-    {xz vp vn z}
-    {xn1 vcm z xn}
-    {xn2 vcm z xn}
+    {xza vp vn z}
+    {xn1a vcm z xn}
+    {xn2a vcm z xn}
+    {xn2b vcm z xn}
+    {xn1b vcm z xn}
+    {xzb vp vn z}
 }
 
 quit -noprompt

@@ -14,10 +14,11 @@ namespace eval vdta {
     variable prow_y 57.5
     variable res_y 88.5
 
-    # buses of the input pair
+    # Put the tail bus between the fold buses, because the two fold nodes swing
+    # in opposite directions and their coupling counts twice in the unit's lag.
     variable pair_folda 11
-    variable pair_foldb 12
-    variable pair_tail 13
+    variable pair_foldb 13
+    variable pair_tail 12
     variable gate_inp -11
     variable gate_inn -12
 
@@ -45,6 +46,10 @@ namespace eval vdta {
     variable ntap_y 79.1
     variable port_y
     array set port_y {vp 96.5 vn 97.5 z 98.5 xn 99.5 xp 100.5 vcm 101.5}
+
+    # Space the halves 53 um apart, so that their deep n-wells keep 6.3 um (dnwell.3)
+    variable half_width 53
+    variable gap 2
 }
 
 proc vdta::fmt {value} {
@@ -217,12 +222,11 @@ proc vdta::ntap_contact {x} {
     trunk $x [list $ntap_y $vdd_bus]
 }
 
-# Draw one transconductor unit at x0, with inp, inn and out on port buses
-proc vdta::unit {prefix x0 inp inn out} {
+# Draw one half of a transconductor unit at x0, with inp, inn and out on port buses
+proc vdta::half {prefix x0 inp inn out} {
     variable pair_y
     variable nrow_y
     variable prow_y
-    variable res_y
     variable pair_folda
     variable pair_foldb
     variable pair_tail
@@ -232,7 +236,6 @@ proc vdta::unit {prefix x0 inp inn out} {
     variable gate_diode
     variable gate_vbnc
     variable n_bus
-    variable vss_bus
     variable gate_vbp
     variable gate_vbpc
     variable p_bus
@@ -240,6 +243,7 @@ proc vdta::unit {prefix x0 inp inn out} {
     variable tap_low
     variable tap_high
     variable port_y
+    variable half_width
 
     # device sizes
     set input_w 12
@@ -256,21 +260,26 @@ proc vdta::unit {prefix x0 inp inn out} {
     set mirror_w 2
     set mirror_l 2
 
-    # pitches
+    # pitches and row starts
     set pair_pitch 5
     set n_pitch 3
     set p_pitch 2.4
     set column_gap 1.6
-    set width 56
+    set pair_x [expr {$x0 + 9}]
+    set n_x [expr {$x0 + 15}]
+    set p_x [expr {$x0 + 16.5}]
 
     # Keep the diode buses and trunk away from the output, because every
     # femtofarad there adds excess phase at 5 MHz.
     lassign $n_bus bus_tail bus_vss bus_diode bus_mirra bus_mirrb bus_out
     lassign $p_bus bus_pdiode bus_folda bus_foldb bus_pout
 
-    # input pair, ABBA in its own p-well
-    set pair_x [expr {$x0 + 16.5}]
+    # input pair, ABBA ABBA in its own p-well
     set pairs {
+        A folda tail inp
+        B tail foldb inn
+        B foldb tail inn
+        A tail folda inp
         A folda tail inp
         B tail foldb inn
         B foldb tail inn
@@ -278,6 +287,7 @@ proc vdta::unit {prefix x0 inp inn out} {
     }
     set bus_of [dict create folda $pair_folda foldb $pair_foldb tail $pair_tail \
                     inp $gate_inp inn $gate_inn]
+    set offset [expr {$input_l / 2.0 + 0.145}]
     set index 0
     set tail_stems {}
     foreach {side net_left net_right gate} $pairs {
@@ -285,11 +295,10 @@ proc vdta::unit {prefix x0 inp inn out} {
         incr index
         wired_mos ${prefix}_in$index nfet_01v8 $input_w $input_l $x $pair_y \
             [dict get $bus_of $net_left] [dict get $bus_of $net_right] [dict get $bus_of $gate]
-        set offset [expr {$input_l / 2.0 + 0.145}]
         if {$net_left eq "tail"} {lappend tail_stems [expr {$x - $offset}]}
         if {$net_right eq "tail"} {lappend tail_stems [expr {$x + $offset}]}
     }
-    set pair_last [expr {$pair_x + 3 * $pair_pitch}]
+    set pair_last [expr {$pair_x + ($index - 1) * $pair_pitch}]
     set half [expr {$input_l / 2.0 + 0.29}]
     set ring_x1 [expr {$pair_x - $half - 1.2}]
     set ring_x2 [expr {$pair_last + $half + 1.2}]
@@ -308,7 +317,7 @@ proc vdta::unit {prefix x0 inp inn out} {
     set dnw_y1 [expr {$pair_y - $ring_y - 2.2}]
     box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$pair_y + $ring_y + 2.2}]]
     sky130::deep_nwell_draw
-    set ring_tap_x [expr {$x0 + 12}]
+    set ring_tap_x [expr {$dnw_x1 + 1.2}]
     set ring_tap_y [expr {$dnw_y1 - 0.03}]
     box [fmt [expr {$ring_tap_x - 0.3}]] [fmt [expr {$ring_tap_y - 0.085}]] \
         [fmt [expr {$ring_tap_x + 0.3}]] [fmt [expr {$ring_tap_y + 0.085}]]
@@ -316,63 +325,44 @@ proc vdta::unit {prefix x0 inp inn out} {
     stack $ring_tap_x $ring_tap_y
     trunk $ring_tap_x [list $ring_tap_y $vdd_bus]
 
-    # NMOS row, mirror and cascodes between the tail halves
+    # NMOS row, mirror and cascodes between the tail pairs
     set nrow {
         t tail tail vss ib
         t tail vss tail ib
-        t tail tail vss ib
-        t tail vss tail ib
         nca ncasc diode mirra vbnc
-        ncb ncasc out mirrb vbnc
         na mirror mirra vss diode
-        nb mirror mirrb vss diode
         nb mirror vss mirrb diode
-        na mirror vss mirra diode
         ncb ncasc mirrb out vbnc
-        nca ncasc mirra diode vbnc
-        t tail tail vss ib
-        t tail vss tail ib
         t tail tail vss ib
         t tail vss tail ib
     }
     set bus_of [dict create tail $bus_tail vss $bus_vss mirra $bus_mirra mirrb $bus_mirrb \
-                    diode $bus_diode out $bus_out ib $gate_ib vbnc $gate_vbnc]
+                    diode $bus_diode out $bus_out]
     set gate_bus [dict create ib $gate_ib vbnc $gate_vbnc diode $gate_diode]
     set index 0
     foreach {role kind net_left net_right gate} $nrow {
-        set x [expr {$x0 + 3 + $index * $n_pitch}]
+        set x [expr {$n_x + $index * $n_pitch}]
         incr index
         wired_mos ${prefix}_${role}$index nfet_01v8 [set ${kind}_w] [set ${kind}_l] $x $nrow_y \
             [dict get $bus_of $net_left] [dict get $bus_of $net_right] [dict get $gate_bus $gate]
     }
 
-    # PMOS row, cascodes between the fold groups
+    # PMOS row, cascodes between the fold pairs
     set prow {
         fa fold source folda
         fb fold source foldb
-        fa fold source folda
-        fb fold source foldb
-        fa fold source folda
-        fb fold source foldb
         ca pcasc folda pdiode
         cb pcasc foldb pout
         cb pcasc foldb pout
         ca pcasc folda pdiode
-        ca pcasc folda pdiode
-        cb pcasc foldb pout
-        cb pcasc foldb pout
-        ca pcasc folda pdiode
-        fb fold source foldb
-        fa fold source folda
-        fb fold source foldb
-        fa fold source folda
         fb fold source foldb
         fa fold source folda
     }
     set bus_of [dict create folda $bus_folda foldb $bus_foldb pdiode $bus_pdiode pout $bus_pout]
     set index 0
+    set pmos_x {}
     foreach {role kind net_left net_right} $prow {
-        set x [expr {$x0 + 2.5 + $index * $p_pitch + ($index >= 6) * $column_gap + ($index >= 14) * $column_gap}]
+        set x [expr {$p_x + $index * $p_pitch + ($index >= 2) * $column_gap + ($index >= 6) * $column_gap}]
         incr index
         set name ${prefix}_${role}$index
         if {$kind eq "fold"} {
@@ -383,36 +373,39 @@ proc vdta::unit {prefix x0 inp inn out} {
             wired_mos $name pfet_01v8 $pcasc_w $pcasc_l $x $prow_y \
                 [dict get $bus_of $net_left] [dict get $bus_of $net_right] $gate_vbpc
         }
+        lappend pmos_x $x
     }
 
-    # join the unit's nets between rows
-    trunk [expr {$x0 + 19}] [list $gate_inp $port_y($inp)]
-    trunk [expr {$x0 + 20}] [list $gate_inn $port_y($inn)]
+    # join the half's nets between rows, tail trunk between the fold trunks
+    trunk [expr {$x0 + 20}] [list $gate_inp $port_y($inp)]
+    trunk [expr {$x0 + 21}] [list $gate_inn $port_y($inn)]
     trunk [expr {$x0 + 22}] [list $pair_folda $bus_folda]
-    trunk [expr {$x0 + 24}] [list $pair_foldb $bus_foldb]
-    trunk [expr {$x0 + 26}] [list $gate_diode $bus_diode $bus_pdiode]
-    trunk [expr {$x0 + 28.5}] [list $pair_tail $bus_tail]
+    trunk [expr {$x0 + 23.5}] [list $pair_tail $bus_tail]
+    trunk [expr {$x0 + 25.6}] [list $pair_foldb $bus_foldb]
+    trunk [expr {$x0 + 27.5}] [list $gate_diode $bus_diode $bus_pdiode]
     trunk [expr {$x0 + 31}] [list $bus_out $bus_pout $port_y($out)]
 
     # substrate taps and n-well contacts
-    set vss_x [expr {$x0 + 42}]
+    set vss_x [expr {$x0 + 48}]
     stack $vss_x $tap_low
     stack $vss_x $tap_high
     trunk $vss_x [list $tap_low $bus_vss $tap_high]
-    ntap_contact [expr {$x0 + 0.7}]
+    set first_p [lindex $pmos_x 0]
+    ntap_contact [expr {$first_p - 1.8}]
 
     # local buses
     foreach y [list $gate_inp $gate_inn $pair_folda $pair_foldb $pair_tail $gate_diode \
                    $bus_tail $bus_mirra $bus_mirrb $bus_diode $bus_out \
                    $bus_folda $bus_foldb $bus_pdiode $bus_pout] {
-        local_bus $x0 [expr {$x0 + $width}] $y
+        local_bus $x0 [expr {$x0 + $half_width}] $y
     }
 
-    # Put n-well tap columns beside each PMOS group, because the tap lines
-    # alone leave the middle of the 40 um devices more than 15 um away (LU.3).
-    foreach x {0.7 16.66 37.14 53.5} {
-        ntap_column [expr {$x0 + $x}]
-    }
+    # Put n-well tap columns beside each PMOS pair and the cascodes, because
+    # the tap line alone leaves the middle of the 40 um devices more than 15 um away (LU.3).
+    ntap_column [expr {$first_p - 1.8}]
+    ntap_column [expr {[lindex $pmos_x 1] + 2.16}]
+    ntap_column [expr {[lindex $pmos_x 5] + 1.84}]
+    ntap_column [expr {[lindex $pmos_x end] + 2.2}]
 }
 
 # Draw the bias section at x0
@@ -499,8 +492,8 @@ proc vdta::bias {x0} {
     }
 }
 
-# Draw a VDTA from its bias and units, each unit given as {name inp inn out}
-proc vdta::cell {cell ports units} {
+# Draw a VDTA from its halves, each given as {name inp inn out} in placement order
+proc vdta::cell {cell ports halves} {
     variable gate_ib
     variable gate_vbnc
     variable vss_bus
@@ -512,19 +505,32 @@ proc vdta::cell {cell ports units} {
     variable ntap_y
     variable port_y
     variable prow_y
+    variable half_width
+    variable gap
 
     load $cell -silent
     box 0 0 0 0
 
-    set bias_width 25
-    set unit_width 56
-    set gap 2
-    bias 0
-    set x [expr {$bias_width + $gap}]
-    foreach spec $units {
+    # Put the bias in the middle of the row, so that its gate buses reach
+    # both ends in half the length and the halves stay symmetric about it.
+    set middle [expr {[llength $halves] / 2}]
+    set x 0
+    set index 0
+    foreach spec $halves {
+        if {$index == $middle} {
+            set x [expr {$x + $gap}]
+            bias $x
+
+            # Start the next half past whatever the bias drew, so that its width can change
+            select top cell
+            units microns
+            set x [expr {[lindex [box values] 2] + $gap}]
+            units internal
+        }
+        incr index
         lassign $spec name inp inn out
-        unit $name $x $inp $inn $out
-        set x [expr {$x + $unit_width}]
+        half $name $x $inp $inn $out
+        set x [expr {$x + $half_width}]
     }
     set cell_width $x
 

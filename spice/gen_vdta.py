@@ -24,27 +24,30 @@ QUARTER_NCASC = (2, 0.5)
 FOLD_REPLICA = (1.75, 1)
 MIRROR_REPLICA = (0.42, 5)
 
-# unit counts, every VDTA places the same unit
-PAIR_UNITS = 8
-TAIL_UNITS = 8
-FOLD_UNITS = 4
-BRANCH_UNITS = 2
+# half-unit counts, every VDTA places two halves of the same unit per logical unit
+PAIR_UNITS = 4
+TAIL_UNITS = 4
+FOLD_UNITS = 2
+BRANCH_UNITS = 1
 
 CELLS = {
     "rufion_vdta_k1": {
         "title": "folded-cascode VDTA with k1 = 1 (one Z and one X- unit)",
         "ports": "vp vn z xn vcm ib vdd vss",
         "units": [("z", "vp", "vn", "z"), ("n", "vcm", "z", "xn")],
+        "order": ["z", "n", "n", "z"],
     },
     "rufion_vdta_k2": {
         "title": "folded-cascode VDTA with k2 = 1/2 (one Z and two X- units)",
         "ports": "vp vn z xn vcm ib vdd vss",
         "units": [("z", "vp", "vn", "z"), ("n1", "vcm", "z", "xn"), ("n2", "vcm", "z", "xn")],
+        "order": ["z", "n1", "n2", "n2", "n1", "z"],
     },
     "rufion_vdta_bq": {
         "title": "folded-cascode VDTA biquad core (Z, X- and X+ units)",
         "ports": "vp vn z xn xp vcm ib vdd vss",
         "units": [("z", "vp", "vn", "z"), ("n", "vcm", "z", "xn"), ("p", "z", "vcm", "xp")],
+        "order": ["z", "n", "p", "p", "n", "z"],
     },
 }
 
@@ -63,8 +66,20 @@ def res(name, plus, minus, length, note=""):
     return f"{line} $ {note}" if note else line
 
 
+def halves(spec):
+    """Half-unit instances in placement order, each as (name, inp, inn, out)."""
+    ports = {name: (inp, inn, out) for name, inp, inn, out in spec["units"]}
+    seen = {}
+    placed = []
+    for name in spec["order"]:
+        suffix = "ab"[seen.get(name, 0)]
+        seen[name] = seen.get(name, 0) + 1
+        placed.append((name + suffix, *ports[name]))
+    return placed
+
+
 def unit(cell):
-    lines = [f".subckt {cell}_unit inp inn out vbt vbp vbpc vbnc vdd vss"]
+    lines = [f".subckt {cell}_half inp inn out vbt vbp vbpc vbnc vdd vss"]
 
     lines.append("")
     lines.append(f"* input pair, {PAIR_UNITS} D per side, body on the tail in an isolated p-well to lower vcm")
@@ -101,7 +116,7 @@ def unit(cell):
         lines.append(mos(f"XMNCB{k}", "out", "vbnc", "mirrb", "vss", NFET, NCASC, "short cascode for speed"))
         lines.append(mos(f"XMNB{k}", "mirrb", "diode", "vss", "vss", NFET, NMIRROR, "narrow for low gm and noise"))
 
-    lines.append(f".ends {cell}_unit")
+    lines.append(f".ends {cell}_half")
     return lines
 
 
@@ -158,9 +173,9 @@ def cell_lines(cell, spec):
     out += unit(cell)
     out += ["", f".subckt {cell} {spec['ports']}", ""]
     out += bias()
-    out += ["", "* transconductor units"]
-    for name, inp, inn, dest in spec["units"]:
-        out.append(f"x{name} {inp} {inn} {dest} ib vbp vbpc vbnc vdd vss {cell}_unit")
+    out += ["", "* transconductor units, two halves each in common-centroid order"]
+    for name, inp, inn, dest in halves(spec):
+        out.append(f"x{name} {inp} {inn} {dest} ib vbp vbpc vbnc vdd vss {cell}_half")
     out.append(f".ends {cell}")
     return out
 

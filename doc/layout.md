@@ -2,32 +2,67 @@
 
 ## VDTAs
 
-Each VDTA is drawn by a Magic Tcl script in `layout/` on the kit's generators, and `make layout` writes `build/gds/CELL.gds`. `make pictures` then draws `doc/CELL.png` with KLayout. The bias section sits at the left and the units follow in one row, so every unit sees the same gradient. Inside a unit the input pair (ABBA, W = 12 um, L = 4 um per device) sits in its own p-well in a deep n-well, whose tap ring is tied to the tail. The NMOS row holds the tail in two groups of four around the interdigitated output mirror (ABBA) and its cascodes. The PMOS row holds the twelve fold sources as single 40 um fingers, each under its own res_high_po resistor, with the eight half cascodes (W = 40 um) between the two fold groups. Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net.
+Each VDTA is drawn by a Magic Tcl script in `layout/` on the kit's generators, and `make layout` writes `build/gds/CELL.gds`. `make pictures` then draws `doc/CELL.png` with KLayout. A VDTA is one bias section and its transconductor units, and every unit is drawn as two identical half units (`vdta::half`), each with half of the unit's devices. The halves stand in one row in common-centroid order, with the bias section in the middle of the row.
 
-Device sizes are variables at the top of `vdta::unit` and `vdta::bias`. The row heights are fixed, so they hold devices up to W = 12 um in the pair, 8 um in the NMOS row and 40 um in the PMOS row. A larger size needs the row centres at the top of `layout/vdta_unit.tcl` moved as well.
+| Cell | Order of the halves |
+|---|---|
+| rufion_vdta_k1 | Z, X-, bias, X-, Z |
+| rufion_vdta_k2 | Z, X-1, X-2, bias, X-2, X-1, Z |
+| rufion_vdta_bq | Z, X-, X+, bias, X+, X-, Z |
 
-| Cell | Units | Area (um2) | Wiring (fF) | Unit gm at tt, extracted (uS) | Worst corner (uS) |
-|---|---|---|---|---|---|
-| rufion_vdta_bq | 3 | 22240 | 3002 | 324.5 | 276.0 at ss_hot |
-| rufion_vdta_k1 | 2 | 15856 | 2080 | 324.5 | 276.0 at ss_hot |
-| rufion_vdta_k2 | 3 | 22240 | 2983 | 324.5 | 276.0 at ss_hot |
+The two halves of every unit sit at equal distances either side of the bias, so all units of a VDTA share one centroid and a linear gradient along the row cancels in the ratios k1, k2 and gm5/gm6. The netlists in `spice/` hold the same halves in the same order (`CELLS[cell]["order"]` in `spice/gen_vdta.py`), while `CELLS[cell]["units"]` stays the list of logical units that the model scripts read. Two halves in parallel are exactly one unit, so fc, Q and the trim code of the schematic filter did not change.
 
-The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS, against 276 to 378 uS over the four corners. The same bench prints the phase lag of the output current at 5 MHz, which is 4.37 degrees on the schematic and 5.23 degrees on the extracted netlist at tt.
+The bias sits in the middle because its gate buses (ib, vbp, vbpc, vbnc) then reach both ends of the row in half the length. The script starts the halves to the right of the bias 2 um past whatever the bias section drew, so the bias can change width without a change in `vdta::cell`. The halves are placed 53 um apart, which keeps the deep n-wells of neighbouring input pairs 6.62 um apart (6.3 um is the minimum).
 
-The extracted node capacitance of one unit is larger than the estimates in `spice/gen_vdta.py`, as listed below. The fold nodes carry their twelve stems and two buses across the unit, next to the resistor stems.
+A half unit holds three rows.
 
-| Net | Extracted (fF) | Estimate (fF) |
+| Row | Contents |
+|---|---|
+| Input pair | eight D devices (W = 12 um, L = 4 um) in the order ABBA ABBA, in their own p-well in a deep n-well, with the p-well tap ring tied to the tail |
+| NMOS | four NT tail devices in two pairs either side of the output mirror leg (cascode, mirror, mirror, cascode) |
+| PMOS | four fold sources as single 40 um fingers, each under its own res_high_po resistor, in two pairs either side of the two PMOS cascodes, each cascode as two 40 um fingers in the order ABBA |
+
+Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net. Each local bus ends at its last via. Device sizes are variables at the top of `vdta::half` and `vdta::bias`. The row heights are fixed, so they hold devices up to W = 12 um in the pair, 8 um in the NMOS row and 40 um in the PMOS row. A larger size needs the row centres at the top of `layout/vdta_unit.tcl` moved as well.
+
+### Bias section
+
+The bias section in `vdta::bias` still draws the second revision's bias. LVS therefore rejects it for its sizes (XMB1, XMB3, XRB3, XMB5, XQB9, XRB5, XMB8, XMB6 and XMB9 against `bias()` in `spice/gen_vdta.py`), and its fold gate replica starves the halves, so the gm row of the committed cells reads 18.4 to 18.7 uS at ss_cold. The halves themselves match. With a bias section drawn to the schematic's sizes in a copy, `signoff run` passes DRC, LVS and the gm row for all three cells, and the planted mirror fault of rufion_vdta_bq is caught by LVS. The figures below come from those runs (extracted).
+
+| Cell | Halves | Area (um2) | Wiring (fF) | Unit gm at tt (uS) | Worst corner (uS) | Lag at 5 MHz, tt (degrees) |
+|---|---|---|---|---|---|---|
+| rufion_vdta_bq | 6 | 39959 | 5115 | 353.0 | 297.9 at ss_hot_rc_low | 8.49 |
+| rufion_vdta_k1 | 4 | 27875 | 3503 | 352.9 | 297.8 at ss_hot_rc_low | 8.47 |
+| rufion_vdta_k2 | 6 | 39959 | 5080 | 353.0 | 297.9 at ss_hot_rc_low | 8.49 |
+
+The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS. The same bench prints the phase lag of the output current at 5 MHz, which is 7.21 degrees on the schematic of rufion_vdta_k1 at tt.
+
+### Node capacitance and lag
+
+The extraction gives each half 62 and 67 fF on its two fold nodes, 37 fF on the diode node and 137 fF on the tail with its p-well. Removing the extracted capacitors of one kind from the netlist of rufion_vdta_k1 shows where the extra lag of 1.26 degrees comes from. The fold nets give 0.87 degrees and the diode nets 0.60 degrees, while the fold source, tail and mirror nets give 0.10 degrees or less each. The largest single terms lie inside the 40 um PMOS fingers, which couple folda to the diode node (11 fF) and foldb to the output (13 fF), and each fold node to vdd and its fold sources (10 to 12 fF).
+
+The tail bus and trunk run between those of the two fold nodes, because the fold nodes swing in opposite directions. That took the lag from 8.53 to 8.47 degrees. Wider spacing in the PMOS row (3.0 um against 2.4 um) gained only 0.007 degrees and was not kept.
+
+Per unit of current this is about what the second revision's drawing carried (120 fF on each fold node of a whole unit, now 124 to 134 fF for two halves). The lag grew because the third revision runs the fold nodes at a lower current.
+
+### Filter on the extracted VDTAs
+
+The filter benches below use the three extracted VDTAs and the extracted mirror bank, with the reference, the buffer and the top level as schematic. The extracted VDTAs carry the bias drawn to the schematic, as above.
+
+| Row (bench, corner) | Schematic | Extracted |
 |---|---|---|
-| folda | 120 | 8 |
-| foldb | 117 | 8 |
-| diode | 66 | 3 |
-| tail | 89, of which 53 to vdd (p-well junction) | 100 |
+| trim code (`ac`, tt) | 4 | 4 |
+| fc, MHz (`ac`, tt) | 5.192 | 5.109 |
+| Q (`ac`, tt) | 2.444 | 2.869 |
+| Q at -40 C (`ac`, tt) | 2.454 | 2.874 |
+| supply rejection, dB (`psrr`, tt) | 35.8 (worst at 6.9 MHz) | 28.8 (worst at 20 MHz) |
+| vdd to vcm, dB (`psrr`, tt) | -50.5 | -34.1 |
+| output noise, uVrms (`noise`, tt) | 129.6 | 147.1 |
+| trim code (`ac`, ss_hot_rc_low) | 1 | 1 |
+| fc, MHz (`ac`, ss_hot_rc_low) | 4.813 | 4.716 |
+| Q (`ac`, ss_hot_rc_low) | 2.703 | 3.286 |
+| Q at -40 C (`ac`, ss_hot_rc_low) | 2.759 | 3.375 |
 
-Most of the fold and diode capacitance lies between the source and drain strips of the 40 um fingers, so it stays with the devices. Removing the extracted capacitors of one kind from the netlist shows where the extra lag comes from. The fold nets give 0.57 degrees and the diode net 0.38 degrees, while the tail and mirror nets give less than 0.03 degrees each.
-
-With the three extracted VDTAs in the filter (the other blocks still schematic), Q at tt rises from 2.49 to 2.68 and the trim search picks code 5 rather than 4, for fc 5.22 MHz against 4.72 MHz. Over 30 mismatch samples Q spans 2.62 to 2.74, inside the 2.1 to 2.9 window. The X- loop phase margins fall by less than 1.1 degrees, to 64.5 (k1) and 63.6 (k2).
-
-The bias section holds the NMOS references (XMB1, XMB2, XMB4, XMB8) and the vbnc replica (XMB7 over XQB8) in the NMOS row, and the PMOS references in the PMOS row. The vbl diode (XMB9) and the vbnc source (XMB6) take their sources straight from the vdd bus, so their stems pass the resistor row. The vbl net has its own three buses, one in each row and one for the gates (y = 27, 37 and 84 um), which no unit uses.
+The extra lag of the drawn units raises Q by 0.43 at tt and by 0.58 at ss_hot_rc_low, which takes Q above its bound of 2.9 at ss_hot_rc_low. The Q leads were sized on the schematic and must be narrowed for the drawn units, as they were in the second revision. The vdd to vcm figure follows the extracted mirror bank. Supply rejection falls mostly through the input pairs' p-well junctions, as described in the Rufion design notes under Supply rejection on the extracted units.
 
 ## Mirror bank
 

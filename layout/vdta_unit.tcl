@@ -408,6 +408,30 @@ proc vdta::half {prefix x0 inp inn out} {
     ntap_column [expr {[lindex $pmos_x end] + 2.2}]
 }
 
+# Place two fold resistors in series and run the pair's far end to vdd
+proc vdta::series_resistor {name length x_a x_b from} {
+    variable res_y
+    variable vdd_bus
+    device ${name}A sky130_fd_pr__res_high_po_0p69 0.69 $length $x_a $res_y l $length viagb 0
+    device ${name}B sky130_fd_pr__res_high_po_0p69 0.69 $length $x_b $res_y l $length viagb 0
+    set reach [expr {$length / 2.0}]
+    set top [expr {$res_y + $reach}]
+    set bottom [expr {$res_y - $reach}]
+
+    # source to the first resistor, link across the tops
+    rect metal1 [expr {$x_a - 0.22}] [expr {$from - 0.4}] [expr {$x_a + 0.22}] $bottom
+    rect metal1 [expr {$x_a - 0.22}] $top [expr {$x_a + 0.22}] [expr {$top + 0.7}]
+    rect metal1 [expr {$x_b - 0.22}] $top [expr {$x_b + 0.22}] [expr {$top + 0.7}]
+    rect metal1 [expr {$x_a - 0.22}] [expr {$top + 0.26}] [expr {$x_b + 0.22}] [expr {$top + 0.7}]
+
+    # Take the second resistor's bottom end up to vdd on metal2, because the
+    # metal1 link already blocks the straight path over the tops.
+    set low [expr {$bottom - 1.2}]
+    rect metal1 [expr {$x_b - 0.22}] [expr {$low - 0.21}] [expr {$x_b + 0.22}] $bottom
+    via1 $x_b $low
+    rect metal2 [expr {$x_b - 0.25}] [expr {$low - 0.25}] [expr {$x_b + 0.25}] [expr {$vdd_bus + 0.25}]
+}
+
 # Draw the bias section at x0
 proc vdta::bias {x0} {
     variable nrow_y
@@ -429,47 +453,57 @@ proc vdta::bias {x0} {
     set nt_w 8
     set nt_l 2
     set half_nt_w 4
-    set quarter_nt_w 2
     set quarter_ncasc_w 2
     set quarter_ncasc_l 0.5
     set replica_n_w 0.42
     set replica_n_l 5
     set fold_w 40
     set fold_l 1
-    set half_pcasc_w 40
-    set half_pcasc_l 0.35
-    set replica_p_w 7
+    set replica_half_w 23
+    set quarter_pcasc_w 20
+    set quarter_pcasc_l 0.35
+    set replica_p_w 1.75
     set replica_p_l 1
     set fold_res_l 2
 
-    set width 25
+    set width 33
     lassign $n_bus bus_ib bus_vss bus_vbp bus_vbpc bus_vbnc bus_srcnc
     lassign $p_bus bus_pvbp bus_pvbpc bus_pvbnc bus_srcpc
 
-    # NMOS references
-    wired_mos XMB1 nfet_01v8 $nt_w $nt_l [expr {$x0 + 3}] $nrow_y $bus_ib $bus_vss $gate_ib
+    # NMOS references, the ib diode split to both ends
+    wired_mos XMB1A nfet_01v8 $nt_w $nt_l [expr {$x0 + 3}] $nrow_y $bus_ib $bus_vss $gate_ib
     wired_mos XMB2 nfet_01v8 $nt_w $nt_l [expr {$x0 + 6.2}] $nrow_y $bus_vbp $bus_vss $gate_ib
     wired_mos XMB4 nfet_01v8 $half_nt_w $nt_l [expr {$x0 + 9.4}] $nrow_y $bus_vbpc $bus_vss $gate_ib
-    wired_mos XMB8 nfet_01v8 $quarter_nt_w $nt_l [expr {$x0 + 12.6}] $nrow_y $n_vbl $bus_vss $gate_ib
+    wired_mos XMB8 nfet_01v8 $half_nt_w $nt_l [expr {$x0 + 12.6}] $nrow_y $n_vbl $bus_vss $gate_ib
     wired_mos XMB7 nfet_01v8 $quarter_ncasc_w $quarter_ncasc_l [expr {$x0 + 15.4}] $nrow_y \
         $bus_vbnc $bus_srcnc $gate_vbnc
     wired_mos XQB8 nfet_01v8 $replica_n_w $replica_n_l [expr {$x0 + 19.7}] $nrow_y \
         $bus_srcnc $bus_vss $gate_vbnc
+    wired_mos XMB1B nfet_01v8 $nt_w $nt_l [expr {$x0 + 25.9}] $nrow_y $bus_ib $bus_vss $gate_ib
 
     # PMOS references and their degeneration
     set x [expr {$x0 + 3}]
-    wired_mos XMB3 pfet_01v8 $fold_w $fold_l $x $prow_y "" $bus_pvbp $gate_vbp
-    resistor XRB3 $fold_res_l [expr {$x - $fold_l / 2.0 - 0.145}] [strip_top pfet_01v8 $fold_w $prow_y]
-    wired_mos XMB5 pfet_01v8 $half_pcasc_w $half_pcasc_l [expr {$x0 + 6}] $prow_y \
+    wired_mos XMB3 pfet_01v8 $replica_half_w $fold_l $x $prow_y "" $bus_pvbp $gate_vbp
+    set source [expr {$x - $fold_l / 2.0 - 0.145}]
+    series_resistor XRB3 $fold_res_l $source [expr {$source + 2.4}] [strip_top pfet_01v8 $replica_half_w $prow_y]
+    wired_mos XMB5 pfet_01v8 $quarter_pcasc_w $quarter_pcasc_l [expr {$x0 + 6}] $prow_y \
         $bus_srcpc $bus_pvbpc $gate_vbpc
     set x [expr {$x0 + 9}]
     wired_mos XQB9 pfet_01v8 $replica_p_w $replica_p_l $x $prow_y "" $bus_srcpc $gate_vbpc
-    resistor XRB5 [expr {2 * $fold_res_l}] [expr {$x - $replica_p_l / 2.0 - 0.145}] \
+    set source [expr {$x - $replica_p_l / 2.0 - 0.145}]
+    series_resistor XRB5 [expr {2 * $fold_res_l}] $source [expr {$source + 2.4}] \
         [strip_top pfet_01v8 $replica_p_w $prow_y]
 
-    # vbl diode and the vbnc source, both straight off vdd
-    wired_mos XMB9 pfet_01v8 $fold_w $fold_l [expr {$x0 + 14}] $prow_y $vdd_bus $p_vbl $gate_vbl
-    wired_mos XMB6 pfet_01v8 $fold_w $fold_l [expr {$x0 + 17}] $prow_y $vdd_bus $bus_pvbnc $gate_vbl
+    # vbl diode and the vbnc source, three fold units each off vdd
+    set index 0
+    foreach name {XMB9A XMB9B XMB9C} {
+        wired_mos $name pfet_01v8 $fold_w $fold_l [expr {$x0 + 14 + $index * 2.4}] $prow_y $vdd_bus $p_vbl $gate_vbl
+        incr index
+    }
+    foreach name {XMB6A XMB6B XMB6C} {
+        wired_mos $name pfet_01v8 $fold_w $fold_l [expr {$x0 + 14 + $index * 2.4}] $prow_y $vdd_bus $bus_pvbnc $gate_vbl
+        incr index
+    }
 
     # join the bias nets between rows
     trunk [expr {$x0 + 18}] [list $gate_ib $bus_ib]
@@ -481,9 +515,12 @@ proc vdta::bias {x0} {
     stack $vss_x $tap_low
     stack $vss_x $tap_high
     trunk $vss_x [list $tap_low $bus_vss $tap_high]
+
+    # n-well taps, a column past the last fold unit for LU.3
     ntap_contact [expr {$x0 + 0.7}]
     ntap_column [expr {$x0 + 0.7}]
     ntap_column [expr {$x0 + 11.5}]
+    ntap_column [expr {$x0 + 28.2}]
 
     # local buses
     foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $bus_srcnc $n_vbl \

@@ -50,13 +50,13 @@ The rows from reference drift down, and the floor of 0.45 on the loop product, a
 
 ## Layout
 
-The three VDTAs and the mirror bank are drawn as Magic Tcl scripts in layout/ on the kit's device generators, and every filter bench simulates their extracted netlists (capacitance only). The reference, the buffer and the top-level capacitors and leads stay schematic, with estimated wire loads. doc/layout.md describes the placement. The figures come from `signoff run` on each cell's configuration. The VDTA units are drawn as common-centroid halves of the third revision's unit, while their bias section still holds the second revision's sizes, so LVS of the three VDTAs fails on the bias devices only.
+The three VDTAs and the mirror bank are drawn as Magic Tcl scripts in layout/ on the kit's device generators, and every filter bench simulates their extracted netlists (capacitance only). The reference, the buffer and the top-level capacitors and leads stay schematic, with estimated wire loads. doc/layout.md describes the placement. The figures come from `signoff run` on each cell's configuration. The VDTA units are drawn as common-centroid halves of the third revision's unit around a bias section drawn to the schematic.
 
 | cell | area (um2) | extracted wiring (fF) | DRC, LVS |
 |---|---|---|---|
-| rufion_vdta_bq | 39366 | 5038 | clean, bias sizes differ |
-| rufion_vdta_k1 | 27282 | 3426 | clean, bias sizes differ |
-| rufion_vdta_k2 | 39366 | 5003 | clean, bias sizes differ |
+| rufion_vdta_bq | 39959 | 5115 | clean, match |
+| rufion_vdta_k1 | 27875 | 3503 | clean, match |
+| rufion_vdta_k2 | 39959 | 5080 | clean, match |
 | rufion_mirrors | 39797 | 2684 | clean, match |
 
 ![rufion_vdta_bq](doc/rufion_vdta_bq.png)

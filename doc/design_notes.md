@@ -6,7 +6,7 @@ These notes keep each design failure met while the blocks were built, with its c
 
 The unit now runs its input pair at a quarter of ib per D unit, and the reference's M1 runs at the same density, so fc still tracks gm over the trim. Each unit has eight D units per side on a tail of eight NT units at half of ib each, four fold sources per side at 7/8 of ib, and two PMOS cascodes and two mirror legs per side, so every output branch carries about 1.7 ib (22 uA at tt). At tt the part trims to code 4 at 5.16 MHz and draws 1.76 mW, which is 1.65 mW at 5.0 MHz when scaled by fc to the power 2.2 (benches `power` and `ac`, schematic). The second revision drew 2.37 mW at 4.73 MHz on code 4 (extracted VDTAs), 2.68 mW at 5.0 MHz.
 
-Every figure in this section comes from `signoff sim` on the schematic (`--schematic`) with the vcm replica XMVR of the mirror bank at W = 48 um, L = 4 um in a copy, because the unit's lower pair density needs a lower vcm (see The vcm the unit needs). The layout of the VDTAs draws the third revision's unit as two half units (see Common-centroid units), but its bias section is still the second revision's.
+Every figure in this section comes from `signoff sim` on the schematic (`--schematic`) with the vcm replica XMVR of the mirror bank at W = 48 um, L = 4 um in a copy, because the unit's lower pair density needs a lower vcm (see The vcm the unit needs). The layout of the VDTAs draws the third revision's unit as two half units around a bias section drawn to the schematic (see Common-centroid units).
 
 ### Sizes
 
@@ -137,11 +137,11 @@ Every VDTA unit is now drawn as two half units placed common-centroid around the
 
 ### Bias section of the layout
 
-The drawn bias section still holds the second revision's sizes, so LVS rejects all three cells on the bias devices alone, and the gm row reads 18.4 to 18.7 uS at ss_cold. The fold gate replica (XMB3 at W = 40 um with one fold resistor) gives every fold unit ib/2, and four fold units per side at ib/2 then carry the whole pair current, so the output branches starve. The halves are not the cause. With a bias section drawn to `bias()` in a copy, DRC, LVS and the gm row pass on all three cells. You must draw the bias to the schematic's sizes before the committed cells can pass. `vdta::cell` starts the halves to the right of the bias from the extent of what the bias drew, so a wider bias section needs no change there.
+The first drawing of the halves kept the second revision's bias section, so LVS rejected all three cells on the bias devices alone, and the gm row read 18.4 to 18.7 uS at ss_cold. Its fold gate replica (XMB3 at W = 40 um with one fold resistor) gave every fold unit ib/2, and four fold units per side at ib/2 then carried the whole pair current, so the output branches starved. The bias is now drawn to `bias()` (33 um wide against 25 um), and DRC, LVS and the gm row pass on all three cells, with the unit gm at 297.8 to 408.7 uS over the corners (`signoff run` of each cell, extracted). If you change the bias, note that `vdta::cell` starts the halves to the right of it from the extent of what it drew, so a wider section needs no change there.
 
 ### Q on the extracted units
 
-The drawn unit lags 8.47 degrees at 5 MHz against 7.21 degrees on the schematic (bench `gm` of rufion_vdta_k1 at tt, extracted and schematic). With the three extracted VDTAs in the filter, Q rises from 2.444 to 2.869 at tt and from 2.703 to 3.286 at ss_hot_rc_low (3.375 at -40 C), above the bound of 2.9 (`ac`, extracted, with the bias drawn to the schematic). The fold nets carry 0.87 degrees of the extra lag and the diode nets 0.60, mostly between the strips of the 40 um PMOS fingers. That is about the capacitance per unit of current of the second revision's drawing, and the lag is larger only because the third revision runs the fold nodes at a lower current. The first drawing ran the fold buses and trunks of a half side by side and lagged 8.53 degrees. With the tail bus and trunk between them the lag fell to 8.47 degrees, and Q at ss_hot_rc_low from 3.301 to 3.286. The Q leads were not narrowed for the drawn units, so the Q rows at ss_hot_rc_low miss on the extraction.
+The drawn unit lags 8.47 degrees at 5 MHz against 7.21 degrees on the schematic (bench `gm` of rufion_vdta_k1 at tt, extracted and schematic). With the three extracted VDTAs in the filter, Q rises from 2.444 to 2.869 at tt and from 2.703 to 3.286 at ss_hot_rc_low (3.375 at -40 C), above the bound of 2.9 (`ac`, extracted). The fold nets carry 0.87 degrees of the extra lag and the diode nets 0.60, mostly between the strips of the 40 um PMOS fingers. That is about the capacitance per unit of current of the second revision's drawing, and the lag is larger only because the third revision runs the fold nodes at a lower current. The first drawing ran the fold buses and trunks of a half side by side and lagged 8.53 degrees. With the tail bus and trunk between them the lag fell to 8.47 degrees, and Q at ss_hot_rc_low from 3.301 to 3.286. The Q leads were not narrowed for the drawn units, so the Q rows at ss_hot_rc_low miss on the extraction.
 
 ### Supply rejection on the extracted units
 

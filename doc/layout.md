@@ -26,7 +26,7 @@ Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gat
 
 ### Bias section
 
-The bias section in `vdta::bias` still draws the second revision's bias. LVS therefore rejects it for its sizes (XMB1, XMB3, XRB3, XMB5, XQB9, XRB5, XMB8, XMB6 and XMB9 against `bias()` in `spice/gen_vdta.py`), and its fold gate replica starves the halves, so the gm row of the committed cells reads 18.4 to 18.7 uS at ss_cold. The halves themselves match. With a bias section drawn to the schematic's sizes in a copy, `signoff run` passes DRC, LVS and the gm row for all three cells, and the planted mirror fault of rufion_vdta_bq is caught by LVS. The figures below come from those runs (extracted).
+The bias section in `vdta::bias` is drawn to `bias()` in `spice/gen_vdta.py`. The NT diode XMB1 is split into two NT devices at the two ends of the NMOS row, XMB6 and XMB9 are three fold units each, and each pair of series fold resistors (XRB3, XRB5) is joined across the top, with the far end taken to vdd on metal2. The section is 33 um wide. `signoff run` passes DRC, LVS and the gm row on all three cells, and the planted mirror fault of rufion_vdta_bq is caught by LVS. The figures below come from those runs (extracted).
 
 | Cell | Halves | Area (um2) | Wiring (fF) | Unit gm at tt (uS) | Worst corner (uS) | Lag at 5 MHz, tt (degrees) |
 |---|---|---|---|---|---|---|
@@ -46,8 +46,7 @@ Per unit of current this is about what the second revision's drawing carried (12
 
 ### Filter on the extracted VDTAs
 
-The filter benches below use the three extracted VDTAs and the extracted mirror bank, with the reference, the buffer and the top level as schematic. The extracted VDTAs carry the bias drawn to the schematic, as above.
-
+The filter benches below use the three extracted VDTAs and the extracted mirror bank, with the reference, the buffer and the top level as schematic. 
 | Row (bench, corner) | Schematic | Extracted |
 |---|---|---|
 | trim code (`ac`, tt) | 4 | 4 |

@@ -239,7 +239,6 @@ proc vdta::half {prefix x0 inp inn out} {
     variable gate_vbp
     variable gate_vbpc
     variable p_bus
-    variable vdd_bus
     variable tap_low
     variable tap_high
     variable port_y
@@ -312,7 +311,8 @@ proc vdta::half {prefix x0 inp inn out} {
             [expr {$x + 0.085}] [expr {$pair_y + $ring_y + 0.085}]
     }
 
-    # deep n-well with its ring on vdd
+    # Tie the deep n-well ring to the tail and not to vdd, because the p-well
+    # junction at zero bias then carries no supply ripple into the tail.
     set dnw_x1 [expr {$ring_x1 - 2.2}]
     set dnw_y1 [expr {$pair_y - $ring_y - 2.2}]
     box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$pair_y + $ring_y + 2.2}]]
@@ -323,7 +323,7 @@ proc vdta::half {prefix x0 inp inn out} {
         [fmt [expr {$ring_tap_x + 0.3}]] [fmt [expr {$ring_tap_y + 0.085}]]
     sky130::mcon_draw
     stack $ring_tap_x $ring_tap_y
-    trunk $ring_tap_x [list $ring_tap_y $vdd_bus]
+    trunk $ring_tap_x [list $ring_tap_y $pair_tail]
 
     # NMOS row, mirror and cascodes between the tail pairs
     set nrow {

@@ -24,7 +24,7 @@ Every figure in this section comes from `signoff sim` on the schematic (`--schem
 | trim unit | one res_high_po_1p41 segment, l = 1.31 um | two res_high_po_1p41 segments of l = 3.5 um in parallel |
 | XM7, XQ8, XM10 | W = 0.42, 1 and 1.1 um | W = 2.5, 6 and 1.6 um |
 | XMLEAD | W = 6 um, L = 4 um | W = 48 um, L = 4 um (four D units at ib) |
-| XQL1, XQL2 | W = 160 um, L = 4 um | W = 250 um, L = 2 um |
+| XQL1, XQL2 | W = 160 um, L = 4 um | W = 201 um, L = 2 um |
 | buffer sink XMB, XMS | 1 and 3 NT units | 2 and 2 NT units, ib in the sink |
 
 At tt on code 4 the supply current splits as 830 uA for the three VDTAs (about 100 uA a unit with its share of the bias), 114 uA for the mirror bank, 22 uA for the reference and 13 uA for the buffer (operating point, schematic).
@@ -55,7 +55,7 @@ A reference of half the current (M1 of two D units at ib/2, one PR unit per bran
 
 ### Q leads
 
-The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gives 2.33 at tt. Q on the schematic reads 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
+The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gave 2.33 at tt on the schematic, and the drawn units later took the leads to 201 um (see Q on the extracted units). Q on the schematic reads 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
 
 ### The vcm the unit needs
 
@@ -141,11 +141,25 @@ The first drawing of the halves kept the second revision's bias section, so LVS 
 
 ### Q on the extracted units
 
-The drawn unit lags 8.47 degrees at 5 MHz against 7.21 degrees on the schematic (bench `gm` of rufion_vdta_k1 at tt, extracted and schematic). With the three extracted VDTAs in the filter, Q rises from 2.444 to 2.869 at tt and from 2.703 to 3.286 at ss_hot_rc_low (3.375 at -40 C), above the bound of 2.9 (`ac`, extracted). The fold nets carry 0.87 degrees of the extra lag and the diode nets 0.60, mostly between the strips of the 40 um PMOS fingers. That is about the capacitance per unit of current of the second revision's drawing, and the lag is larger only because the third revision runs the fold nodes at a lower current. The first drawing ran the fold buses and trunks of a half side by side and lagged 8.53 degrees. With the tail bus and trunk between them the lag fell to 8.47 degrees, and Q at ss_hot_rc_low from 3.301 to 3.286. The Q leads were not narrowed for the drawn units, so the Q rows at ss_hot_rc_low miss on the extraction.
+The drawn unit lags 8.47 degrees at 5 MHz against 7.21 degrees on the schematic (bench `gm` of rufion_vdta_k1 at tt, extracted and schematic). With the three extracted VDTAs in the filter, Q rises from 2.444 to 2.869 at tt and from 2.703 to 3.286 at ss_hot_rc_low (3.375 at -40 C), above the bound of 2.9 (`ac`, extracted). The fold nets carry 0.87 degrees of the extra lag and the diode nets 0.60, mostly between the strips of the 40 um PMOS fingers. That is about the capacitance per unit of current of the second revision's drawing, and the lag is larger only because the third revision runs the fold nodes at a lower current. The first drawing ran the fold buses and trunks of a half side by side and lagged 8.53 degrees. With the tail bus and trunk between them the lag fell to 8.47 degrees, and Q at ss_hot_rc_low from 3.301 to 3.286.
+
+The Q leads were therefore re-centred on the extraction. A narrower lead lowers Q, because the zero at gds/C moves down and cancels more of the units' lag. An attempt in the opposite direction failed: W = 300 um raised Q at ss_hot_rc_low to 3.826 (3.956 at -40 C). W = 210 um read 2.491 at tt but still 2.896 at ss_hot_rc_low, -40 C. W = 200 um read 2.390 at tt, 2.212 at ss_hot and 2.770 at ss_hot_rc_low, -40 C. The leads are now W = 201 um, which leaves about 0.02 to both bounds of 2.2 and 2.8 (`ac`, extracted, all at the trimmed code).
+
+| Corner | Code | fc (MHz) | Q | Q at -40 C |
+|---|---|---|---|---|
+| tt | 4 | 5.127 | 2.400 | 2.401 |
+| ss_cold | 5 | 4.695 | 2.239 | 2.239 |
+| ss_hot | 5 | 4.622 | 2.222 | 2.239 |
+| ff_hot | 1 | 4.742 | 2.584 | 2.601 |
+| ss_hot_rc_low | 1 | 4.737 | 2.729 | 2.782 |
+
+The spread from ss_hot to ss_hot_rc_low at -40 C is 0.56, so Q at tt cannot reach 2.45 without taking the slow-cold point above 2.8. On the schematic the same leads give Q of about 2.07 at tt (`ac`, schematic, W = 200 um), so the Q rows are met only on the extracted VDTAs.
 
 ### Supply rejection on the extracted units
 
-Supply rejection at tt falls from 35.8 dB on the schematic to 28.8 dB on the extraction, now worst at 20 MHz (`psrr`, extracted). The p-well to deep n-well junctions of the input pairs couple vdd into the tails, and the two halves of a unit hold four times the pair area of the second revision's drawn unit. Removing only the 16 tail-to-vdd capacitors from the extracted VDTAs in a copy of that run brings vdd to out at 20 MHz from -29.1 dB to -33.6 dB, and the worst point moves to 0.1 MHz (-32.2 dB), where vcm sets it.
+Supply rejection at tt falls from 35.8 dB on the schematic to 28.8 dB on the extraction, now worst at 20 MHz (`psrr`, extracted). The p-well to deep n-well junctions of the input pairs couple vdd into the tails, and the two halves of a unit hold four times the pair area of the second revision's drawn unit. Removing only the 16 tail-to-vdd capacitors from the extracted VDTAs in a copy of that run brought vdd to out at 20 MHz from -29.1 dB to -33.6 dB, and the worst point moved to 0.1 MHz (-32.2 dB), where vcm sets it.
+
+The deep n-well ring of every half is now tied to its own tail instead of vdd. The p-well junction then sits at zero bias, and the deep n-well's junction to the substrate, reverse-biased by the tail voltage, loads the tail against vss. With the leads still at W = 250 um, vdd to out at 20 MHz went from -29.06 dB to -33.42 dB and the rejection from 28.8 dB to 32.0 dB, now worst at 0.1 MHz (-32.25 dB), and vdd to vcm moved from -34.14 to -34.20 dB (`psrr` at tt, extracted, before and after the change). DRC, LVS and the gm row still pass on all three cells. With the leads at W = 201 um the rejection at tt reads 30.6 dB (vdd to out -32.25 dB at 0.1 MHz and -33.16 dB at 20 MHz), lower only because the narrower leads take the passband gain from -0.24 to -1.68 dB (`psrr` at tt, extracted).
 
 ### Planted faults
 

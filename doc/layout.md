@@ -18,9 +18,11 @@ A half unit holds three rows.
 
 | Row | Contents |
 |---|---|
-| Input pair | eight D devices (W = 12 um, L = 4 um) in the order ABBA ABBA, in their own p-well in a deep n-well, with the p-well tap ring tied to the tail |
+| Input pair | eight D devices (W = 12 um, L = 4 um) in the order ABBA ABBA, in their own p-well in a deep n-well, with both the p-well tap ring and the deep n-well ring tied to the tail |
 | NMOS | four NT tail devices in two pairs either side of the output mirror leg (cascode, mirror, mirror, cascode) |
 | PMOS | four fold sources as single 40 um fingers, each under its own res_high_po resistor, in two pairs either side of the two PMOS cascodes, each cascode as two 40 um fingers in the order ABBA |
+
+The deep n-well ring is tied to the tail and not to vdd, because a ring on vdd couples the supply into the tail through the p-well junction (about 137 fF a half). With the ring on the tail that junction sits at zero bias, and only the deep n-well's junction to the substrate loads the tail, against vss.
 
 Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net. Each local bus ends at its last via. Device sizes are variables at the top of `vdta::half` and `vdta::bias`. The row heights are fixed, so they hold devices up to W = 12 um in the pair, 8 um in the NMOS row and 40 um in the PMOS row. A larger size needs the row centres at the top of `layout/vdta_unit.tcl` moved as well.
 
@@ -46,22 +48,23 @@ Per unit of current this is about what the second revision's drawing carried (12
 
 ### Filter on the extracted VDTAs
 
-The filter benches below use the three extracted VDTAs and the extracted mirror bank, with the reference, the buffer and the top level as schematic. 
-| Row (bench, corner) | Schematic | Extracted |
-|---|---|---|
-| trim code (`ac`, tt) | 4 | 4 |
-| fc, MHz (`ac`, tt) | 5.192 | 5.109 |
-| Q (`ac`, tt) | 2.444 | 2.869 |
-| Q at -40 C (`ac`, tt) | 2.454 | 2.874 |
-| supply rejection, dB (`psrr`, tt) | 35.8 (worst at 6.9 MHz) | 28.8 (worst at 20 MHz) |
-| vdd to vcm, dB (`psrr`, tt) | -50.5 | -34.1 |
-| output noise, uVrms (`noise`, tt) | 129.6 | 147.1 |
-| trim code (`ac`, ss_hot_rc_low) | 1 | 1 |
-| fc, MHz (`ac`, ss_hot_rc_low) | 4.813 | 4.716 |
-| Q (`ac`, ss_hot_rc_low) | 2.703 | 3.286 |
-| Q at -40 C (`ac`, ss_hot_rc_low) | 2.759 | 3.375 |
+The filter benches below use the three extracted VDTAs and the extracted mirror bank, with the reference, the buffer and the top level as schematic. The extra lag of the drawn units raised Q by 0.43 at tt and by 0.58 at ss_hot_rc_low with the leads sized on the schematic (W = 250 um), so the Q leads XQL1 and XQL2 are now W = 201 um. A narrower lead lowers Q. The middle column was read with the deep n-well rings on vdd and the right-hand column with the rings on the tails.
 
-The extra lag of the drawn units raises Q by 0.43 at tt and by 0.58 at ss_hot_rc_low, which takes Q above its bound of 2.9 at ss_hot_rc_low. The Q leads were sized on the schematic and must be narrowed for the drawn units, as they were in the second revision. The vdd to vcm figure follows the extracted mirror bank. Supply rejection falls mostly through the input pairs' p-well junctions, as described in the Rufion design notes under Supply rejection on the extracted units.
+| Row (bench, corner) | Schematic, leads 250 um | Extracted, leads 250 um | Extracted, leads 201 um |
+|---|---|---|---|
+| trim code (`ac`, tt) | 4 | 4 | 4 |
+| fc, MHz (`ac`, tt) | 5.192 | 5.109 | 5.127 |
+| Q (`ac`, tt) | 2.444 | 2.869 | 2.400 |
+| Q at -40 C (`ac`, tt) | 2.454 | 2.874 | 2.401 |
+| supply rejection, dB (`psrr`, tt) | 35.8 (worst at 6.9 MHz) | 28.8 (worst at 20 MHz) | 30.6 (worst at 0.1 MHz) |
+| vdd to vcm, dB (`psrr`, tt) | -50.5 | -34.1 | -34.2 |
+| output noise, uVrms (`noise`, tt) | 129.6 | 147.1 | 136.9 |
+| trim code (`ac`, ss_hot_rc_low) | 1 | 1 | 1 |
+| fc, MHz (`ac`, ss_hot_rc_low) | 4.813 | 4.716 | 4.737 |
+| Q (`ac`, ss_hot_rc_low) | 2.703 | 3.286 | 2.729 |
+| Q at -40 C (`ac`, ss_hot_rc_low) | 2.759 | 3.375 | 2.782 |
+
+With the leads at 201 um, Q on the extraction stays inside 2.2 to 2.8 at every corner, from 2.222 at ss_hot to 2.782 at ss_hot_rc_low taken to -40 C. The table of all five corners is in the Rufion design notes under Q on the extracted units. The vdd to vcm figure follows the extracted mirror bank.
 
 ## Mirror bank
 

@@ -153,7 +153,7 @@ The Q leads were therefore re-centred on the extraction. A narrower lead lowers 
 | ff_hot | 1 | 4.742 | 2.584 | 2.601 |
 | ss_hot_rc_low | 1 | 4.737 | 2.729 | 2.782 |
 
-The spread from ss_hot to ss_hot_rc_low at -40 C is 0.56, so Q at tt cannot reach 2.45 without taking the slow-cold point above 2.8. On the schematic the same leads give Q of about 2.07 at tt (`ac`, schematic, W = 200 um), so the Q rows are met only on the extracted VDTAs.
+The spread from ss_hot to ss_hot_rc_low at -40 C is 0.56, so Q at tt cannot reach 2.45 without taking the slow-cold point above 2.8. On the schematic the same leads give Q of about 2.07 at tt (`ac`, schematic, W = 200 um), so the Q rows are met only on the extracted VDTAs. The lower Q also lowers the output noise, to 136.9 uVrms at tt and 173.8 uVrms at ss_hot_rc_low (`noise`, extracted, code 4 and code 1).
 
 ### Supply rejection on the extracted units
 

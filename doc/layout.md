@@ -22,7 +22,7 @@ A half unit holds three rows.
 | NMOS | four NT tail devices in two pairs either side of the output mirror leg (cascode, mirror, mirror, cascode) |
 | PMOS | four fold sources as single 40 um fingers, each under its own res_high_po resistor, in two pairs either side of the two PMOS cascodes, each cascode as two 40 um fingers in the order ABBA |
 
-The deep n-well ring is tied to the tail and not to vdd, because a ring on vdd couples the supply into the tail through the p-well junction (about 137 fF a half). With the ring on the tail that junction sits at zero bias, and only the deep n-well's junction to the substrate loads the tail, against vss.
+The deep n-well ring is tied to the tail and not to vdd, because a ring on vdd couples the supply into the tail through the p-well junction. With the ring on the tail that junction sits at zero bias, and only the deep n-well's junction to the substrate loads the tail, against vss.
 
 Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net. Each local bus ends at its last via. Device sizes are variables at the top of `vdta::half` and `vdta::bias`. The row heights are fixed, so they hold devices up to W = 12 um in the pair, 8 um in the NMOS row and 40 um in the PMOS row. A larger size needs the row centres at the top of `layout/vdta_unit.tcl` moved as well.
 

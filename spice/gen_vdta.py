@@ -23,6 +23,11 @@ NCASC = (8, 0.5)
 QUARTER_NCASC = (2, 0.5)
 FOLD_REPLICA = (1.75, 1)
 MIRROR_REPLICA = (0.42, 5)
+PAIR_VDS_REPLICA = (0.42, 8)
+PAIR_CASC = (2, 0.15)
+THIRD_PAIR_CASC = (0.67, 0.15)
+THIRD_INPUT = (4, 4)
+SIXTH_TAIL = (2.67, 2)
 
 # unit counts, every VDTA places the same unit
 PAIR_UNITS = 8
@@ -64,13 +69,23 @@ def res(name, plus, minus, length, note=""):
 
 
 def unit(cell):
-    lines = [f".subckt {cell}_unit inp inn out vbt vbp vbpc vbnc vdd vss"]
+    lines = [f".subckt {cell}_unit inp inn out vbt vbp vbpc vbnc vbcn vdd vss"]
 
     lines.append("")
     lines.append(f"* input pair, {PAIR_UNITS} D per side, body on the tail in an isolated p-well to lower vcm")
     for k in range(1, PAIR_UNITS + 1):
-        lines.append(mos(f"XMINP{k}", "folda", "inp", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
-        lines.append(mos(f"XMINN{k}", "foldb", "inn", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
+        lines.append(mos(f"XMINP{k}", "draina", "inp", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
+        lines.append(mos(f"XMINN{k}", "drainb", "inn", "tail", "tail", NFET, INPUT, "D unit, same density as M1"))
+
+    lines.append("")
+    lines.append("* input pair cascodes, one per D unit")
+    lines.append("* They hold the pair drains still, because the fold nodes follow vdd and the pair's")
+    lines.append("* gate-drain capacitance would carry that ripple into bp, lp and e. They sit in the pair's")
+    lines.append("* isolated p-well with the body on the tail, which adds no well and keeps their source-body")
+    lines.append("* voltage near the pair's vds.")
+    for k in range(1, PAIR_UNITS + 1):
+        lines.append(mos(f"XMICP{k}", "folda", "vbcn", "draina", "tail", NFET, PAIR_CASC, "minimum length and narrow, for a fast pair drain node"))
+        lines.append(mos(f"XMICN{k}", "foldb", "vbcn", "drainb", "tail", NFET, PAIR_CASC, "minimum length and narrow, for a fast pair drain node"))
 
     lines.append("")
     lines.append(f"* tail, {TAIL_UNITS} NT units at half of ib each")
@@ -147,6 +162,16 @@ def bias():
         "* still grows linearly with the current where the mirror's vdsat grows with its square root, so",
         "* the fast-cold point, where the current is lowest, has the least margin.",
         mos("XQB8", "srcnc", "vbnc", "vss", "vss", NFET, MIRROR_REPLICA, "weaker than a mirror device at its current, for the signal peak"),
+        "",
+        "* input pair cascode gate, a twelfth of ib",
+        "* Follow vcm down to a tail replica and set the pair vds with a weak triode device on the cascode",
+        "* gate. A diode there would give the pair a whole VGS and lift vbcn to within a few tenths of a volt",
+        "* of vdd at 1.62 V. The stack shares the pair's isolated p-well, with every body on srccn.",
+        mos("XMB10", "vbcn", "vbl", "vdd", "vdd", PFET, FOLD, "fold unit on XMB9, a twelfth of ib"),
+        mos("XMB11", "vbcn", "vbcn", "vcn", "srccn", NFET, THIRD_PAIR_CASC, "pair cascode replica at its density"),
+        mos("XQB12", "vcn", "vbcn", "srccn", "srccn", NFET, PAIR_VDS_REPLICA, "weak triode device, sets the pair vds"),
+        mos("XMB13", "vdd", "vcm", "srccn", "srccn", NFET, THIRD_INPUT, "follower at the pair's density, tail replica"),
+        mos("XMB14", "srccn", "ib", "vss", "vss", NFET, SIXTH_TAIL, "NT copy, a sixth of ib"),
     ]
 
 
@@ -160,7 +185,7 @@ def cell_lines(cell, spec):
     out += bias()
     out += ["", "* transconductor units"]
     for name, inp, inn, dest in spec["units"]:
-        out.append(f"x{name} {inp} {inn} {dest} ib vbp vbpc vbnc vdd vss {cell}_unit")
+        out.append(f"x{name} {inp} {inn} {dest} ib vbp vbpc vbnc vbcn vdd vss {cell}_unit")
     out.append(f".ends {cell}")
     return out
 

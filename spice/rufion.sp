@@ -43,8 +43,8 @@ xc2g lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 * A triode nfet at the grounded end of C1 and of C2 puts a zero at gds/C that cancels the units'
 * excess phase. Its gate comes from a D-density diode, so gds stays a fixed multiple of gm after trimming.
 XMLEAD iblead iblead vss vss sky130_fd_pr__nfet_01v8 W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ four D at ib, the input pair's density
-XQL1 bpc iblead vss vss sky130_fd_pr__nfet_01v8 W=250 L=2 ad=72.5 as=72.5 pd=500.58 ps=500.58 $ width set by Q on the extracted VDTAs, about 0.01 of Q per um
-XQL2 lpc iblead vss vss sky130_fd_pr__nfet_01v8 W=250 L=2 ad=72.5 as=72.5 pd=500.58 ps=500.58 $ equal lead, keeps C1 and C2 alike
+XQL1 bpc iblead vss vss sky130_fd_pr__nfet_01v8 W=230 L=2 ad=66.7 as=66.7 pd=460.58 ps=460.58 $ width set by Q on the schematic with the cascoded pair, about 0.01 of Q per um
+XQL2 lpc iblead vss vss sky130_fd_pr__nfet_01v8 W=230 L=2 ad=66.7 as=66.7 pd=460.58 ps=460.58 $ equal lead, keeps C1 and C2 alike
 
 * VDTA I, fb = k1 (lp - bp)
 xk1 lp bp fb fb vcm ibk1 vdd vss rufion_vdta_k1

@@ -8,9 +8,6 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 DECK = HERE / "psrr_split.sp"
 
-# pair gate-drain capacitance per side, 8 D units at 3.0 fF each (tt operating point)
-PAIR_CGD = "24f"
-
 
 def load_generator():
     spec = importlib.util.spec_from_file_location("gen_vdta", ROOT / "spice" / "gen_vdta.py")
@@ -28,6 +25,7 @@ def device_groups():
         "vbp_replica": ["XMB3", "XRB3A"],
         "vbpc_replica": ["XMB5", "XQB9", "XRB5A"],
         "vbnc_replica": ["XMB9A", "XMB9B", "XMB9C", "XMB6A", "XMB6B", "XMB6C"],
+        "vbcn_stack": ["XMB10", "XMB13"],
     }
 
 
@@ -59,7 +57,7 @@ def vdta_copy(gen, name, quiet=(), follow=()):
                   f"e{node}ideal {node}ideal {node}dc vdd {node}vdc 1"]
         nodes[node] = f"{node}ideal"
     for unit_name, inp, inn, dest in spec["units"]:
-        lines.append(f"x{unit_name} {inp} {inn} {dest} ib {nodes['vbp']} {nodes['vbpc']} vbnc vdd vddq vss {name}_unit")
+        lines.append(f"x{unit_name} {inp} {inn} {dest} ib {nodes['vbp']} {nodes['vbpc']} vbnc vbcn vdd vddq vss {name}_unit")
     lines.append(f".ends {name}")
     return lines
 
@@ -88,16 +86,11 @@ def main():
     groups = device_groups()
     every = {name for names in groups.values() for name in names}
 
-    # Cancel the fold-node ripple that the input pairs' gate-drain capacitance carries into bp, lp
-    # and e with ideal capacitors from an anti-phase copy of vdd. bp takes two pair sides.
-    cancel = ["eanti anti vddbqq vddbqq vddbq 1",
-              f"canti_bp bp anti {2 * float(PAIR_CGD[:-1])}f", f"canti_lp lp anti {PAIR_CGD}", f"canti_e e anti {PAIR_CGD}"]
     # copy: devices on vddq, bias nodes replaced by ideal copies, lines added to the top level
     copies = {"own": ((), (), ())}
     for group, names in groups.items():
         copies[group] = (sorted(every - set(names)), (), ())
     copies["ideal_bias"] = ((), ("vbp", "vbpc"), ())
-    copies["pair_cancelled"] = ((), (), cancel)
 
     lines = ["Rufion supply paths split, VDTA III's own path into its parts",
              ".include ../../spice/rufion.sp", "",

@@ -62,13 +62,13 @@ xbq vcm3 vcm3 bp xnb xpb vcm3 ibq3 vdd 0 rufion_vdta_bq
 vholdxp xpb vcm3 dc 0
 vinjbq xnb bp dc 0 ac 0
 iinjbq 0 bp dc 0 ac 0
-xc1a bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1b bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1c bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1a bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1b bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1c bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xq1 bpc ibd3 0 0 sky130_fd_pr__nfet_01v8 W=160 L=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xloadbq vcm3 bp fbl3 fbl3 vcm3 ibl3 vdd 0 rufion_vdta_k1
 xbuf bp out3 ibb3 vdd 0 rufion_buffer

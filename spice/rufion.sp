@@ -24,20 +24,20 @@ xce e vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3 $ Ce 1.6 pF, X- loop margin o
 
 * VDTA III, biquad
 xbq e lp bp bp lp vcm ibbq vdd vss rufion_vdta_bq
-xc1a bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ C1, seven of 1.75 pF, sets fc with gm5
-xc1b bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1c bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc2a lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ C2, equal to C1
-xc2b lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc2c lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc2d lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc2e lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc2f lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-xc2g lp lpc sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1a bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 $ C1, seven of 1.68 pF, sets fc with gm5, sized with power at 5.0 MHz against noise
+xc1b bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1c bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc2a lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 $ C2, equal to C1
+xc2b lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc2c lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc2d lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc2e lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc2f lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+xc2g lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 
 * Q leads
 * A triode nfet at the grounded end of C1 and of C2 puts a zero at gds/C that cancels the units'

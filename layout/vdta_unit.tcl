@@ -9,7 +9,8 @@ namespace eval vdta {
     array set reach {}
 
     # row centres
-    variable pair_y 0
+    variable pair_y -6
+    variable cascode_y 4.8
     variable nrow_y 22.5
     variable prow_y 57.5
     variable res_y 88.5
@@ -19,8 +20,14 @@ namespace eval vdta {
     variable pair_folda 11
     variable pair_foldb 13
     variable pair_tail 12
-    variable gate_inp -11
-    variable gate_inn -12
+    variable gate_inp -17
+    variable gate_inn -18
+
+    # Keep the pair drain buses and the cascode gate inside the p-well, below
+    # the cascodes, so that no fold net comes near the input gates.
+    variable pair_drainb 1
+    variable pair_draina 2
+    variable gate_vbcn 3
 
     # buses of the NMOS row
     variable gate_ib 15
@@ -38,6 +45,15 @@ namespace eval vdta {
     variable n_vbl 27
     variable gate_vbl 37
     variable p_vbl 84
+    variable p_vbcn 85
+
+    # buses of the vbcn stack under the bias
+    variable low_y -3
+    variable low_vcn 4
+    variable low_srccn 5
+    variable low_vdd 6
+    variable low_vbcn -10
+    variable low_vcm -11
 
     # supply and ports
     variable vdd_bus 94.5
@@ -222,11 +238,38 @@ proc vdta::ntap_contact {x} {
     trunk $x [list $ntap_y $vdd_bus]
 }
 
+# Place a minimum-length nfet with its drain led up to a bus and its source
+# led sideways on a bar, because its strips are too close for two stems.
+# The source stem at x + side * 1.0 is left to the caller. Returns the bar top.
+proc vdta::short_nmos {name width x y side drain_bus gate_bus} {
+    mos $name nfet_01v8 $width 0.15 $x $y
+    set bottom [expr {$y - $width / 2.0 + 0.155}]
+    set top [expr {$y + $width / 2.0 + 0.155}]
+
+    # source bar
+    set near [expr {$x + $side * 0.105}]
+    set far [expr {$x + $side * 1.22}]
+    rect metal1 [expr {min($near, $far)}] $bottom [expr {max($near, $far)}] [expr {$bottom + 0.45}]
+
+    # drain, narrow beside the source strip and full width above it
+    set drain_x [expr {$x - $side * 0.22}]
+    rect metal1 [expr {$drain_x - 0.115}] [expr {$top - 0.4}] [expr {$drain_x + 0.115}] [expr {$top + 0.2}]
+    rect metal1 [expr {$drain_x - 0.22}] [expr {$top + 0.15}] [expr {$drain_x + 0.22}] [expr {$drain_bus + 0.21}]
+    via1 $drain_x $drain_bus
+
+    fall $x [gate_top nfet_01v8 $width $y] $gate_bus
+    return [expr {$bottom + 0.45}]
+}
+
 # Draw one half of a transconductor unit at x0, with inp, inn and out on port buses
 proc vdta::half {prefix x0 inp inn out} {
     variable pair_y
+    variable cascode_y
     variable nrow_y
     variable prow_y
+    variable pair_drainb
+    variable pair_draina
+    variable gate_vbcn
     variable pair_folda
     variable pair_foldb
     variable pair_tail
@@ -247,6 +290,7 @@ proc vdta::half {prefix x0 inp inn out} {
     # device sizes
     set input_w 12
     set input_l 4
+    set icasc_w 2
     set tail_w 8
     set tail_l 2
     set fold_w 40
@@ -275,47 +319,63 @@ proc vdta::half {prefix x0 inp inn out} {
 
     # input pair, ABBA ABBA in its own p-well
     set pairs {
-        A folda tail inp
-        B tail foldb inn
-        B foldb tail inn
-        A tail folda inp
-        A folda tail inp
-        B tail foldb inn
-        B foldb tail inn
-        A tail folda inp
+        A draina tail inp
+        B tail drainb inn
+        B drainb tail inn
+        A tail draina inp
+        A draina tail inp
+        B tail drainb inn
+        B drainb tail inn
+        A tail draina inp
     }
-    set bus_of [dict create folda $pair_folda foldb $pair_foldb tail $pair_tail \
-                    inp $gate_inp inn $gate_inn]
+    set bus_of [dict create draina $pair_draina drainb $pair_drainb inp $gate_inp inn $gate_inn]
+    set fold_of [dict create draina $pair_folda drainb $pair_foldb]
     set offset [expr {$input_l / 2.0 + 0.145}]
+    set top [strip_top nfet_01v8 $input_w $pair_y]
     set index 0
     set tail_stems {}
     foreach {side net_left net_right gate} $pairs {
         set x [expr {$pair_x + $index * $pair_pitch}]
         incr index
-        wired_mos ${prefix}_in$index nfet_01v8 $input_w $input_l $x $pair_y \
-            [dict get $bus_of $net_left] [dict get $bus_of $net_right] [dict get $bus_of $gate]
-        if {$net_left eq "tail"} {lappend tail_stems [expr {$x - $offset}]}
-        if {$net_right eq "tail"} {lappend tail_stems [expr {$x + $offset}]}
+        mos ${prefix}_in$index nfet_01v8 $input_w $input_l $x $pair_y
+        fall $x [gate_top nfet_01v8 $input_w $pair_y] [dict get $bus_of $gate]
+        foreach net [list $net_left $net_right] sign {-1 1} {
+            set stem [expr {$x + $sign * $offset}]
+            if {$net eq "tail"} {
+                rise $stem $top $pair_tail
+                lappend tail_stems $stem
+                continue
+            }
+
+            # Put each side's cascode straight above its pair device and run the
+            # drain stem into the cascode source, to keep draina and drainb small.
+            set bar_top [short_nmos ${prefix}_ic$index $icasc_w \
+                             [expr {$stem - $sign * 1.0}] $cascode_y $sign \
+                             [dict get $fold_of $net] $gate_vbcn]
+            rect metal1 [expr {$stem - 0.22}] [expr {$top - 0.4}] [expr {$stem + 0.22}] $bar_top
+            via1 $stem [dict get $bus_of $net]
+        }
     }
     set pair_last [expr {$pair_x + ($index - 1) * $pair_pitch}]
     set half [expr {$input_l / 2.0 + 0.29}]
     set ring_x1 [expr {$pair_x - $half - 1.2}]
     set ring_x2 [expr {$pair_last + $half + 1.2}]
-    set ring_y [expr {$input_w / 2.0 + 1.3}]
+    set ring_y1 [expr {$pair_y - $input_w / 2.0 - 1.3}]
+    set ring_y2 [expr {$cascode_y + 2.5}]
 
     # tie the p-well ring to the tail where its stems cross
-    box [fmt $ring_x1] [fmt [expr {$pair_y - $ring_y}]] [fmt $ring_x2] [fmt [expr {$pair_y + $ring_y}]]
+    box [fmt $ring_x1] [fmt $ring_y1] [fmt $ring_x2] [fmt $ring_y2]
     sky130::subconn_guard_draw
     foreach x $tail_stems {
-        rect mcon [expr {$x - 0.085}] [expr {$pair_y + $ring_y - 0.085}] \
-            [expr {$x + 0.085}] [expr {$pair_y + $ring_y + 0.085}]
+        rect mcon [expr {$x - 0.085}] [expr {$ring_y2 - 0.085}] \
+            [expr {$x + 0.085}] [expr {$ring_y2 + 0.085}]
     }
 
     # Tie the deep n-well ring to the tail and not to vdd, because the p-well
     # junction at zero bias then carries no supply ripple into the tail.
     set dnw_x1 [expr {$ring_x1 - 2.2}]
-    set dnw_y1 [expr {$pair_y - $ring_y - 2.2}]
-    box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$pair_y + $ring_y + 2.2}]]
+    set dnw_y1 [expr {$ring_y1 - 2.2}]
+    box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$ring_y2 + 2.2}]]
     sky130::deep_nwell_draw
     set ring_tap_x [expr {$dnw_x1 + 1.2}]
     set ring_tap_y [expr {$dnw_y1 - 0.03}]
@@ -376,9 +436,12 @@ proc vdta::half {prefix x0 inp inn out} {
         lappend pmos_x $x
     }
 
+    # Bring the inputs up outside the pair, because a trunk across the pair
+    # would cross the fold buses.
+    trunk [expr {$x0 + 2}] [list $gate_inp $port_y($inp)]
+    trunk [expr {$x0 + 3}] [list $gate_inn $port_y($inn)]
+
     # join the half's nets between rows, tail trunk between the fold trunks
-    trunk [expr {$x0 + 20}] [list $gate_inp $port_y($inp)]
-    trunk [expr {$x0 + 21}] [list $gate_inn $port_y($inn)]
     trunk [expr {$x0 + 22}] [list $pair_folda $bus_folda]
     trunk [expr {$x0 + 23.5}] [list $pair_tail $bus_tail]
     trunk [expr {$x0 + 25.6}] [list $pair_foldb $bus_foldb]
@@ -394,7 +457,7 @@ proc vdta::half {prefix x0 inp inn out} {
     ntap_contact [expr {$first_p - 1.8}]
 
     # local buses
-    foreach y [list $gate_inp $gate_inn $pair_folda $pair_foldb $pair_tail $gate_diode \
+    foreach y [list $gate_inp $gate_inn $pair_draina $pair_drainb $pair_folda $pair_foldb $pair_tail $gate_diode \
                    $bus_tail $bus_mirra $bus_mirrb $bus_diode $bus_out \
                    $bus_folda $bus_foldb $bus_pdiode $bus_pout] {
         local_bus $x0 [expr {$x0 + $half_width}] $y
@@ -438,6 +501,15 @@ proc vdta::bias {x0} {
     variable prow_y
     variable gate_ib
     variable gate_vbnc
+    variable gate_vbcn
+    variable p_vbcn
+    variable low_y
+    variable low_vcn
+    variable low_srccn
+    variable low_vdd
+    variable low_vbcn
+    variable low_vcm
+    variable port_y
     variable n_bus
     variable n_vbl
     variable gate_vbp
@@ -465,6 +537,13 @@ proc vdta::bias {x0} {
     set replica_p_w 1.75
     set replica_p_l 1
     set fold_res_l 2
+    set srccn_w 2.67
+    set srccn_l 2
+    set follower_w 4
+    set follower_l 4
+    set vcn_w 0.42
+    set vcn_l 8
+    set replica_c_w 0.67
 
     set width 33
     lassign $n_bus bus_ib bus_vss bus_vbp bus_vbpc bus_vbnc bus_srcnc
@@ -505,6 +584,50 @@ proc vdta::bias {x0} {
         incr index
     }
 
+    # vbcn source and its tail copy
+    wired_mos XMB10 pfet_01v8 $fold_w $fold_l [expr {$x0 + 14 + $index * 2.4}] $prow_y $vdd_bus $p_vbcn $gate_vbl
+    set bus_srccn $bus_srcnc
+    wired_mos XMB14 nfet_01v8 $srccn_w $srccn_l [expr {$x0 + 29.1}] $nrow_y $bus_srccn $bus_vss $gate_ib
+
+    # vbcn stack under the rows, in its own p-well
+    wired_mos XMB13 nfet_01v8 $follower_w $follower_l [expr {$x0 + 7}] $low_y $low_vdd $low_srccn $low_vcm
+    wired_mos XQB12 nfet_01v8 $vcn_w $vcn_l [expr {$x0 + 16}] $low_y $low_vcn $low_srccn $low_vbcn
+    set x [expr {$x0 + 24}]
+    set bar_top [short_nmos XMB11 $replica_c_w $x $low_y -1 $gate_vbcn $low_vbcn]
+    set bottom [expr {$low_y - $replica_c_w / 2.0 + 0.155}]
+    rect metal1 [expr {$x - 1.22}] $bottom [expr {$x - 0.78}] [expr {$low_vcn + 0.21}]
+    via1 [expr {$x - 1.0}] $low_vcn
+
+    # tie the p-well ring to srccn where its stems cross
+    set ring_x1 [expr {$x0 + 3.5}]
+    set ring_x2 [expr {$x0 + 26}]
+    set ring_y1 [expr {$low_y - $follower_w / 2.0 - 1.3}]
+    set ring_y2 [expr {$low_y + $follower_w / 2.0 + 1.5}]
+    box [fmt $ring_x1] [fmt $ring_y1] [fmt $ring_x2] [fmt $ring_y2]
+    sky130::subconn_guard_draw
+    foreach x [list [expr {$x0 + 7 + $follower_l / 2.0 + 0.145}] [expr {$x0 + 16 + $vcn_l / 2.0 + 0.145}]] {
+        rect mcon [expr {$x - 0.085}] [expr {$ring_y2 - 0.085}] [expr {$x + 0.085}] [expr {$ring_y2 + 0.085}]
+    }
+
+    # Tie this deep n-well ring to srccn as well, for the same reason as the halves' rings.
+    set dnw_x1 [expr {$ring_x1 - 2.2}]
+    set dnw_y1 [expr {$ring_y1 - 2.2}]
+    box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$ring_y2 + 2.2}]]
+    sky130::deep_nwell_draw
+    set ring_tap_x [expr {$dnw_x1 + 1.2}]
+    set ring_tap_y [expr {$dnw_y1 - 0.03}]
+    box [fmt [expr {$ring_tap_x - 0.3}]] [fmt [expr {$ring_tap_y - 0.085}]] \
+        [fmt [expr {$ring_tap_x + 0.3}]] [fmt [expr {$ring_tap_y + 0.085}]]
+    sky130::mcon_draw
+    stack $ring_tap_x $ring_tap_y
+    trunk $ring_tap_x [list $ring_tap_y $low_srccn]
+
+    # join the vbcn stack to the rows and the ports
+    trunk [expr {$x0 + 1.7}] [list $low_vcm $port_y(vcm)]
+    trunk [expr {$x0 + 7 - $follower_l / 2.0 - 0.145}] [list $low_vdd $vdd_bus]
+    trunk [expr {$x0 + 25.2}] [list $low_vbcn $gate_vbcn $p_vbcn]
+    trunk [expr {$x0 + 27.2}] [list $low_srccn $bus_srccn]
+
     # join the bias nets between rows
     trunk [expr {$x0 + 18}] [list $gate_ib $bus_ib]
     trunk [expr {$x0 + 19}] [list $bus_vbp $gate_vbp $bus_pvbp]
@@ -520,19 +643,23 @@ proc vdta::bias {x0} {
     ntap_contact [expr {$x0 + 0.7}]
     ntap_column [expr {$x0 + 0.7}]
     ntap_column [expr {$x0 + 11.5}]
-    ntap_column [expr {$x0 + 28.2}]
+    ntap_column [expr {$x0 + 30.6}]
 
-    # local buses
-    foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $bus_srcnc $n_vbl \
-                   $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc $p_vbl $gate_vbl] {
+    # local buses, srcnc and srccn on one height
+    foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $n_vbl \
+                   $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc $p_vbl $gate_vbl $p_vbcn \
+                   $low_vcn $low_srccn $low_vdd $low_vbcn $low_vcm] {
         local_bus $x0 [expr {$x0 + $width}] $y
     }
+    local_bus $x0 [expr {$x0 + 24}] $bus_srcnc
+    local_bus [expr {$x0 + 24}] [expr {$x0 + $width}] $bus_srccn
 }
 
 # Draw a VDTA from its halves, each given as {name inp inn out} in placement order
 proc vdta::cell {cell ports halves} {
     variable gate_ib
     variable gate_vbnc
+    variable gate_vbcn
     variable vss_bus
     variable gate_vbp
     variable gate_vbpc
@@ -574,7 +701,7 @@ proc vdta::cell {cell ports halves} {
     # shared buses and tap lines
     set left 0.2
     set right [expr {$cell_width - 0.2}]
-    foreach y [list $gate_ib $gate_vbnc $vss_bus $gate_vbp $gate_vbpc $vdd_bus] {
+    foreach y [list $gate_ib $gate_vbnc $gate_vbcn $vss_bus $gate_vbp $gate_vbpc $vdd_bus] {
         bus $left $right $y
     }
     foreach port $ports {

@@ -43,8 +43,8 @@ xc2g lp lpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 * A triode nfet at the grounded end of C1 and of C2 puts a zero at gds/C that cancels the units'
 * excess phase. Its gate comes from a D-density diode, so gds stays a fixed multiple of gm after trimming.
 XMLEAD iblead iblead vss vss sky130_fd_pr__nfet_01v8 W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ four D at ib, the input pair's density
-XQL1 bpc iblead vss vss sky130_fd_pr__nfet_01v8 W=201 L=2 ad=58.29 as=58.29 pd=402.58 ps=402.58 $ width centres Q on the extracted VDTAs, a narrower lead lowers Q by about 0.01 per um
-XQL2 lpc iblead vss vss sky130_fd_pr__nfet_01v8 W=201 L=2 ad=58.29 as=58.29 pd=402.58 ps=402.58 $ equal lead, keeps C1 and C2 alike
+XQL1 bpc iblead vss vss sky130_fd_pr__nfet_01v8 W=186.5 L=2 ad=54.085 as=54.085 pd=373.58 ps=373.58 $ width centres Q on the extracted VDTAs, a narrower lead lowers Q by about 0.01 per um
+XQL2 lpc iblead vss vss sky130_fd_pr__nfet_01v8 W=186.5 L=2 ad=54.085 as=54.085 pd=373.58 ps=373.58 $ equal lead, keeps C1 and C2 alike
 
 * VDTA I, fb = k1 (lp - bp)
 xk1 lp bp fb fb vcm ibk1 vdd vss rufion_vdta_k1

@@ -645,12 +645,14 @@ proc vdta::bias {x0} {
     ntap_column [expr {$x0 + 11.5}]
     ntap_column [expr {$x0 + 30.6}]
 
-    # local buses, srcnc and srccn on one height
+    # local buses
     foreach y [list $bus_ib $bus_vbp $bus_vbpc $bus_vbnc $n_vbl \
                    $bus_pvbp $bus_pvbpc $bus_pvbnc $bus_srcpc $p_vbl $gate_vbl $p_vbcn \
                    $low_vcn $low_srccn $low_vdd $low_vbcn $low_vcm] {
         local_bus $x0 [expr {$x0 + $width}] $y
     }
+
+    # Draw srcnc and srccn as two local buses, because they share one height.
     local_bus $x0 [expr {$x0 + 24}] $bus_srcnc
     local_bus [expr {$x0 + 24}] [expr {$x0 + $width}] $bus_srccn
 }

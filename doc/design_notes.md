@@ -24,7 +24,7 @@ Every figure in this section comes from `signoff sim` on the schematic (`--schem
 | trim unit | one res_high_po_1p41 segment, l = 1.31 um | two res_high_po_1p41 segments of l = 3.5 um in parallel |
 | XM7, XQ8, XM10 | W = 0.42, 1 and 1.1 um | W = 2.5, 6 and 1.6 um |
 | XMLEAD | W = 6 um, L = 4 um | W = 48 um, L = 4 um (four D units at ib) |
-| XQL1, XQL2 | W = 160 um, L = 4 um | W = 201 um, L = 2 um |
+| XQL1, XQL2 | W = 160 um, L = 4 um | W = 186.5 um, L = 2 um |
 | buffer sink XMB, XMS | 1 and 3 NT units | 2 and 2 NT units, ib in the sink |
 
 At tt on code 4 the supply current splits as 830 uA for the three VDTAs (about 100 uA a unit with its share of the bias), 114 uA for the mirror bank, 22 uA for the reference and 13 uA for the buffer (operating point, schematic).
@@ -55,7 +55,7 @@ A reference of half the current (M1 of two D units at ib/2, one PR unit per bran
 
 ### Q leads
 
-The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gave 2.33 at tt on the schematic, and the drawn units later took the leads to 201 um (see Q on the extracted units). Q on the schematic reads 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
+The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gave 2.33 at tt on the schematic, and the drawn units later took the leads to 201 um (see Q on the extracted units) and, with the pair cascodes, to 186.5 um (see Drawn pair cascodes). Q on the schematic reads 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
 
 ### The vcm the unit needs
 
@@ -222,6 +222,36 @@ The deep n-well ring of every half is now tied to its own tail instead of vdd. T
 ### Planted faults
 
 The mirror gate fault now moves the gate of the second mirror device in the NMOS row of `vdta::half`, and the fault that builds VDTA I from VDTA II's unit list also changes VDTA I's placement order and its halves in the layout script.
+
+## Drawn pair cascodes
+
+The input pair cascodes (XMIC) are drawn in the pair's own p-well, one straight above each D unit, and the vbcn stack of the bias (XMB11, XQB12, XMB13) has its own p-well under the bias rows. The layout is described in Rufion layout, section VDTAs. DRC, LVS and the gm row pass on all three cells, and LVS still catches the planted mirror fault of rufion_vdta_bq (`signoff run` of each cell).
+
+### Drawing the cascodes
+
+The cascodes have 0.15 um channels, so their source and drain strips are too close for two stems side by side, which was already met on the start-up switches of the mirror bank. Each cascode therefore leads its source out sideways on a short bar into the pair's drain stem, and only its drain rises.
+
+The input trunks used to run up through the middle of the pair, where every fold bus crossed them. With the fold nets now on the cascode drains above the well, the input trunks were moved to the left edge of the half, outside the pair, so the extraction shows no capacitance between any fold net and an input gate net. The drain nodes keep their 4 fF to their own pair's gate, which is the pair's wiring and now sits on a quiet node.
+
+The deep n-well ring of the vbcn stack is tied to srccn and not to vdd, because a ring on vdd would couple the supply through the p-well junction into srccn and so into vbcn, as it did into the tails before their rings moved.
+
+### Q leads
+
+The cascodes and the C1 and C2 of 28.6 um moved Q up on the extraction. With the leads at W = 201 um, Q read 2.304 at ss_hot and 3.047 at ss_hot_rc_low taken to -40 C, above the bound of 2.9 (`ac`, extracted). W = 183 um read 2.128 and 2.787, which is 0.04 too low in the middle of the spread. The slow-cold point moves about 0.0145 of Q per um of lead against 0.0098 at ss_hot, so the spread narrows as the leads narrow. The leads are now W = 186.5 um, which centres the spread from 2.163 to 2.838 in the bounds of 2.1 to 2.9 with 0.063 and 0.062 of margin (`ac`, extracted, trimmed code).
+
+| Corner | Code | fc (MHz) | Q | Q at -40 C |
+|---|---|---|---|---|
+| tt | 4 | 5.256 | 2.363 | 2.400 |
+| ss_cold | 5 | 4.799 | 2.236 | 2.236 |
+| ss_hot | 5 | 4.742 | 2.163 | 2.236 |
+| ff_hot | 1 | 4.859 | 2.546 | 2.620 |
+| ss_hot_rc_low | 1 | 4.855 | 2.680 | 2.838 |
+
+With these leads THD at ss_hot_rc_low taken to -40 C reads 1.053 %, above the bound of 1.0 %, against 0.80 % at tt taken to -40 C (`thd`, extracted). That point has the highest Q of the spread, so a narrower lead would lower THD there only by moving Q at ss_hot towards 2.1. It is not resolved.
+
+### Planted faults
+
+The two planted faults of the filter no longer applied. The netlists had gained the vbcn port of the half units, and the lead lines beside VDTA I had changed, so the patch context did not match. Both patches were made again from the present files and plant the same faults. The mirror gate fault applied with an offset and now carries the new line numbers.
 
 ## Second revision
 

@@ -18,29 +18,42 @@ A half unit holds three rows.
 
 | Row | Contents |
 |---|---|
-| Input pair | eight D devices (W = 12 um, L = 4 um) in the order ABBA ABBA, in their own p-well in a deep n-well, with both the p-well tap ring and the deep n-well ring tied to the tail |
+| Input pair | eight D devices (W = 12 um, L = 4 um) in the order ABBA ABBA and one cascode (W = 2 um, L = 0.15 um) straight above each, in their own p-well in a deep n-well, with both the p-well tap ring and the deep n-well ring tied to the tail |
 | NMOS | four NT tail devices in two pairs either side of the output mirror leg (cascode, mirror, mirror, cascode) |
 | PMOS | four fold sources as single 40 um fingers, each under its own res_high_po resistor, in two pairs either side of the two PMOS cascodes, each cascode as two 40 um fingers in the order ABBA |
 
 The deep n-well ring is tied to the tail and not to vdd, because a ring on vdd couples the supply into the tail through the p-well junction. With the ring on the tail that junction sits at zero bias, and only the deep n-well's junction to the substrate loads the tail, against vss.
 
+Each pair device's drain stem runs straight up into the source of its own cascode, and the draina and drainb buses join the four stems of a side just above the pair. The vbcn bus lies above them, still inside the p-well, and the cascode drains rise out of the well to the fold buses. The cascodes have 0.15 um channels, too short for two stems side by side, so each one leads its source out sideways on a metal1 bar and only its drain rises. The input trunks run up at the left edge of the half, outside the pair, so no fold bus crosses an input gate net. The pair row sits 6 um lower than in the drawing without cascodes, which made room for the cascode row without moving the NMOS and PMOS rows.
+
+| Bus inside the pair's p-well | Height (um) |
+|---|---|
+| drainb | 1 |
+| draina | 2 |
+| vbcn, shared along the whole row | 3 |
+| cascode row centre | 4.8 |
+
 Every net runs on a metal2 bus, source and drain stems rise to it in metal1, gate stems fall to it, and metal3 trunks join the buses of one net. Each local bus ends at its last via. Device sizes are variables at the top of `vdta::half` and `vdta::bias`. The row heights are fixed, so they hold devices up to W = 12 um in the pair, 8 um in the NMOS row and 40 um in the PMOS row. A larger size needs the row centres at the top of `layout/vdta_unit.tcl` moved as well.
 
 ### Bias section
 
-The bias section in `vdta::bias` is drawn to `bias()` in `spice/gen_vdta.py`. The NT diode XMB1 is split into two NT devices at the two ends of the NMOS row, XMB6 and XMB9 are three fold units each, and each pair of series fold resistors (XRB3, XRB5) is joined across the top, with the far end taken to vdd on metal2. The section is 33 um wide. `signoff run` passes DRC, LVS and the gm row on all three cells, and the planted mirror fault of rufion_vdta_bq is caught by LVS. The figures below come from those runs (extracted).
+The bias section in `vdta::bias` is drawn to `bias()` in `spice/gen_vdta.py`. The NT diode XMB1 is split into two NT devices at the two ends of the NMOS row, XMB6 and XMB9 are three fold units each, and each pair of series fold resistors (XRB3, XRB5) is joined across the top, with the far end taken to vdd on metal2. XMB10 is the fold unit next to XMB6 in the PMOS row, and XMB14 closes the NMOS row on the right.
+
+XMB13, XQB12 and XMB11 stand in one row under the bias rows, in their own p-well inside a deep n-well, where the halves have their pairs. Both rings are tied to srccn, in the same way as the halves' rings on their tails. XMB11 is drawn like the pair cascodes, with its source led out on a bar. Metal3 trunks join the stack to vcm and vdd at the top of the cell, to vbcn and to srccn at XMB14. The section is about 31 um wide.
+
+`signoff run` passes DRC, LVS and the gm row on all three cells, and the planted mirror fault of rufion_vdta_bq is caught by LVS. The figures below come from those runs (extracted).
 
 | Cell | Halves | Area (um2) | Wiring (fF) | Unit gm at tt (uS) | Worst corner (uS) | Lag at 5 MHz, tt (degrees) |
 |---|---|---|---|---|---|---|
-| rufion_vdta_bq | 6 | 39959 | 5115 | 353.0 | 297.9 at ss_hot_rc_low | 8.49 |
-| rufion_vdta_k1 | 4 | 27875 | 3503 | 352.9 | 297.8 at ss_hot_rc_low | 8.47 |
-| rufion_vdta_k2 | 6 | 39959 | 5080 | 353.0 | 297.9 at ss_hot_rc_low | 8.49 |
+| rufion_vdta_bq | 6 | 42350 | 4979 | 353.4 | 297.9 at ss_hot_rc_low | 8.99 |
+| rufion_vdta_k1 | 4 | 29630 | 3452 | 353.3 | 297.8 at ss_hot_rc_low | 8.97 |
+| rufion_vdta_k2 | 6 | 42350 | 4943 | 353.4 | 297.9 at ss_hot_rc_low | 8.99 |
 
-The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS. The same bench prints the phase lag of the output current at 5 MHz, which is 7.21 degrees on the schematic of rufion_vdta_k1 at tt.
+The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS. The same bench prints the phase lag of the output current at 5 MHz. Before the cascodes the drawn rufion_vdta_k1 lagged 8.47 degrees at tt and its schematic 7.21 degrees.
 
 ### Node capacitance and lag
 
-The extraction gives each half 62 and 67 fF on its two fold nodes, 37 fF on the diode node and 137 fF on the tail with its p-well. Removing the extracted capacitors of one kind from the netlist of rufion_vdta_k1 shows where the extra lag of 1.26 degrees comes from. The fold nets give 0.87 degrees and the diode nets 0.60 degrees, while the fold source, tail and mirror nets give 0.10 degrees or less each. The largest single terms lie inside the 40 um PMOS fingers, which couple folda to the diode node (11 fF) and foldb to the output (13 fF), and each fold node to vdd and its fold sources (10 to 12 fF).
+With the cascodes the extraction gives each half 58 fF on each fold node, 13.5 and 18.7 fF on the two pair drain nodes, 36.5 fF on the diode node and 210 fF on the tail with its p-well (rufion_vdta_k1). No fold node couples to an input gate net. Before the cascodes the fold nodes carried 62 and 67 fF and the tail 137 fF, and the figures in the rest of this section were read then. Removing the extracted capacitors of one kind from the netlist of rufion_vdta_k1 shows where the extra lag of 1.26 degrees comes from. The fold nets give 0.87 degrees and the diode nets 0.60 degrees, while the fold source, tail and mirror nets give 0.10 degrees or less each. The largest single terms lie inside the 40 um PMOS fingers, which couple folda to the diode node (11 fF) and foldb to the output (13 fF), and each fold node to vdd and its fold sources (10 to 12 fF).
 
 The tail bus and trunk run between those of the two fold nodes, because the fold nodes swing in opposite directions. That took the lag from 8.53 to 8.47 degrees. Wider spacing in the PMOS row (3.0 um against 2.4 um) gained only 0.007 degrees and was not kept.
 
@@ -48,23 +61,25 @@ Per unit of current this is about what the second revision's drawing carried (12
 
 ### Filter on the extracted VDTAs
 
-The filter benches below use the three extracted VDTAs and the extracted mirror bank, with the reference, the buffer and the top level as schematic. The extra lag of the drawn units raised Q by 0.43 at tt and by 0.58 at ss_hot_rc_low with the leads sized on the schematic (W = 250 um), so the Q leads XQL1 and XQL2 are now W = 201 um. A narrower lead lowers Q. The middle column was read with the deep n-well rings on vdd and the right-hand column with the rings on the tails.
+The filter benches below use the three extracted VDTAs and the extracted mirror bank, with the reference, the buffer and the top level as schematic (`signoff sim -j 1 --samples 0 signoff/rufion.toml BENCH --corner CORNER`). The Q leads XQL1 and XQL2 are W = 186.5 um, which centres Q on the extraction from 2.163 at ss_hot to 2.838 at ss_hot_rc_low taken to -40 C. A narrower lead lowers Q. The Q of every corner is listed in the Rufion design notes under Drawn pair cascodes.
 
-| Row (bench, corner) | Schematic, leads 250 um | Extracted, leads 250 um | Extracted, leads 201 um |
+| Corner | Code | Supply rejection (dB) | vdd to vcm (dB) | Output noise (uVrms) | Standing power (mW) |
+|---|---|---|---|---|---|
+| tt | 4 | 34.4 | -48.6 | 130.2 | 1.807 |
+| ss_cold | 5 | 33.0 | -48.4 | 106.1 | 1.304 |
+| ss_hot | 5 | 33.0 | -49.3 | 138.0 | 1.979 |
+| ff_hot | 1 | 33.9 | -47.8 | 162.3 | 1.987 |
+| ss_hot_rc_low | 1 | 32.3 | -46.4 | 165.0 | 1.599 |
+
+The columns come from the `psrr`, `noise` and `power` benches at each corner. Supply rejection is worst at 20 MHz at every corner, 32.3 to 34.4 dB against the bound of 25 dB, and below the goal of 35 dB everywhere. The rejection is the passband gain less the worst supply gain, and the narrower leads take the passband gain at tt to -2.37 dB. At tt fc is 5.256 MHz, so the standing power of 1.807 mW scales to 1.619 mW at 5.0 MHz by (5.0/fc)^2.2, against the bound of 1.7 mW.
+
+| Row (bench) | tt | ss_hot_rc_low | Bound |
 |---|---|---|---|
-| trim code (`ac`, tt) | 4 | 4 | 4 |
-| fc, MHz (`ac`, tt) | 5.192 | 5.109 | 5.127 |
-| Q (`ac`, tt) | 2.444 | 2.869 | 2.400 |
-| Q at -40 C (`ac`, tt) | 2.454 | 2.874 | 2.401 |
-| supply rejection, dB (`psrr`, tt) | 35.8 (worst at 6.9 MHz) | 28.8 (worst at 20 MHz) | 30.6 (worst at 0.1 MHz) |
-| vdd to vcm, dB (`psrr`, tt) | -50.5 | -34.1 | -34.2 |
-| output noise, uVrms (`noise`, tt) | 129.6 | 147.1 | 136.9 |
-| trim code (`ac`, ss_hot_rc_low) | 1 | 1 | 1 |
-| fc, MHz (`ac`, ss_hot_rc_low) | 4.813 | 4.716 | 4.737 |
-| Q (`ac`, ss_hot_rc_low) | 2.703 | 3.286 | 2.729 |
-| Q at -40 C (`ac`, ss_hot_rc_low) | 2.759 | 3.375 | 2.782 |
+| Smallest phase margin of the X- loops, degrees (`stability`) | 56.8 (VDTA II) | 56.0 (VDTA II) | at least 45 |
+| THD, % (`thd`) | 0.54 | 0.51 | at most 1.0 |
+| THD at -40 C, % (`thd`) | 0.80 | 1.05 | at most 1.0 |
 
-With the leads at 201 um, Q on the extraction stays inside 2.2 to 2.8 at every corner, from 2.222 at ss_hot to 2.782 at ss_hot_rc_low taken to -40 C. The table of all five corners is in the Rufion design notes under Q on the extracted units. The vdd to vcm figure follows the extracted mirror bank.
+THD at ss_hot_rc_low taken to -40 C misses the bound of 1.0 %, at the corner where Q is highest (2.838).
 
 ## Mirror bank
 

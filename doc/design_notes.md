@@ -247,7 +247,7 @@ The cascodes and the C1 and C2 of 28.6 um moved Q up on the extraction. With the
 | ff_hot | 1 | 4.859 | 2.546 | 2.620 |
 | ss_hot_rc_low | 1 | 4.855 | 2.680 | 2.838 |
 
-With these leads THD at ss_hot_rc_low taken to -40 C reads 1.053 %, above the bound of 1.0 %, against 0.80 % at tt taken to -40 C (`thd`, extracted). That point has the highest Q of the spread, so a narrower lead would lower THD there only by moving Q at ss_hot towards 2.1. It is not resolved.
+With these leads THD taken to -40 C reads 1.053 % at ss_hot_rc_low and 1.010 % at ff_hot, above the bound of 1.0 %, against 0.80 % at tt (`thd`, extracted). The slow-cold point has the highest Q of the spread, so a narrower lead would lower THD there only by moving Q at ss_hot towards 2.1. It is not resolved.
 
 ### Planted faults
 

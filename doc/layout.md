@@ -79,7 +79,7 @@ The columns come from the `psrr`, `noise` and `power` benches at each corner. Su
 | THD, % (`thd`) | 0.54 | 0.51 | at most 1.0 |
 | THD at -40 C, % (`thd`) | 0.80 | 1.05 | at most 1.0 |
 
-THD at ss_hot_rc_low taken to -40 C misses the bound of 1.0 %, at the corner where Q is highest (2.838).
+THD taken to -40 C misses the bound of 1.0 % at ss_hot_rc_low (1.053 %), where Q is highest, and at ff_hot (1.010 %, `thd` at ff_hot, extracted).
 
 ## Mirror bank
 

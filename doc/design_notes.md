@@ -24,7 +24,7 @@ Every figure in this section comes from `signoff sim` on the schematic (`--schem
 | trim unit | one res_high_po_1p41 segment, l = 1.31 um | two res_high_po_1p41 segments of l = 3.5 um in parallel |
 | XM7, XQ8, XM10 | W = 0.42, 1 and 1.1 um | W = 2.5, 6 and 1.6 um |
 | XMLEAD | W = 6 um, L = 4 um | W = 48 um, L = 4 um (four D units at ib) |
-| XQL1, XQL2 | W = 160 um, L = 4 um | W = 250 um, L = 2 um |
+| XQL1, XQL2 | W = 160 um, L = 4 um | W = 230 um, L = 2 um (250 um before the pair cascodes) |
 | buffer sink XMB, XMS | 1 and 3 NT units | 2 and 2 NT units, ib in the sink |
 
 At tt on code 4 the supply current splits as 830 uA for the three VDTAs (about 100 uA a unit with its share of the bias), 114 uA for the mirror bank, 22 uA for the reference and 13 uA for the buffer (operating point, schematic).
@@ -55,7 +55,7 @@ A reference of half the current (M1 of two D units at ib/2, one PR unit per bran
 
 ### Q leads
 
-The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gives 2.33 at tt. Q on the schematic reads 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
+The lead's conductance follows the overdrive of XMLEAD, which fell with the density, so the leads are shorter (L = 2 um) to keep their channel capacitance near the previous leads'. With the branch at ib, Q at tt read 1.10 with W = 100 um, 1.73 with 160 um and 2.23 with 220 um. With the final branches W = 250 um gave 2.33 at tt, 2.46 at ff_hot taken to -40 C and 2.60 at ss_hot_rc_low taken to -40 C. The pair cascodes raised Q, and the leads are now 230 um (see VDTA III supply path). Extraction lifted Q by up to 0.25 at the fast-cold point, so the slow-cold point may reach about 2.85 once the unit is drawn again.
 
 ### The vcm the unit needs
 
@@ -133,7 +133,66 @@ XMVR3 vref vref vr vss sky130_fd_pr__nfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58
 
 ## VDTA III supply path
 
-VDTA III's own path from vdd to out still reads -39.3 to -42.6 dB against the goal of -46 dB, and vdd to out with vcm held quiet reads -35.5 to -37.9 dB against -38 dB. The circuit is unchanged, because no change within the bias section moved the path by more than about 2 dB. The split below shows why. The fold nodes follow vdd, as the fold sources need, and the input pairs' gate-drain capacitance carries that ripple into bp, lp and e. The bias does not limit the path.
+Every unit places an NMOS cascode between each input-pair side and its fold node. The fold nodes follow vdd, as the fold sources need, and without the cascodes the input pairs' gate-drain capacitance (about 3 fF per D unit) carried that ripple into bp, lp and e. That path held VDTA III's own path from vdd to out at -39.3 to -42.6 dB against the goal of -46 dB. The pair drains now sit a fixed distance above a tail replica that follows vcm, so the pair's gate-drain capacitance sees almost no ripple.
+
+### Pair cascodes and their gate
+
+| device | W, um | L, um | count | role |
+|---|---|---|---|---|
+| XMICP, XMICN | 2 | 0.15 | one per D unit and side | cascode from draina or drainb to folda or foldb, body on the tail |
+| XMB10 | 40 | 1 | 1 | fold unit on vbl, feeds ib/12 into vbcn |
+| XMB11 | 0.67 | 0.15 | 1 | diode, a third of a cascode at ib/12, so it runs at the cascode's density |
+| XQB12 | 0.42 | 8 | 1 | weak triode device on vbcn, sets the pair's vds |
+| XMB13 | 4 | 4 | 1 | follower from vcm, a third of a D unit at ib/12, so srccn replicates the tail |
+| XMB14 | 2.67 | 2 | 1 | NT copy, sinks ib/6 from srccn |
+
+The cascodes are written as a loop over PAIR_UNITS, so their count follows the pair when the unit is split into half units. They are at the minimum length and narrow, because the pole at the pair drain adds lag. They sit in the pair's isolated p-well with their body on the tail. That needs no further well in the layout, and their source-body voltage is only the pair's vds, which keeps vbcn low.
+
+The gate vbcn is made in each VDTA's bias section and is referred to vss. XMB13 follows vcm down to srccn, which sits within about 16 mV of the tail. XQB12 adds the pair's vds above it and XMB11 adds the cascode's VGS, so vbcn follows both vcm and the trimmed current. The stack draws ib/4 from vdd in each VDTA, about 10 uA for the three VDTAs at tt.
+
+| operating point at the trimmed code (`headroom`, schematic) | tt | ss_hot |
+|---|---|---|
+| pair vds, V | 0.337 | 0.438 |
+| cascode vds, V | 0.979 | 0.600 |
+| XMB10 vds above its vdsat, mV | 479 | 108 |
+
+The triode drop grows with the current, so the stack is tightest at ss_hot, where vdd is 1.62 V and the trimmed current is highest.
+
+### Q, fc and the leads
+
+The cascodes raised Q at tt on code 4 with the 250 um leads from 2.33 to these figures (`ac --at trim_force=4`, schematic, XQB12 at L = 5 um):
+
+| cascode, W/L per D unit, um | fc, MHz | Q |
+|---|---|---|
+| 12 / 0.5 | 5.18 | 2.75 |
+| 2 / 0.15 | 5.11 | 2.59 |
+
+The shift in fc is at most 1 %, so the trim keeps its codes. Even the smallest cascode raised Q by 0.26, so the pole at the pair drain is not the main cause. The smallest cascode was kept and the leads XQL1 and XQL2 were narrowed to W = 230 um.
+
+The pair's vds then turned out to set the spread of Q over the corners. With XQB12 at L = 5 um and the leads at 215 um, Q read 2.31 at tt but 2.13 at ss_hot and 2.79 at ss_hot_rc_low taken to -40 C, where the pair had only 0.18 V of vds. Q rises as the pair's vds falls, and the low-current cold points have the least vds. XQB12 at L = 10 um read 2.08 at ss_hot and 2.57 at the slow-cold point (forced codes), but it left XMB10 only 46 mV above its vdsat at ss_hot and the headroom row fell to 43.2 mV. At L = 20 um the operating point of the ac bench did not converge at ss_hot. L = 8 um keeps the headroom and narrows the spread to 0.56.
+
+### Results with the cascodes
+
+Every figure in this table comes from `signoff sim` of the named bench at each corner on the schematic, with the trim search.
+
+| row (bench) | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|---|
+| trim code (`ac`) | 4 | 5 | 5 | 1 | 1 |
+| fc, MHz (`ac`) | 5.18 | 4.71 | 4.66 | 4.80 | 4.80 |
+| Q (`ac`) | 2.36 | 2.28 | 2.20 | 2.49 | 2.61 |
+| Q at -40 C (`ac`) | 2.41 | 2.28 | 2.28 | 2.58 | 2.76 |
+| supply rejection, dB (`psrr`) | 36.6 | 35.1 | 35.6 | 36.4 | 34.7 |
+| vcm_db (`psrr`) | -50.5 | -48.9 | -50.5 | -49.7 | -47.8 |
+| output noise, uVrms (`noise`) | 127.8 | 104.8 | 136.4 | 158.0 | 160.1 |
+| THD, % (`thd`) | 0.43 | 0.59 | 0.27 | 0.40 | 0.41 |
+| THD at -40 C, % (`thd`) | 0.65 | 0.59 | 0.59 | 0.81 | 0.84 |
+| headroom, mV (`headroom`) | 63.8 | 60.9 | 65.4 | 60.3 | 51.6 |
+| phase margin, degrees (`stability`) | 59.2 | 58.7 | 60.3 | 60.0 | 58.3 |
+| power, mW (`power`) | 1.805 | 1.303 | 1.978 | 1.986 | 1.599 |
+
+At tt the part draws 1.805 mW at 5.18 MHz, which is 1.67 mW at 5.0 MHz when scaled by fc to the power 2.2. Before the cascodes the same benches read 1.795 mW at 5.19 MHz (1.65 mW scaled), a rejection of 35.8 dB, 129.6 uVrms, 0.40 % THD, 63.3 mV of headroom and a phase margin of 60.4 degrees at tt.
+
+Supply rejection at ss_hot_rc_low is 0.3 dB short of 35 dB (34.8 dB before the cascodes). Every corner is worst at 20 MHz, where the own path and the path with vcm quiet also peak at tt (see Split of the final design). THD at ss_cold (0.59 %) is above the stretch goal of 0.5 %, within the limit of 1 %.
 
 ### How the split is made
 
@@ -146,13 +205,39 @@ The diagnostic bench `psrr_split` (records/rufion_diagnostics.toml, outside CI) 
 | vcm quiet | the whole IP, with vcm held by an ideal follower | none |
 | whole | the whole IP, as in the psrr bench | none |
 
-The parts of the own path come from copies in which one group of VDTA III's devices keeps the rippled vdd and every other device sits on the quiet copy. The groups are the fold resistors (XRF), the fold wells (XMF), the PMOS cascode wells (XMC), the vbp replica (XMB3, XRB3A), the vbpc replica (XMB5, XQB9, XRB5A) and the vbnc source (XMB9, XMB6). The parts add up as phasors to the own path. Two further copies replace vbp and vbpc by ideal copies that follow vdd exactly (ideal bias), and cancel the current through the input pairs' gate-drain capacitance with ideal capacitors from an anti-phase copy of vdd (pair cancelled). That capacitance is 3.0 fF per D unit at the tt operating point, so the copy uses 24 fF for each pair side that meets bp, lp or e (two sides on bp).
+The parts of the own path come from copies in which one group of VDTA III's devices keeps the rippled vdd and every other device sits on the quiet copy. The groups are the fold resistors (XRF), the fold wells (XMF), the PMOS cascode wells (XMC), the vbp replica (XMB3, XRB3A), the vbpc replica (XMB5, XQB9, XRB5A), the vbnc source (XMB9, XMB6) and the vbcn stack (XMB10, XMB13). The parts add up as phasors to the own path. A further copy replaces vbp and vbpc by ideal copies that follow vdd exactly (ideal bias). The copy that cancelled the pairs' gate-drain current with ideal capacitors from an anti-phase copy of vdd was removed, because with the cascodes that current no longer flows and the capacitors would add a path of their own.
 
-A trim search over all the copies takes long, so you force the corner's code, as in `signoff sim -j 1 --samples 0 --schematic --at trim_force=4 --out DIR records/rufion_diagnostics.toml psrr_split --corner tt`. The codes are 4 at tt, 5 at ss_cold and ss_hot, and 1 at ff_hot and ss_hot_rc_low, which are the codes that the search chooses. The whole path at tt reads -37.8 dB at 6.93 MHz, as in the psrr bench.
+A trim search over all the copies takes long, so you force the corner's code, as in `signoff sim -j 1 --samples 0 --schematic --at trim_force=4 --out DIR records/rufion_diagnostics.toml psrr_split --corner tt`. The codes are 4 at tt, 5 at ss_cold and ss_hot, and 1 at ff_hot and ss_hot_rc_low, which are the codes that the search chooses with the cascodes too.
 
 ### Split of the final design
 
-Every figure in the two tables comes from `psrr_split` on the schematic at the forced code of each corner.
+Every figure in the two tables comes from `psrr_split` on the schematic at the forced code of the corner. The deck's operating point now needs gmin stepping, and a run takes about 5 minutes. The other three corners were not run.
+
+| path, worst dB from 100 kHz to 20 MHz (at MHz) | tt | ss_hot | goal |
+|---|---|---|---|
+| own | -43.5 (20.0) | -43.2 (20.0) | -46 |
+| rest | -42.3 (4.79) | -42.2 (4.27) | |
+| vcm quiet | -39.2 (20.0) | -38.6 (20.0) | -38 |
+| whole | -38.9 (20.0) | -38.4 (20.0) | |
+| ideal bias | -44.0 (20.0) | -43.8 (20.0) | |
+
+| part of the own path, dB at 5.5 MHz | tt | ss_hot |
+|---|---|---|
+| fold resistors | -14.6 | -15.6 |
+| fold wells | -19.7 | -20.5 |
+| vbp replica | -18.7 | -20.0 |
+| PMOS cascode wells | -48.5 | -50.5 |
+| vbpc replica | -46.6 | -48.2 |
+| vbnc source | -26.6 | -29.7 |
+| vbcn stack | -26.5 | -29.6 |
+| sum, equal to the own path | -44.7 | -46.5 |
+| ideal bias | -46.1 | -48.1 |
+
+The cascodes took the own path from -41.0 to -43.5 dB at tt and from -42.6 to -43.2 dB at ss_hot, and the path with vcm quiet from -36.6 to -39.2 dB and from -37.9 to -38.6 dB. The vcm-quiet goal is met, but the own path is still 2.5 and 2.8 dB short of -46 dB. It now peaks at 20 MHz, and at 5.5 MHz it reads -44.7 and -46.5 dB. The scratch deck with W = 12 um, L = 0.5 um cascodes on an ideal 1.05 V gate read -56.9 dB, so most of what is left comes from the real gate or the short cascode. The vbnc source and vbcn stack parts are large and cancel, because XMB10 takes its gate from XMB9's vbl and the split puts the two on different supplies. vbcn itself is a high-impedance node (XQB12 in triode at ib/12 is several hundred kohm), so the output conductance of XMB10 turns vdd ripple into vbcn ripple. The next step is a bypass capacitor of about 1 pF from vbcn to vss in each VDTA, or a longer XMB10, followed by the split and the ac bench again. A vbcn group that holds XMB9 with XMB10 would show that part on its own.
+
+### Split before the cascodes
+
+Every figure in the two tables comes from `psrr_split` on the schematic at the forced code of each corner, with the unit as it was before the cascodes. The pair-cancelled rows come from the copy that has since been removed.
 
 | path, worst dB from 100 kHz to 20 MHz (at MHz) | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low |
 |---|---|---|---|---|---|
@@ -178,7 +263,7 @@ The fold resistors, the fold wells and the vbp replica are each 13 to 21 dB belo
 
 The fold nodes cannot be held quiet instead, because the fold sources then see the whole ripple across their VSD. With an ideal vbp that follows vdd and an ideal quiet vbpc, the own path read -47.4 dB at 5.5 MHz but -44.8 dB at 20 MHz at tt (-48.3 and -43.5 dB at ss_hot). With the real vbp replica it read -38.7 dB at tt and -40.0 dB at ss_hot, because the fold devices' gate-drain capacitance now loads vbp against quiet nodes and vbp no longer follows vdd. A faster mirror (NMIRROR W = 1 um, L = 1 um) took the ideal case to -48.2 dB at tt, worst at 20 MHz. These figures come from scratch AC decks of the own copy at the trimmed code, schematic.
 
-### Attempts
+### Attempts without the cascodes
 
 Each attempt was run on a scratch AC deck of the own copy at the trimmed code, on the schematic, at tt and ss_hot. A MIM of 20 by 20 um is about 0.8 pF.
 
@@ -187,7 +272,7 @@ Each attempt was run on a scratch AC deck of the own copy at the trimmed code, o
 3. Attempt 2 with two MIMs from vbp to vdd read -41.5 and -43.0 dB, and with six (4.8 pF) -43.0 and -43.6 dB. That is 6.4 pF of MIM in each VDTA for about 2 dB.
 4. The mirror at W = 1 um, L = 1 um (same W/L, a quarter of the gate area) read -42.0 dB at tt. Mirror error is not the path while the fold nodes follow vdd.
 
-A unit with NMOS cascodes between each pair side and its fold node (eight devices of W = 12 um, L = 0.5 um per side, gate held at 1.05 V by an ideal source) in all three VDTAs removes the path. It read -56.9 dB own, -42.4 dB with vcm quiet and -43.8 dB whole at tt, and -52.6, -42.5 and -42.9 dB at ss_hot (scratch AC deck, schematic, forced code). The cascodes also moved the peak to 4.79 MHz at +0.13 dB at tt on code 4, so Q, the leads and the trim must be set again with them. The cascode needs its own bias referred to vss, and the change restructures the unit and its layout, so it was not made here. With the circuit unchanged, the psrr rows stand as recorded under Buffer's deep n-well above.
+A unit with NMOS cascodes between each pair side and its fold node (eight devices of W = 12 um, L = 0.5 um per side, gate held at 1.05 V by an ideal source) in all three VDTAs read -56.9 dB own, -42.4 dB with vcm quiet and -43.8 dB whole at tt, and -52.6, -42.5 and -42.9 dB at ss_hot (scratch AC deck, schematic, forced code). That result led to the cascodes described at the top of this section.
 
 ## Second revision
 

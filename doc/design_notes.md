@@ -213,27 +213,27 @@ A trim search over all the copies takes long, so you force the corner's code, as
 
 Every figure in the two tables comes from `psrr_split` on the schematic at the forced code of the corner. The deck's operating point now needs gmin stepping, and a run takes about 5 minutes. Corners missing from the tables were not run.
 
-| path, worst dB from 100 kHz to 20 MHz (at MHz) | tt | ss_cold | ss_hot | goal |
+| path, worst dB from 100 kHz to 20 MHz (at MHz) | tt | ss_cold | ss_hot | ff_hot | goal |
+|---|---|---|---|---|---|
+| own | -43.5 (20.00) | -42.2 (20.00) | -43.2 (20.00) | -43.5 (20.00) | -46 |
+| rest | -42.3 (4.79) | -42.1 (4.27) | -42.2 (4.27) | -42.1 (4.37) |  |
+| vcm quiet | -39.2 (20.00) | -37.8 (20.00) | -38.6 (20.00) | -38.7 (20.00) | -38 |
+| whole | -38.9 (20.00) | -37.6 (20.00) | -38.4 (20.00) | -38.5 (20.00) |  |
+| ideal bias | -44.0 (20.00) | -42.8 (20.00) | -43.8 (20.00) | -43.9 (20.00) |  |
+
+| part of the own path, dB at 5.5 MHz | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| own | -43.5 (20.00) | -42.2 (20.00) | -43.2 (20.00) | -46 |
-| rest | -42.3 (4.79) | -42.1 (4.27) | -42.2 (4.27) |  |
-| vcm quiet | -39.2 (20.00) | -37.8 (20.00) | -38.6 (20.00) | -38 |
-| whole | -38.9 (20.00) | -37.6 (20.00) | -38.4 (20.00) |  |
-| ideal bias | -44.0 (20.00) | -42.8 (20.00) | -43.8 (20.00) |  |
+| fold resistors | -14.6 | -17.1 | -15.6 | -14.2 |
+| fold wells | -19.7 | -22.4 | -20.5 | -18.8 |
+| vbp replica | -18.7 | -21.4 | -20.0 | -18.7 |
+| PMOS cascode wells | -48.5 | -46.7 | -50.5 | -51.0 |
+| vbpc replica | -46.6 | -46.0 | -48.2 | -48.7 |
+| vbnc source | -26.6 | -25.8 | -29.7 | -26.2 |
+| vbcn stack | -26.5 | -25.7 | -29.6 | -26.1 |
+| sum, equal to the own path | -44.7 | -43.4 | -46.5 | -44.3 |
+| ideal bias | -46.1 | -44.7 | -48.1 | -45.5 |
 
-| part of the own path, dB at 5.5 MHz | tt | ss_cold | ss_hot |
-|---|---|---|---|
-| fold resistors | -14.6 | -17.1 | -15.6 |
-| fold wells | -19.7 | -22.4 | -20.5 |
-| vbp replica | -18.7 | -21.4 | -20.0 |
-| PMOS cascode wells | -48.5 | -46.7 | -50.5 |
-| vbpc replica | -46.6 | -46.0 | -48.2 |
-| vbnc source | -26.6 | -25.8 | -29.7 |
-| vbcn stack | -26.5 | -25.7 | -29.6 |
-| sum, equal to the own path | -44.7 | -43.4 | -46.5 |
-| ideal bias | -46.1 | -44.7 | -48.1 |
-
-Against the split before the cascodes, the own path moved from -41.0 to -43.5 dB at tt, from -42.0 to -42.2 dB at ss_cold and from -42.6 to -43.2 dB at ss_hot, and the path with vcm quiet from -36.6 to -39.2 dB, from -37.5 to -37.8 dB and from -37.9 to -38.6 dB. The own path misses -46 dB by 2.5 to 3.8 dB, and the path with vcm quiet misses -38 dB at ss_cold by 0.2 dB. Both now peak at 20 MHz. At 5.5 MHz the own path reads -44.7, -43.4 and -46.5 dB. The scratch deck with W = 12 um, L = 0.5 um cascodes on an ideal 1.05 V gate read -56.9 dB, so most of what is left comes from the real gate or the short cascode. The vbnc source and vbcn stack parts are large and cancel, because XMB10 takes its gate from XMB9's vbl and the split puts the two on different supplies. vbcn itself is a high-impedance node (XQB12 in triode at ib/12 is several hundred kohm), so the output conductance of XMB10 turns vdd ripple into vbcn ripple. The next step is a bypass capacitor of about 1 pF from vbcn to vss in each VDTA, or a longer XMB10, followed by the split and the ac bench again. A vbcn group that holds XMB9 with XMB10 would show that part on its own.
+Against the split before the cascodes, the own path moved from -41.0 to -43.5 dB at tt, from -42.0 to -42.2 dB at ss_cold and from -42.6 to -43.2 dB at ss_hot and from -39.8 to -43.5 dB at ff_hot, and the path with vcm quiet from -36.6 to -39.2 dB, from -37.5 to -37.8 dB, from -37.9 to -38.6 dB and from -35.5 to -38.7 dB. The own path misses -46 dB by 2.5 to 3.8 dB, and the path with vcm quiet misses -38 dB at ss_cold by 0.2 dB. Both now peak at 20 MHz. At 5.5 MHz the own path reads -44.7, -43.4, -46.5 and -44.3 dB. The scratch deck with W = 12 um, L = 0.5 um cascodes on an ideal 1.05 V gate read -56.9 dB, so most of what is left comes from the real gate or the short cascode. The vbnc source and vbcn stack parts are large and cancel, because XMB10 takes its gate from XMB9's vbl and the split puts the two on different supplies. vbcn itself is a high-impedance node (XQB12 in triode at ib/12 is several hundred kohm), so the output conductance of XMB10 turns vdd ripple into vbcn ripple. The next step is a bypass capacitor of about 1 pF from vbcn to vss in each VDTA, or a longer XMB10, followed by the split and the ac bench again. A vbcn group that holds XMB9 with XMB10 would show that part on its own.
 
 ### Split before the cascodes
 

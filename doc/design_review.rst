@@ -1,7 +1,7 @@
 Rufion design review
 ====================
 
-The plan was checked against the specification before any circuit was drawn. Each finding below was worked through step by step, with its failing case. A second reading of the plan added four cases (R1 to R4). A review of the first cut and of the revised plan added R5 to R19, and a review of the built second revision and of the third revision of the plan added R20 to R26 and R36 to R38 (the cases R27 to R35 and R39 belong to the parts that are not built yet, and are listed in signoff/pending). The table keeps the failing case, its severity, the fix taken in this design and the run that covers it. A run named as ``bench.figure`` is a bench of ``signoff/rufion.toml`` and runs at every corner unless a corner is named.
+The plan was checked against the specification before any circuit was drawn. Each finding below was worked through step by step, with its failing case. A second reading of the plan added four cases (R1 to R4). A review of the first cut and of the revised plan added R5 to R19, and a review of the built second revision and of the third revision of the plan added R20 to R26 and R36 to R38 (the cases R27 to R35 and R39 belong to the six-bit trim, the second Q setting and the loop that locks fc, which are not built yet). The table keeps the failing case, its severity, the fix taken in this design and the run that covers it. A run named as ``bench.figure`` is a bench of ``signoff/rufion.toml`` and runs at every corner unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R22
      - Q read 2.918 at ss, 1.62 V, -40 C with low R and C (code 2), above 2.9.
      - serious
-     - The fifth corner ss_hot_rc_low is in the lock, and Q there taken to -40 C is a project row. The leads were re-centred on the new unit.
+     - The fifth corner ss_hot_rc_low is in the lock, and Q there taken to -40 C is a project row. The leads were re-centred on the extracted cascoded units (W = 186.5 um), which centres Q over the five corners and both cold points.
      - ``ac.q`` at ss_hot_rc_low with its -40 C point (``q_slow_cold_rc_low``)
    * - R23
      - Output noise read 201.8 uVrms at ss_hot_rc_low against 200, and the crossings never ran the noise bench.
@@ -195,7 +195,7 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R24
      - With vcm held quiet, rejection on the extracted core read 30.6 to 34.0 dB, limited near 5.5 MHz by a path into the resonator, 4.5 dB worse than on the schematic.
      - serious
-     - The split of the supply paths is recorded in the design notes, and the buffer's deep n-well is tied to its input, which removed the path to out at 20 MHz. VDTA III's own path is covered by R38.
+     - The split of the supply paths is recorded in the design notes. The input pairs' gate-drain capacitance carried the fold nodes' ripple into bp, lp and e, so every pair side now drains through NMOS cascodes on a vss-referred gate (vbcn), bypassed by 0.8 pF of gate. The buffer's deep n-well is tied to its input, and each input pair's deep n-well ring to its own tail, which removed two paths to out at 20 MHz.
      - ``psrr.rejection_db`` at every corner, ``records/rufion_diagnostics.toml`` (outside CI)
    * - R25
      - The Z, X- and X+ units of each VDTA sat side by side from one bias diode at the row end, so a gradient was not cancelled in gm5/gm6 (about 0.6 % from the vss drop, estimated).
@@ -220,5 +220,5 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R38
      - vdd to out of -40 dB with vcm held quiet cannot come from VDTA III alone, because the rest of the IP already read about -40 dB.
      - serious
-     - VDTA III's own path and vdd to out with vcm held quiet are split at every corner, ff_hot included, and recorded in the design notes.
+     - VDTA III's own path and vdd to out with vcm held quiet are split at every corner, ff_hot included, and recorded in the design notes, with the pair cascodes and the vbcn bypass as the fix.
      - ``psrr`` at every corner, ``records/rufion_diagnostics.toml`` (outside CI)

@@ -338,6 +338,18 @@ With these leads THD taken to -40 C reads 1.053 % at ss_hot_rc_low and 1.010 % a
 
 The two planted faults of the filter no longer applied. The netlists had gained the vbcn port of the half units, and the lead lines beside VDTA I had changed, so the patch context did not match. Both patches were made again from the present files and plant the same faults. The mirror gate fault applied with an offset and now carries the new line numbers.
 
+### Headroom at 1.2 times the current
+
+The headroom row must also hold at 1.2 times the trimmed bias current at ss_hot, which the low-Q setting will run. The run takes a copy in which every PMOS on pfilt in the mirror bank is 1.2 times as wide (W = 24 um for the PR copies, 48 um for the vcm copies) and holds code 5 with `--at trim_force=5` (`headroom` at ss_hot, schematic). Before the pair cascodes it read 52.1 mV at 5.32 MHz, limited by VDTA II. With the cascodes and XQB12 at L = 8 um it reads 34.7 mV at 5.51 MHz, and with L = 9 um 11.8 mV, because vbcn climbs with vcm, with the cascode's VGS and with the triode drop of XQB12, while XMB10 must keep its VSD under a 1.62 V supply. This point is not met. A shorter XQB12 would give the room back, but the pair's vds then falls at the cold corners, where Q and THD are already highest (see THD taken to -40 C).
+
+### THD taken to -40 C
+
+The units' input pairs run in weak inversion, so their linear range follows the thermal voltage, and THD at 50 mVpp roughly doubles from 105 C to -40 C. The cold points of ff_hot and ss_hot_rc_low also trim to code 1, the lowest current, and carry the highest Q of the spread. The following attempts were made, each with `thd` on the schematic with the leads at 186.5 um unless the note says extracted:
+
+1. XQB12 at L = 10 um instead of 8 um raises the pairs' vds and read 0.796 % at ff_hot and 0.829 % at ss_hot_rc_low taken to -40 C, against 0.825 % and 0.861 %, but XMB10 kept only 45.2 mV at ss_hot (`headroom`), below the row's 50 mV.
+2. XQB12 at L = 9 um read 0.843 % at ss_hot_rc_low taken to -40 C and 67.3 mV of headroom at ss_hot, but 11.8 mV at 1.2 times the current (see above).
+3. The leads set Q, and THD follows the swing on bp, which grows with Q. A narrower lead lowers Q at the slow-cold point by about 0.0145 per um but at ss_hot by 0.0098 per um, where Q is 0.06 above its bound of 2.1 (`ac`, extracted), so the leads cannot take THD below 1 % there without breaking the lower Q bound.
+
 ## Second revision
 
 ### One unit for every VDTA

@@ -189,6 +189,11 @@ def bias():
         mos("XQB12", "vcn", "vbcn", "srccn", "srccn", NFET, PAIR_VDS_REPLICA, "weak triode device, sets the pair vds"),
         mos("XMB13", "vdd", "vcm", "srccn", "srccn", NFET, THIRD_INPUT, "follower at the pair's density, tail replica"),
         mos("XMB14", "srccn", "ib", "vss", "vss", NFET, SIXTH_TAIL, "NT copy, a sixth of ib"),
+        "",
+        "* vbcn bypass",
+        "* Hold vbcn against vss, because XMB10's output conductance turns supply ripple into ripple",
+        "* on this high-impedance node, which the cascodes pass into the pair drains.",
+        mos("XCB1", "vss", "vbcn", "vss", "vss", NFET, (10, 10), "about 0.8 pF of gate in inversion"),
     ]
 
 

@@ -544,6 +544,8 @@ proc vdta::bias {x0} {
     set vcn_w 0.42
     set vcn_l 8
     set replica_c_w 0.67
+    set bypass_w 5
+    set bypass_l 10
 
     set width 33
     lassign $n_bus bus_ib bus_vss bus_vbp bus_vbpc bus_vbnc bus_srcnc
@@ -597,6 +599,21 @@ proc vdta::bias {x0} {
     set bottom [expr {$low_y - $replica_c_w / 2.0 + 0.155}]
     rect metal1 [expr {$x - 1.22}] $bottom [expr {$x - 0.78}] [expr {$low_vcn + 0.21}]
     via1 [expr {$x - 1.0}] $low_vcn
+
+    # Draw the vbcn bypass as two fingers of W = 5 um on the substrate above the
+    # stack, because a single 10 um finger does not fit between the deep n-well and tap_low.
+    set x [expr {$x0 + 15}]
+    set y 10
+    device XCB1 sky130_fd_pr__nfet_01v8 $bypass_w $bypass_l $x $y \
+        w $bypass_w l $bypass_l nf 2 guard 0 topc 0 botc 1
+    set top [strip_top nfet_01v8 $bypass_w $y]
+    foreach side {-1 0 1} {
+        set strip_x [expr {$x + $side * ($bypass_l + 0.29)}]
+        rect metal1 [expr {$strip_x - 0.22}] [expr {$top - 0.4}] [expr {$strip_x + 0.22}] [expr {$tap_low + 0.25}]
+    }
+    set pad [expr {[gate_top nfet_01v8 $bypass_w $y] - 0.23}]
+    rect metal1 [expr {$x - $bypass_l - 0.125}] [expr {$pad - 0.3}] [expr {$x + $bypass_l + 0.125}] [expr {$pad + 0.1}]
+    fall [expr {$x - $bypass_l / 2.0 - 0.145}] $pad $gate_vbcn
 
     # tie the p-well ring to srccn where its stems cross
     set ring_x1 [expr {$x0 + 3.5}]

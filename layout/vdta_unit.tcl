@@ -606,11 +606,15 @@ proc vdta::bias {x0} {
     set y 10
     device XCB1 sky130_fd_pr__nfet_01v8 $bypass_w $bypass_l $x $y \
         w $bypass_w l $bypass_l nf 2 guard 0 topc 0 botc 1
+
+    # run the strips up into tap_low
     set top [strip_top nfet_01v8 $bypass_w $y]
     foreach side {-1 0 1} {
         set strip_x [expr {$x + $side * ($bypass_l + 0.29)}]
         rect metal1 [expr {$strip_x - 0.22}] [expr {$top - 0.4}] [expr {$strip_x + 0.22}] [expr {$tap_low + 0.25}]
     }
+
+    # join the gate pads and drop them to vbcn
     set pad [expr {[gate_top nfet_01v8 $bypass_w $y] - 0.23}]
     rect metal1 [expr {$x - $bypass_l - 0.125}] [expr {$pad - 0.3}] [expr {$x + $bypass_l + 0.125}] [expr {$pad + 0.1}]
     fall [expr {$x - $bypass_l / 2.0 - 0.145}] $pad $gate_vbcn

@@ -338,6 +338,22 @@ With these leads THD taken to -40 C reads 1.053 % at ss_hot_rc_low and 1.010 % a
 
 The two planted faults of the filter no longer applied. The netlists had gained the vbcn port of the half units, and the lead lines beside VDTA I had changed, so the patch context did not match. Both patches were made again from the present files and plant the same faults. The mirror gate fault applied with an offset and now carries the new line numbers.
 
+### vbcn bypass
+
+XCB1 holds vbcn against vss with about 0.8 pF of NMOS gate. It is drawn in the bias section on the substrate above the vbcn stack, as two fingers of W = 5 um and L = 10 um, because one 10 um finger does not fit between the stack's deep n-well and the tap_low line. DRC, LVS and the gm row pass on all three cells, and LVS still catches the planted mirror fault of rufion_vdta_bq (`signoff run` of each cell). The planted fault patches apply unchanged. The extraction adds about 8 fF of wiring to each cell.
+
+On the extracted filter the bypass lifts the supply rejection by 4.2 to 5.9 dB at every corner (`psrr`, extracted).
+
+| Corner | Code | Rejection (dB) | Worst at (MHz) | Without XCB1 (dB) | vdd to vcm (dB) |
+|---|---|---|---|---|---|
+| tt | 4 | 38.6 | 8.93 | 34.4 | -55.8 |
+| ss_cold | 5 | 38.9 | 7.96 | 33.0 | -55.6 |
+| ss_hot | 5 | 37.9 | 20 | 33.0 | -55.8 |
+| ff_hot | 1 | 38.3 | 7.96 | 33.9 | -55.0 |
+| ss_hot_rc_low | 1 | 36.7 | 20 | 32.3 | -53.2 |
+
+Q moves up slightly. It reads 2.167 at ss_hot (fc 4.741 MHz, code 5) and 2.687 at ss_hot_rc_low (fc 4.852 MHz, code 1), and 2.850 there taken to -40 C, so the spread keeps 0.067 and 0.050 of margin to the bounds of 2.1 and 2.9 (`ac`, extracted). THD reads 0.510 % at ss_hot_rc_low and 0.500 % at ff_hot. Taken to -40 C it reads 1.068 % and 1.019 %, against 1.053 % and 1.010 % without XCB1, so both points still miss the bound of 1.0 % (`thd`, extracted).
+
 ## Second revision
 
 ### One unit for every VDTA

@@ -41,13 +41,15 @@ The bias section in `vdta::bias` is drawn to `bias()` in `spice/gen_vdta.py`. Th
 
 XMB13, XQB12 and XMB11 stand in one row under the bias rows, in their own p-well inside a deep n-well, where the halves have their pairs. Both rings are tied to srccn, in the same way as the halves' rings on their tails. XMB11 is drawn like the pair cascodes, with its source led out on a bar. Metal3 trunks join the stack to vcm and vdd at the top of the cell, to vbcn and to srccn at XMB14. The section is about 31 um wide.
 
+The vbcn bypass XCB1 is drawn on the substrate between the stack's deep n-well and the tap_low line, as two fingers of W = 5 um and L = 10 um, because one 10 um finger does not fit in that height. Its source and drain strips rise straight into the tap line, and its two gate pads are joined below the fingers and fall to the vbcn bus.
+
 `signoff run` passes DRC, LVS and the gm row on all three cells, and the planted mirror fault of rufion_vdta_bq is caught by LVS. The figures below come from those runs (extracted).
 
 | Cell | Halves | Area (um2) | Wiring (fF) | Unit gm at tt (uS) | Worst corner (uS) | Lag at 5 MHz, tt (degrees) |
 |---|---|---|---|---|---|---|
-| rufion_vdta_bq | 6 | 42350 | 4979 | 353.4 | 297.9 at ss_hot_rc_low | 8.99 |
-| rufion_vdta_k1 | 4 | 29630 | 3452 | 353.3 | 297.8 at ss_hot_rc_low | 8.97 |
-| rufion_vdta_k2 | 6 | 42350 | 4943 | 353.4 | 297.9 at ss_hot_rc_low | 8.99 |
+| rufion_vdta_bq | 6 | 42350 | 4987 | 353.4 | 297.9 at ss_hot_rc_low | 8.99 |
+| rufion_vdta_k1 | 4 | 29630 | 3460 | 353.3 | 297.8 at ss_hot_rc_low | 8.97 |
+| rufion_vdta_k2 | 6 | 42350 | 4951 | 353.4 | 297.9 at ss_hot_rc_low | 8.99 |
 
 The gm row is measured by `benches/gm_CELL.sp` with an ideal 10 uA into ib, vcm at 1.0 V and every output held at vcm. Its bound is 200 uS. The same bench prints the phase lag of the output current at 5 MHz. Before the cascodes the drawn rufion_vdta_k1 lagged 8.47 degrees at tt and its schematic 7.21 degrees.
 
@@ -65,21 +67,21 @@ The filter benches below use the three extracted VDTAs and the extracted mirror 
 
 | Corner | Code | Supply rejection (dB) | vdd to vcm (dB) | Output noise (uVrms) | Standing power (mW) |
 |---|---|---|---|---|---|
-| tt | 4 | 34.4 | -48.6 | 130.2 | 1.807 |
-| ss_cold | 5 | 33.0 | -48.4 | 106.1 | 1.304 |
-| ss_hot | 5 | 33.0 | -49.3 | 138.0 | 1.979 |
-| ff_hot | 1 | 33.9 | -47.8 | 162.3 | 1.987 |
-| ss_hot_rc_low | 1 | 32.3 | -46.4 | 165.0 | 1.599 |
+| tt | 4 | 38.6 | -55.8 | 130.2 | 1.807 |
+| ss_cold | 5 | 38.9 | -55.6 | 106.1 | 1.304 |
+| ss_hot | 5 | 37.9 | -55.8 | 138.0 | 1.979 |
+| ff_hot | 1 | 38.3 | -55.0 | 162.3 | 1.987 |
+| ss_hot_rc_low | 1 | 36.7 | -53.2 | 165.0 | 1.599 |
 
-The columns come from the `psrr`, `noise` and `power` benches at each corner. Supply rejection is worst at 20 MHz at every corner, 32.3 to 34.4 dB against the bound of 25 dB, and below the goal of 35 dB everywhere. The rejection is the passband gain less the worst supply gain, and the narrower leads take the passband gain at tt to -2.37 dB. At tt fc is 5.256 MHz, so the standing power of 1.807 mW scales to 1.619 mW at 5.0 MHz by (5.0/fc)^2.2, against the bound of 1.7 mW.
+The columns come from the `psrr`, `noise` and `power` benches at each corner. The two rejection columns were read with the vbcn bypass XCB1 drawn, and the noise and power columns before it was added. Supply rejection is 36.7 to 38.9 dB against the bound of 25 dB and the goal of 35 dB. It is worst at 20 MHz at ss_hot and ss_hot_rc_low and near 8 to 9 MHz at the other corners. The rejection is the passband gain less the worst supply gain, and the narrower leads take the passband gain at tt to -2.36 dB. At tt fc is 5.256 MHz, so the standing power of 1.807 mW scales to 1.619 mW at 5.0 MHz by (5.0/fc)^2.2, against the bound of 1.7 mW.
 
 | Row (bench) | tt | ss_hot_rc_low | Bound |
 |---|---|---|---|
 | Smallest phase margin of the X- loops, degrees (`stability`) | 56.8 (VDTA II) | 56.0 (VDTA II) | at least 45 |
 | THD, % (`thd`) | 0.54 | 0.51 | at most 1.0 |
-| THD at -40 C, % (`thd`) | 0.80 | 1.05 | at most 1.0 |
+| THD at -40 C, % (`thd`) | 0.80 | 1.07 | at most 1.0 |
 
-THD taken to -40 C misses the bound of 1.0 % at ss_hot_rc_low (1.053 %), where Q is highest, and at ff_hot (1.010 %, `thd` at ff_hot, extracted).
+THD taken to -40 C misses the bound of 1.0 % at ss_hot_rc_low (1.068 %), where Q is highest, and at ff_hot (1.019 %, `thd` at ff_hot, extracted). The THD figures at ss_hot_rc_low and ff_hot were read with XCB1 drawn, and the rest of the table before it was added.
 
 ## Mirror bank
 

@@ -338,6 +338,22 @@ With these leads THD taken to -40 C reads 1.053 % at ss_hot_rc_low and 1.010 % a
 
 The two planted faults of the filter no longer applied. The netlists had gained the vbcn port of the half units, and the lead lines beside VDTA I had changed, so the patch context did not match. Both patches were made again from the present files and plant the same faults. The mirror gate fault applied with an offset and now carries the new line numbers.
 
+### vbcn bypass
+
+XCB1 holds vbcn against vss with about 0.8 pF of NMOS gate. It is drawn in the bias section on the substrate above the vbcn stack, as two fingers of W = 5 um and L = 10 um, because one 10 um finger does not fit between the stack's deep n-well and the tap_low line. DRC, LVS and the gm row pass on all three cells, and LVS still catches the planted mirror fault of rufion_vdta_bq (`signoff run` of each cell). The planted fault patches apply unchanged. The extraction adds about 8 fF of wiring to each cell.
+
+On the extracted filter the bypass lifts the supply rejection by 4.2 to 5.9 dB at every corner (`psrr`, extracted).
+
+| Corner | Code | Rejection (dB) | Worst at (MHz) | Without XCB1 (dB) | vdd to vcm (dB) |
+|---|---|---|---|---|---|
+| tt | 4 | 38.6 | 8.93 | 34.4 | -55.8 |
+| ss_cold | 5 | 38.9 | 7.96 | 33.0 | -55.6 |
+| ss_hot | 5 | 37.9 | 20 | 33.0 | -55.8 |
+| ff_hot | 1 | 38.3 | 7.96 | 33.9 | -55.0 |
+| ss_hot_rc_low | 1 | 36.7 | 20 | 32.3 | -53.2 |
+
+Q moves up slightly. It reads 2.167 at ss_hot (fc 4.741 MHz, code 5) and 2.687 at ss_hot_rc_low (fc 4.852 MHz, code 1), and 2.850 there taken to -40 C, so the spread keeps 0.067 and 0.050 of margin to the bounds of 2.1 and 2.9 (`ac`, extracted). THD reads 0.510 % at ss_hot_rc_low and 0.500 % at ff_hot. Taken to -40 C it reads 1.068 % and 1.019 %, against 1.053 % and 1.010 % without XCB1, so both points still miss the bound of 1.0 % (`thd`, extracted).
+
 ### Headroom at 1.2 times the current
 
 The headroom row must also hold at 1.2 times the trimmed bias current at ss_hot, which the low-Q setting will run. The run takes a copy in which every PMOS on pfilt in the mirror bank is 1.2 times as wide (W = 24 um for the PR copies, 48 um for the vcm copies) and holds code 5 with `--at trim_force=5` (`headroom` at ss_hot, schematic). Before the pair cascodes it read 52.1 mV at 5.32 MHz, limited by VDTA II. With the cascodes and XQB12 at L = 8 um it reads 34.7 mV at 5.51 MHz, and with L = 9 um 11.8 mV, because vbcn climbs with vcm, with the cascode's VGS and with the triode drop of XQB12, while XMB10 must keep its VSD under a 1.62 V supply. This point is not met. A shorter XQB12 would give the room back, but the pair's vds then falls at the cold corners, where Q and THD are already highest (see THD taken to -40 C).
@@ -349,6 +365,8 @@ The units' input pairs run in weak inversion, so their linear range follows the 
 1. XQB12 at L = 10 um instead of 8 um raises the pairs' vds and read 0.796 % at ff_hot and 0.829 % at ss_hot_rc_low taken to -40 C, against 0.825 % and 0.861 %, but XMB10 kept only 45.2 mV at ss_hot (`headroom`), below the row's 50 mV.
 2. XQB12 at L = 9 um read 0.843 % at ss_hot_rc_low taken to -40 C and 67.3 mV of headroom at ss_hot, but 11.8 mV at 1.2 times the current (see above).
 3. The leads set Q, and THD follows the swing on bp, which grows with Q. A narrower lead lowers Q at the slow-cold point by about 0.0145 per um but at ss_hot by 0.0098 per um, where Q is 0.06 above its bound of 2.1 (`ac`, extracted), so the leads cannot take THD below 1 % there without breaking the lower Q bound.
+
+With the vbcn bypass drawn, THD taken to -40 C reads 1.019 % at ff_hot and 1.068 % at ss_hot_rc_low (`thd`, extracted), so both points stay above 1 % and are listed in signoff/pending.
 
 ## Second revision
 

@@ -27,7 +27,7 @@ The filter is the shadow bandpass with Q-improvement (Shadow Bandpass Filter wit
 
 ## Electrical characteristics
 
-The table gives every row of the specification and the project's own rows at the four sign-off corners (tt at 1.80 V and 27 C, ss at 1.62 V and -40 C, ss at 1.62 V and 105 C, ff at 1.98 V and 105 C, with R and C high at ss and low at ff). The trim code was set at 27 C and 1.80 V on each corner's process before the corner was run. The three VDTAs and the mirror bank are simulated from their extracted layouts, and the reference, the buffer and the top-level capacitors and leads from their schematics with estimated wire loads. The headroom row always judges the schematic.
+The table gives every row of the specification and the project's own rows at the five sign-off corners (tt at 1.80 V and 27 C, ss at 1.62 V and -40 C, ss at 1.62 V and 105 C, ff at 1.98 V and 105 C, with R and C high at ss and low at ff, and ss at 1.62 V and 105 C with R and C low). The trim code was set at 27 C and 1.80 V on each corner's process before the corner was run. The three VDTAs and the mirror bank are simulated from their extracted layouts, and the reference, the buffer and the top-level capacitors and leads from their schematics with estimated wire loads. The headroom row always judges the schematic.
 
 The figures come from one run of `.ci/run` on a fresh clone of commit 0e105ef, the same run as the README's results table, both written by scripts/results.py from that run's spec/values.csv.
 
@@ -108,7 +108,7 @@ THD against the input amplitude at fc comes from the Verilog-A model at each cor
 
 ![THD against amplitude](plots/thd_model.png)
 
-Output noise density at the four corners, from .noise:
+Output noise density at the five corners, from .noise:
 
 ![output noise density](plots/noise_density.png)
 

@@ -13,10 +13,7 @@ xcc3 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc4 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc6 in inac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrb1 inac rb1 vss sky130_fd_pr__res_high_po_0p35 l=250 $ Rb, four segments of 250 kohm to vcm
-xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 l=250
-xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po_0p35 l=250
-xrb4 rb3 vcm vss sky130_fd_pr__res_high_po_0p35 l=250
+xrb1 inac vcm vss sky130_fd_pr__res_high_po_0p35 l=250 $ Rb 250 kohm, Rb Cc near 2.8 us so that inac reaches vcm soon after start-up
 
 * VDTA II, e = k2 (inac - fb)
 xk2 inac fb e e vcm ibk2 vdd vss rufion_vdta_k2

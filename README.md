@@ -1,6 +1,6 @@
 # Rufion
 
-Rufion is a tunable gm-C bandpass filter for the SKY130 process. It selects a 5 MHz pilot tone with a loaded Q of 2.5 from a monitor-photodiode signal, and runs from a 1.62 to 1.98 V rail that it shares with digital logic. The filter is the shadow bandpass with Q-improvement of Buakaew, Narksarp and Wongtaychatham (Shadow Bandpass Filter with Q-improvement, ICEAST 2019, sections II and III.B). VDTA III and two grounded 12 pF MIM capacitors form the biquad. VDTA I feeds back the whole lowpass-minus-bandpass difference (k1 = 1), and VDTA II applies a gain of one half to the input minus that feedback (k2 = 1/2). This holds the loop product k1 k2 gm5/gm6 at one half with counts of identical transconductor units, which raises fc by the square root of 1.5 and Q to 2.45. Every VDTA is built from one folded-cascode unit of about 310 uS, so one drawn unit serves all three. A beta-multiplier constant-gm reference with a 3-bit trim biases every unit, and an NMOS source follower drives the 2 pF load.
+Rufion is a tunable gm-C bandpass filter for the SKY130 process. It selects a 5 MHz pilot tone with a loaded Q of 2.5 from a monitor-photodiode signal, and runs from a 1.62 to 1.98 V rail that it shares with digital logic. The filter is the shadow bandpass with Q-improvement of Buakaew, Narksarp and Wongtaychatham (Shadow Bandpass Filter with Q-improvement, ICEAST 2019, sections II and III.B). VDTA III and two grounded 11.8 pF MIM capacitors form the biquad. VDTA I feeds back the whole lowpass-minus-bandpass difference (k1 = 1), and VDTA II applies a gain of one half to the input minus that feedback (k2 = 1/2). This holds the loop product k1 k2 gm5/gm6 at one half with counts of identical transconductor units, which raises fc by the square root of 1.5 and Q to 2.45. Every VDTA is built from one folded-cascode unit with a cascoded input pair, of about 350 uS, so one drawn unit serves all three. A beta-multiplier constant-gm reference with a 3-bit trim biases every unit, and an NMOS source follower drives the 2 pF load.
 
 ```
              trim0..2
@@ -15,7 +15,7 @@ in --Cc--+-- inac --> [VDTA II, k2 = 1/2] --e--> [VDTA III, biquad] -bp-+--> [ru
                            Cf on fb
 ```
 
-The input is AC-coupled on chip by Cc (5.5 pF) and biased at vcm through Rb (1 Mohm of res_high_po), so the photodiode's DC level never reaches the filter. Every ratio that sets the loop product is a count of identical units. A triode nfet at the grounded end of C1 and of C2 puts a zero in each integrator that cancels the units' excess phase, which the Q enhancement would otherwise turn into Q. Its gate comes from a diode at the input pair's density, so its conductance stays a fixed multiple of gm after trimming.
+The input is AC-coupled on chip by Cc (11 pF) and biased at vcm through Rb (250 kohm of res_high_po), so the photodiode's DC level never reaches the filter. Every ratio that sets the loop product is a count of identical units. A triode nfet at the grounded end of C1 and of C2 puts a zero in each integrator that cancels the units' excess phase, which the Q enhancement would otherwise turn into Q. Its gate comes from a diode at the input pair's density, so its conductance stays a fixed multiple of gm after trimming.
 
 ## Results
 

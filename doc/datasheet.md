@@ -2,13 +2,13 @@
 
 Rufion is a tunable gm-C bandpass filter for the SKY130 process. It selects the 5 MHz pilot tone from a monitor-photodiode signal with a loaded Q of 2.5 and drives it into 2 pF. It runs from the 1.62 to 1.98 V rail that it shares with digital logic, and it makes its own bias from a constant-gm reference with a 3-bit trim, so the only inputs that you provide are the signal, the supply and the trim code.
 
-The filter is the shadow bandpass with Q-improvement (Shadow Bandpass Filter with Q-improvement, sections II and III.B). VDTA III and two grounded 12 pF MIM capacitors form the biquad, VDTA I feeds back the lowpass-minus-bandpass difference with k1 = 1, and VDTA II applies k2 = 1/2 to the input minus that feedback. Every ratio that sets fc and Q is a count of identical transconductor units, and every unit takes its bias from one mirror bank, so Q moves little with the trim code (2.43 to 2.46 over the eight codes at tt in the model records). A triode nfet in series with each capacitor cancels the units' excess phase.
+The filter is the shadow bandpass with Q-improvement (Shadow Bandpass Filter with Q-improvement, sections II and III.B). VDTA III and two grounded 11.8 pF MIM capacitors form the biquad, VDTA I feeds back the lowpass-minus-bandpass difference with k1 = 1, and VDTA II applies k2 = 1/2 to the input minus that feedback. Every ratio that sets fc and Q is a count of identical transconductor units, and every unit takes its bias from one mirror bank, so Q moves little with the trim code (2.43 to 2.46 over the eight codes at tt in the model records). A triode nfet in series with each capacitor cancels the units' excess phase.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
-| in | input | monitor signal from a source of about 1 kohm, AC-coupled on chip (5.5 pF into 1 Mohm to vcm), any DC level between the rails |
+| in | input | monitor signal from a source of about 1 kohm, AC-coupled on chip (11 pF into 250 kohm to vcm), any DC level between the rails |
 | out | output | filtered pilot tone, source follower, drives 2 pF |
 | trim0, trim1, trim2 | input | trim code, CMOS levels on vdd, trim0 the least significant bit, a higher code gives a higher fc |
 | vdd | supply | 1.62 to 1.98 V |

@@ -113,16 +113,6 @@ The schematic holds no wire-load estimates, because LVS must compare it with the
 
 These figures come from `signoff run signoff/rufion_mirrors.toml`, which passes DRC, LVS and the ibk1 row, and the schematic vcm from `signoff sim` of the same bench with `--schematic`. The row is measured by `benches/mirrors.sp`, which drives pref from a PR diode carrying an ideal 5 uA and holds every output at 0.8 V. The vref copies (W = 40 um) are drawn as two 20 um fingers each, and XQSP (W = 20 um) as two 10 um fingers. The models bin each finger by its own width, while LVS merges the fingers and does not see this. The binning of the copies gave a 6 mV rise of vcm in the earlier drawing, and the rest of the present 9 mV was not traced.
 
-The table below compares the psrr bench in three forms. "Drawn" simulates the extracted VDTAs and mirror bank with the reference and the buffer as schematic (`signoff sim -j 1 --samples 0 signoff/rufion.toml psrr --corner CORNER`). "Bank as schematic" keeps the extracted VDTAs but puts the schematic of the mirror bank in place of its extraction, from a copy of that configuration without the bank's `[[cell]]` entry. "Schematic" adds `--schematic` to the first command.
-
-| Corner | vcm_db, drawn | vcm_db, bank as schematic | vcm_db, schematic | rejection_db, drawn | rejection_db, bank as schematic | rejection_db, schematic |
-|---|---|---|---|---|---|---|
-| tt | -55.7 | -56.3 | -50.5 | 36.5 | 36.6 | 35.8 |
-| ss_cold | -56.2 | | -51.3 | 36.0 | | 36.1 |
-| ss_hot | -57.3 | -58.0 | -51.3 | 20.5 | 19.0 | 35.3 |
-| ff_hot | -55.0 | | -49.5 | 36.5 | | 35.1 |
-| ss_hot_rc_low | -55.1 | -55.6 | -48.8 | 35.6 | 35.7 | 34.8 |
-
-The vcm_rejection row (at most -45 dB) holds in every run above. Every drawn run reads its worst vcm gain at 100 kHz, where the filter is weakest. With the bank drawn, the vcm gain is 0.5 to 0.7 dB higher than with its schematic, while the extracted VDTAs lower it by 6 to 7 dB against theirs. At ss_hot the extracted VDTAs trim to code 7 and the supply gain peaks near 4.1 MHz, whether the bank is drawn or not, so the 20.5 dB there does not come from the bank.
+The vcm_rejection row (at most -45 dB) holds at every corner with the bank drawn, at -53.2 to -55.8 dB, as listed under Filter on the extracted VDTAs above. An earlier comparison of the psrr bench at tt, ss_hot_rc_low and ss_hot, run while the VDTAs in its branch were still drawn with the second revision's units, read the vcm gain 0.5 to 0.7 dB higher with the bank drawn than with the bank's schematic in place of its extraction. That comparison's supply rejection figures are not kept, because those VDTA drawings no longer matched their netlists.
 
 The start-up bench at ss_cold, drawn, settles 8.78, 7.58 and 0 us after the 1.62 V crossing for the 1, 10 and 100 us ramps, against 8.92, 7.45 and 0 us on the schematic (at most 10 us). At tt, drawn, it reads 5.89, 5.03 and 0 us.

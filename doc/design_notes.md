@@ -235,6 +235,10 @@ Every figure in the two tables comes from `psrr_split` on the schematic at the f
 
 Against the split before the cascodes, the own path moved from -41.0 to -43.5 dB at tt, from -42.0 to -42.2 dB at ss_cold and from -42.6 to -43.2 dB at ss_hot and from -39.8 to -43.5 dB at ff_hot, and the path with vcm quiet from -36.6 to -39.2 dB, from -37.5 to -37.8 dB, from -37.9 to -38.6 dB and from -35.5 to -38.7 dB. The own path misses -46 dB by 2.5 to 3.8 dB, and the path with vcm quiet misses -38 dB at ss_cold by 0.2 dB. Both now peak at 20 MHz. At 5.5 MHz the own path reads -44.7, -43.4, -46.5 and -44.3 dB. The scratch deck with W = 12 um, L = 0.5 um cascodes on an ideal 1.05 V gate read -56.9 dB, so most of what is left comes from the real gate or the short cascode. The vbnc source and vbcn stack parts are large and cancel, because XMB10 takes its gate from XMB9's vbl and the split puts the two on different supplies. vbcn itself is a high-impedance node (XQB12 in triode at ib/12 is several hundred kohm), so the output conductance of XMB10 turns vdd ripple into vbcn ripple. The next step is a bypass capacitor of about 1 pF from vbcn to vss in each VDTA, or a longer XMB10, followed by the split and the ac bench again. A vbcn group that holds XMB9 with XMB10 would show that part on its own.
 
+### Split with the vbcn bypass
+
+The tables above were read before the vbcn bypass XCB1. With it, `psrr_split` at tt on code 4 (schematic, Rb still at 1 Mohm) reads the own path at -50.3 dB (worst at 20 MHz), vcm quiet at -44.6 dB (2.19 MHz), the rest at -43.1 dB (5.02 MHz) and the whole path at -44.5 dB (1.66 MHz), so both goals (-46 and -38 dB) are met at tt with 4.3 and 6.6 dB to spare. The same run at ss_hot stopped, because ngspice was killed for memory while the CI run shared the machine, and the split was not run again at the other corners for lack of time. The psrr bench on the extracted core reads 36.7 to 38.9 dB of rejection at all five corners with the bypass, which is the stretch row's 35 dB with margin.
+
 ### Split before the cascodes
 
 Every figure in the two tables comes from `psrr_split` on the schematic at the forced code of each corner, with the unit as it was before the cascodes. The pair-cancelled rows come from the copy that has since been removed.

@@ -238,6 +238,21 @@ proc vdta::ntap_contact {x} {
     trunk $x [list $ntap_y $vdd_bus]
 }
 
+# Draw a deep n-well 2.2 um around a p-well ring and tie its n-well ring to the bus at net_y
+proc vdta::deep_nwell_ring {x1 y1 x2 y2 net_y} {
+    set dnw_x1 [expr {$x1 - 2.2}]
+    set dnw_y1 [expr {$y1 - 2.2}]
+    box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$x2 + 2.2}]] [fmt [expr {$y2 + 2.2}]]
+    sky130::deep_nwell_draw
+    set tap_x [expr {$dnw_x1 + 1.2}]
+    set tap_y [expr {$dnw_y1 - 0.03}]
+    box [fmt [expr {$tap_x - 0.3}]] [fmt [expr {$tap_y - 0.085}]] \
+        [fmt [expr {$tap_x + 0.3}]] [fmt [expr {$tap_y + 0.085}]]
+    sky130::mcon_draw
+    stack $tap_x $tap_y
+    trunk $tap_x [list $tap_y $net_y]
+}
+
 # Place a minimum-length nfet with its drain led up to a bus and its source
 # led sideways on a bar, because its strips are too close for two stems.
 # The source stem at x + side * 1.0 is left to the caller. Returns the bar top.
@@ -373,17 +388,7 @@ proc vdta::half {prefix x0 inp inn out} {
 
     # Tie the deep n-well ring to the tail and not to vdd, because the p-well
     # junction at zero bias then carries no supply ripple into the tail.
-    set dnw_x1 [expr {$ring_x1 - 2.2}]
-    set dnw_y1 [expr {$ring_y1 - 2.2}]
-    box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$ring_y2 + 2.2}]]
-    sky130::deep_nwell_draw
-    set ring_tap_x [expr {$dnw_x1 + 1.2}]
-    set ring_tap_y [expr {$dnw_y1 - 0.03}]
-    box [fmt [expr {$ring_tap_x - 0.3}]] [fmt [expr {$ring_tap_y - 0.085}]] \
-        [fmt [expr {$ring_tap_x + 0.3}]] [fmt [expr {$ring_tap_y + 0.085}]]
-    sky130::mcon_draw
-    stack $ring_tap_x $ring_tap_y
-    trunk $ring_tap_x [list $ring_tap_y $pair_tail]
+    deep_nwell_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $pair_tail
 
     # NMOS row, mirror and cascodes between the tail pairs
     set nrow {
@@ -631,17 +636,7 @@ proc vdta::bias {x0} {
     }
 
     # Tie this deep n-well ring to srccn as well, for the same reason as the halves' rings.
-    set dnw_x1 [expr {$ring_x1 - 2.2}]
-    set dnw_y1 [expr {$ring_y1 - 2.2}]
-    box [fmt $dnw_x1] [fmt $dnw_y1] [fmt [expr {$ring_x2 + 2.2}]] [fmt [expr {$ring_y2 + 2.2}]]
-    sky130::deep_nwell_draw
-    set ring_tap_x [expr {$dnw_x1 + 1.2}]
-    set ring_tap_y [expr {$dnw_y1 - 0.03}]
-    box [fmt [expr {$ring_tap_x - 0.3}]] [fmt [expr {$ring_tap_y - 0.085}]] \
-        [fmt [expr {$ring_tap_x + 0.3}]] [fmt [expr {$ring_tap_y + 0.085}]]
-    sky130::mcon_draw
-    stack $ring_tap_x $ring_tap_y
-    trunk $ring_tap_x [list $ring_tap_y $low_srccn]
+    deep_nwell_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $low_srccn
 
     # join the vbcn stack to the rows and the ports
     trunk [expr {$x0 + 1.7}] [list $low_vcm $port_y(vcm)]

@@ -115,4 +115,4 @@ These figures come from `signoff run signoff/rufion_mirrors.toml`, which passes 
 
 The vcm_rejection row (at most -45 dB) holds at every corner with the bank drawn, at -53.2 to -55.8 dB, as listed under Filter on the extracted VDTAs above. An earlier comparison of the psrr bench at tt, ss_hot_rc_low and ss_hot, run while the VDTAs in its branch were still drawn with the second revision's units, read the vcm gain 0.5 to 0.7 dB higher with the bank drawn than with the bank's schematic in place of its extraction. That comparison's supply rejection figures are not kept, because those VDTA drawings no longer matched their netlists.
 
-The start-up bench at ss_cold, drawn, settles 8.78, 7.58 and 0 us after the 1.62 V crossing for the 1, 10 and 100 us ramps, against 8.92, 7.45 and 0 us on the schematic (at most 10 us). At tt, drawn, it reads 5.89, 5.03 and 0 us.
+With the drawn VDTAs and mirror bank, the start-up bench settles 9.62, 7.88 and 0 us after the 1.62 V crossing for the 1, 10 and 100 us ramps at ss_cold (at most 10 us), and 5.88, 5.00 and 0 us at tt (CI run at fe8bdc3). Note that the 1 us ramp at ss_cold leaves only 0.38 us of margin.

@@ -165,7 +165,7 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R19
      - Equal segments step evenly in R, not in gm, so up to 4.7 % is left after trimming.
      - minor
-     - Budgeted. The steps measured at tt run from about 11 % to 13 %, so up to about 6 % is left after trimming.
+     - Budgeted. The steps measured at tt grow from 8.5 % to 17.2 % over the codes (``ac`` with the code forced at 27 C and 1.80 V, schematic, in the error budget's runs at fe8bdc3), so up to half a step, 4 to 9 %, is left after trimming. R32 asks for steps of 1.6 % or less with the six-bit trim, which is not built yet.
      - ``ac.fc_mhz`` at every corner and crossing
    * - R20
      - Power held for the nominal part only. At tt the nominal part trimmed to code 4 (4.73 MHz, 2.37 mW), but 12 of 30 mismatch samples trimmed to code 5, where the filter drew 3.03 mW against 2.4.

@@ -1,6 +1,6 @@
 # Rufion design notes
 
-These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first sections hold the third revision, which cut the standing power and rebuilt the vcm generator. The second revision below them replaced most of the first cut's sizes, and the older notes are kept where they still explain the circuit.
+These notes keep each design failure met while the blocks were built, with its cause and its fix, and the reasons for the changes against the plan. Figures come from `signoff sim` runs of one bench at one corner, on the schematic unless the note says extracted. The first sections hold the third revision, which cut the standing power, rebuilt the vcm generator and cascoded the input pairs. The second revision below them replaced most of the first cut's sizes, and the older notes are kept where they still explain the circuit.
 
 ## Third revision: unit and reference
 

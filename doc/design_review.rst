@@ -170,7 +170,7 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R20
      - Power held for the nominal part only. At tt the nominal part trimmed to code 4 (4.73 MHz, 2.37 mW), but 12 of 30 mismatch samples trimmed to code 5, where the filter drew 3.03 mW against 2.4.
      - serious
-     - Standing power cut to at most 1.7 mW at tt with fc at 5.0 MHz: eight D units per side at a quarter of ib each, the tail at half of ib per NT unit, four fold sources per side at 7/8 of ib, and M1 of the reference at the pair's density. Power over the 30 trimmed samples at tt is a project row, listed in signoff/pending until the trim steps fall to 1.6 %.
+     - Standing power cut to at most 1.7 mW at tt with fc at 5.0 MHz: eight D units per side at a quarter of ib each, the tail at half of ib per NT unit, four fold sources per side at 7/8 of ib, and M1 of the reference at the pair's density. Power over the 30 trimmed samples at tt is a project row, read from a short transient after start-up, and every sample now meets 2.4 mW with the three-bit trim.
      - ``power.power_mw`` at every corner, ``power_samples`` (30 samples at tt)
    * - R21
      - Supply rejection at ss_hot failed in 3 of 10 mismatch samples (24.1 to 24.6 dB), each worst at 100 kHz, where vdd reached out through vcm.

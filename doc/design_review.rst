@@ -30,7 +30,7 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - 4
      - The constant-gm bias holds gm while mobility falls, so every overdrive grows about 2.2 times from -40 C to 105 C. At ss, 105 C and 1.62 V the stack does not close by about 0.2 V.
      - serious
-     - ss_hot is a locked corner, and the headroom bench prints the smallest margin there. The first cut does not close it yet. vcm reaches 1.30 V and the output cascodes of every VDTA are left with about 10 mV, so every ss_hot row is listed in signoff/pending.
+     - ss_hot is a locked corner, and the headroom bench prints the smallest margin there. The stack now closes with at least 53.8 mV over a signal period at every corner (CI run at fe8bdc3, schematic), but with 34.7 mV at 1.2 times the trimmed current at ss_hot (R37), which stays in signoff/pending.
      - every row at ss_hot, ``headroom.margin_mv``
    * - 5
      - The k-stage X- loops close on parasitics with 27 to 44 degrees of margin. Loading them adds lag that the Q enhancement turns into Q.
@@ -85,7 +85,7 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R3
      - After trimming, the input overdrive is lowest at ff and -40 C, where THD can reach 1.3 % while the four CI corners pass.
      - serious
-     - THD is run at ff, -40 C, 1.98 V and low R and C as a gated row. It reads 1.11 % there, so the row is listed in signoff/pending until the input overdrive is resized, which must be weighed against the headroom at ss_hot.
+     - THD is run at ff, -40 C, 1.98 V and low R and C as a gated row. It reads 1.004 % there (CI run at fe8bdc3, extracted core), so the row stays in signoff/pending, with the attempts in the design notes. A larger input overdrive must be weighed against the headroom at ss_hot and the power.
      - ``thd_fast_cold`` (project row, ff_hot taken to -40 C)
    * - R4
      - No run holds the filter rows on the extracted core, so 50 fF of extra layout load at each mirror gate can move Q from 2.75 to 2.96 unseen.

@@ -53,7 +53,8 @@ xloadk1 vcm1 fb el1 el1 vcm1 ibl1 vdd 0 rufion_vdta_k2
 * bias for the biquad loop
 xref3 trim0 trim1 trim2 nref3 pref3 vdd 0 rufion_ref
 xmir3 nref3 pref3 ibl3 ibs3 ibq3 ibb3 ibd3 vcm3 vdd 0 rufion_mirrors
-xdiode3 ibd3 ibd3 0 0 sky130_fd_pr__nfet_01v8 W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lead gate diode and lead as XMLEAD and XQL1 of the top level
+xdiode3 ibd3 ibd3 0 0 sky130_fd_pr__nfet_01v8 W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xsink3 vcm3 sink3 ibs3 vdd 0 rufion_buffer
 
 * biquad loop: bp loaded by C1 with its triode lead, the vn input of VDTA I and the buffer
@@ -69,7 +70,7 @@ xc1d bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xc1e bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xc1f bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 xc1g bp bpc sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
-xq1 bpc ibd3 0 0 sky130_fd_pr__nfet_01v8 W=160 L=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xq1 bpc ibd3 0 0 sky130_fd_pr__nfet_01v8 W=186.5 L=2 ad=54.085 as=54.085 pd=373.58 ps=373.58
 xloadbq vcm3 bp fbl3 fbl3 vcm3 ibl3 vdd 0 rufion_vdta_k1
 xbuf bp out3 ibb3 vdd 0 rufion_buffer
 cload3 out3 0 2p

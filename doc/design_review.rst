@@ -215,8 +215,8 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R37
      - The low-Q setting needs 9.5 % more fc from the base biquad, and at ss_hot each 1 % of fc cost about 8.7 mV of headroom.
      - serious
-     - Headroom of 50 mV at every corner, checked also at 1.2 times the trimmed bias current at ss_hot in a copy, recorded in the design notes. The headroom row in the low-Q setting comes with that setting.
-     - ``headroom.margin_mv`` at every corner
+     - Headroom of 50 mV at every corner, checked also at 1.2 times the trimmed bias current at ss_hot in a copy, recorded in the design notes. With the pair cascodes that point reads 34.7 mV and is listed in signoff/pending. The headroom row in the low-Q setting comes with that setting.
+     - ``headroom.margin_mv`` at every corner, ``headroom`` at ss_hot with code 5 forced on a copy with 1.2 times the current
    * - R38
      - vdd to out of -40 dB with vcm held quiet cannot come from VDTA III alone, because the rest of the IP already read about -40 dB.
      - serious

@@ -181,7 +181,7 @@ def bias():
         "* input pair cascode gate, a twelfth of ib",
         "* Follow vcm down to a tail replica and set the pair vds with a weak triode device on the cascode",
         "* gate. A diode there would give the pair a whole VGS and lift vbcn to within a few tenths of a volt",
-        "* of vdd at 1.62 V. The stack shares the pair's isolated p-well, with every body on srccn.",
+        "* of vdd at 1.62 V. The stack sits in an isolated p-well of its own, with every body on srccn.",
         "* XQB12 is 8 um long, because Q rises as the pair vds falls and L = 5 um left the pair 0.18 V at",
         "* the slow-cold point, while L = 10 um left XMB10 46 mV at ss_hot.",
         mos("XMB10", "vbcn", "vbl", "vdd", "vdd", PFET, FOLD, "fold unit on XMB9, a twelfth of ib"),

@@ -154,7 +154,7 @@ The figures below are not met and stay listed in signoff/pending, each with the 
 | item | best figure | limit |
 |---|---|---|
 | THD at ff, -40 C, 1.98 V (extracted core) | 1.004 % | at most 1 % |
-| THD at ss, -40 C, 1.62 V with R and C low (extracted core, not a row) | 1.068 % | at most 1 % |
+| THD at ss, -40 C, 1.62 V with R and C low (extracted core, not a row) | 1.052 % | at most 1 % |
 | saturation margin at 1.2 times the trimmed current at ss_hot (schematic) | 34.7 mV | at least 50 mV |
 
-The THD figures come from the CI run above (ff_hot taken to -40 C) and from `signoff sim` of the thd bench at ss_hot_rc_low with the drawn VDTAs, before Rb was cut to 250 kohm. The input pairs run in weak inversion, so their linear range shrinks with the thermal voltage, and both cold points trim to code 1 with the highest Q of the spread. The crossings in doc/crossings.md were recorded on an earlier revision and were not run again on this one.
+The THD figures come from the CI run above (ff_hot taken to -40 C) and from `signoff sim` of the thd bench at ss_hot_rc_low with the drawn VDTAs at ed785d4. The input pairs run in weak inversion, so their linear range shrinks with the thermal voltage, and both cold points trim to code 1 with the highest Q of the spread. doc/crossings.md holds only the psrr and headroom benches at the ten crossings on this revision, and the other benches were not run there.

@@ -372,6 +372,12 @@ The units' input pairs run in weak inversion, so their linear range follows the 
 
 With the vbcn bypass drawn, THD taken to -40 C reads 1.019 % at ff_hot and 1.068 % at ss_hot_rc_low (`thd`, extracted), so both points stay above 1 % and are listed in signoff/pending.
 
+With Rb at 250 kohm the CI run reads 1.004 % at ff_hot taken to -40 C, and `thd` at ss_hot_rc_low reads 1.052 % taken to -40 C (extracted, commit ed785d4).
+
+### Stability bench load
+
+The stability bench loads bp with its own copy of C1 and the Q lead. That copy still held the second revision's lead (W = 160 um, L = 4 um, gate diode W = 6 um), so the biquad loop was judged with a load that the filter no longer has. It now copies XMLEAD and XQL1 as they are in the top level. At tt the smallest phase margin stays 56.9 degrees on VDTA II, and the biquad loop reads 105.7 degrees (`stability`, extracted, commit ed785d4 with the bench edited).
+
 ### Rb and the start-up of the input
 
 The function bench starts the whole IP from a supply ramp and reads the pilot's selection from 20 to 28 us. With Cc at six MIMs (11 pF) and Rb at 1 Mohm, inac followed vcm up with a time constant of about 11 us, so VDTA II saw most of vcm as an input error for about 25 us, and the selection read 11.2 dB at tt and -11.5 dB at ss_cold against 15 dB (`function`, CI run at 7a4f9ff). With Rb at 500 kohm it read 19.0 dB at tt but 12.7 dB at ss_cold. Rb is now one segment of 250 kohm (Rb Cc near 2.8 us), and the selection reads 18.8 to 22.1 dB over the five corners, while the supply rejection at tt, ss_hot and ss_hot_rc_low and the noise at ss_hot_rc_low moved by less than 0.1 dB and 0.2 uVrms (`function`, `psrr`, `noise`, extracted). The input's high-pass corner moves to about 58 kHz, well below the 1 MHz tone.

@@ -220,5 +220,5 @@ The plan was checked against the specification before any circuit was drawn. Eac
    * - R38
      - vdd to out of -40 dB with vcm held quiet cannot come from VDTA III alone, because the rest of the IP already read about -40 dB.
      - serious
-     - VDTA III's own path and vdd to out with vcm held quiet are split at every corner, ff_hot included, and recorded in the design notes, with the pair cascodes and the vbcn bypass as the fix.
+     - The pair cascodes and the vbcn bypass are the fix. VDTA III's own path reads -46.7 to -50.3 dB and vdd to out with vcm held quiet -43.7 to -44.6 dB over the five corners, ff_hot included (``psrr_split`` on the schematic, recorded in the design notes).
      - ``psrr`` at every corner, ``records/rufion_diagnostics.toml`` (outside CI)

@@ -237,7 +237,16 @@ Against the split before the cascodes, the own path moved from -41.0 to -43.5 dB
 
 ### Split with the vbcn bypass
 
-The tables above were read before the vbcn bypass XCB1. With it, `psrr_split` at tt on code 4 (schematic, Rb still at 1 Mohm) reads the own path at -50.3 dB (worst at 20 MHz), vcm quiet at -44.6 dB (2.19 MHz), the rest at -43.1 dB (5.02 MHz) and the whole path at -44.5 dB (1.66 MHz), so both goals (-46 and -38 dB) are met at tt with 4.3 and 6.6 dB to spare. The same run at ss_hot stopped, because ngspice was killed for memory while the CI run shared the machine, and the split was not run again at the other corners for lack of time. The psrr bench on the extracted core reads 36.7 to 38.9 dB of rejection at all five corners with the bypass, which is the stretch row's 35 dB with margin.
+The tables above were read before the vbcn bypass XCB1. With it, `psrr_split` at tt on code 4 (schematic, Rb still at 1 Mohm) reads the own path at -50.3 dB (worst at 20 MHz), vcm quiet at -44.6 dB (2.19 MHz), the rest at -43.1 dB (5.02 MHz) and the whole path at -44.5 dB (1.66 MHz), so both goals (-46 and -38 dB) are met at tt with 4.3 and 6.6 dB to spare. The same run at ss_hot was first killed for memory while a CI run shared the machine (each run of the deck takes about 6 GB). Run again with Rb at 250 kohm (commit ed785d4, schematic, the codes that the extracted core trims to), the split reads:
+
+| path, worst dB from 100 kHz to 20 MHz | tt | ss_cold | ss_hot | ff_hot | ss_hot_rc_low | goal |
+|---|---|---|---|---|---|---|
+| own | -50.3 | -49.8 | -48.5 | -49.9 | -46.7 | -46 |
+| vcm quiet | -44.6 | -43.7 | -44.2 | -44.3 | -44.0 | -38 |
+| rest | -43.1 | -43.0 | -43.0 | -43.0 | -42.8 | |
+| whole | -44.5 | -44.0 | -44.2 | -44.2 | -43.4 | |
+
+The tt column was read with Rb at 1 Mohm. Both goals are met at every corner on the schematic, with the own path 0.7 dB inside its goal at ss_hot_rc_low, where it peaks at 20 MHz. The split was not run on the extracted core. The psrr bench on the extracted core reads 36.7 to 38.9 dB of rejection at all five corners with the bypass, which is the stretch row's 35 dB with margin.
 
 ### Split before the cascodes
 

@@ -87,6 +87,11 @@ The plan was checked against the specification before any circuit was drawn. Eac
      - serious
      - THD is run at ff, -40 C, 1.98 V and low R and C as a gated row. It reads 1.004 % there (CI run at fe8bdc3, extracted core), so the row stays in signoff/pending, with the attempts in the design notes. A larger input overdrive must be weighed against the headroom at ss_hot and the power.
      - ``thd_fast_cold`` (project row, ff_hot taken to -40 C)
+   * - R3a
+     - The fast-cold point ran only at 1.98 V. At ff, -40 C, 1.62 V, low R and C, THD fails 1 % and Q is higher.
+     - serious
+     - None yet, listed in signoff/pending.
+     - none; ``thd_fast_cold`` runs 1.98 V only
    * - R4
      - No run holds the filter rows on the extracted core, so 50 fF of extra layout load at each mirror gate can move Q from 2.75 to 2.96 unseen.
      - serious

@@ -49,7 +49,7 @@ Every figure below comes from one run of `.ci/run` (`make test`, which runs `sig
 | Q of the Verilog-A model | 2.1 to 2.9 | 2.40 | 2.28 | 2.20 | 2.58 | 2.71 |
 <!-- end of results table -->
 
-One row is not met and is listed in signoff/pending: THD at ff, -40 C, 1.98 V reads 1.004 % against 1 % (shown rounded as 1.00). The THD stretch goal of 0.5 % is missed at tt, ss_cold and ss_hot_rc_low, and the supply rejection stretch goal of 35 dB is met at every corner. The standing power of 1.807 mW at tt on code 4, where fc is 5.26 MHz, is 1.62 mW when scaled to 5.0 MHz by fc to the power 2.2. doc/error_budget.md was made by its own runs at fe8bdc3, which differs from 6ec7b5a only in comments, documents, the stability bench's lead and a layout procedure that writes the same GDS (strmxor finds no difference). The rows from reference drift down, and the floor of 0.45 on the loop product, are the project's own. THD and Q at ff, -40 C, 1.98 V are run on the ff_hot corner taken to -40 C, because that is where the input overdrive is smallest and the units lag most against the leads after trimming. The crossings outside the five corners are recorded in doc/crossings.md (see its run for the commit it describes), and doc/datasheet.md gives the trim procedure, the out-of-band tones and the typical curves. The planted faults ran in the same CI run and were caught: a swapped VDTA I input (caught by the Q row), VDTA I built from VDTA II's unit list in its netlist and layout (caught by the model's Q row, with the model following the fault), and a mirror gate tied to the cascode-gate bus in the unit layout (caught by LVS). doc/error_budget.md splits the spread of fc and Q into its causes.
+One row is not met and is listed in signoff/pending: THD at ff, -40 C, 1.98 V reads 1.004 % against 1 % (shown rounded as 1.00). The THD limit of 1 %, which holds at every corner, also fails at ff, -40 C, 1.62 V with R and C low (extracted core), and at ss, -40 C, 1.62 V with R and C low, where it reads 1.052 % (extracted core, `signoff sim` of the thd bench at ed785d4); no row runs either point, and both are listed in signoff/pending and under Limitations in doc/datasheet.md. The THD stretch goal of 0.5 % is missed at tt, ss_cold and ss_hot_rc_low, and the supply rejection stretch goal of 35 dB is met at every corner. The standing power of 1.807 mW at tt on code 4, where fc is 5.26 MHz, is 1.62 mW when scaled to 5.0 MHz by fc to the power 2.2. doc/error_budget.md was made by its own runs at fe8bdc3, which differs from 6ec7b5a only in comments, documents, the stability bench's lead and a layout procedure that writes the same GDS (strmxor finds no difference). The rows from reference drift down, and the floor of 0.45 on the loop product, are the project's own. THD and Q at ff, -40 C are run at 1.98 V, on the ff_hot corner taken to -40 C. That is not the worst fast-cold point: THD and Q are both higher at 1.62 V. The crossings outside the five corners are recorded in doc/crossings.md (see its run for the commit it describes), and doc/datasheet.md gives the trim procedure, the out-of-band tones and the typical curves. The planted faults ran in the same CI run and were caught: a swapped VDTA I input (caught by the Q row), VDTA I built from VDTA II's unit list in its netlist and layout (caught by the model's Q row, with the model following the fault), and a mirror gate tied to the cascode-gate bus in the unit layout (caught by LVS). doc/error_budget.md splits the spread of fc and Q into its causes.
 
 ## Layout
 

@@ -105,7 +105,7 @@ The response over the eight trim codes at tt, with the code forced, shows that t
 
 ![response over the trim codes](plots/response_tt.png)
 
-Supply rejection is the passband gain less the gain from vdd to out. It is lowest at the low end of the band, near 100 kHz, at every corner, and lowest of all at ss_hot, where vcm follows the supply most:
+Supply rejection is the passband gain less the gain from vdd to out. On this revision it is lowest in the upper part of the band at every corner: at 20 MHz at ss_hot and ss_hot_rc_low, and near 8 to 9 MHz at the other corners (`psrr` on the extracted core, doc/layout.md under Filter on the extracted VDTAs), and lowest of all at ss_hot_rc_low (36.6 dB in the CI run above). The plot below is the second revision's, recorded at four corners at commit 513beea, and was not drawn again on this revision; there the rejection was lowest near 100 kHz, and lowest of all at ss_hot:
 
 ![supply rejection](plots/supply_rejection.png)
 
@@ -154,7 +154,8 @@ The figures below are not met and stay listed in signoff/pending, each with the 
 | item | best figure | limit |
 |---|---|---|
 | THD at ff, -40 C, 1.98 V (extracted core) | 1.004 % | at most 1 % |
+| THD at ff, -40 C, 1.62 V with R and C low (extracted core, not a row) | fails, above 1 % | at most 1 % |
 | THD at ss, -40 C, 1.62 V with R and C low (extracted core, not a row) | 1.052 % | at most 1 % |
 | saturation margin at 1.2 times the trimmed current at ss_hot (schematic) | 34.7 mV | at least 50 mV |
 
-The THD figures come from the CI run above (ff_hot taken to -40 C) and from `signoff sim` of the thd bench at ss_hot_rc_low with the drawn VDTAs at ed785d4. The input pairs run in weak inversion, so their linear range shrinks with the thermal voltage, and both cold points trim to code 1 with the highest Q of the spread. doc/crossings.md holds only the psrr and headroom benches at the ten crossings on this revision, and the other benches were not run there.
+The THD figures come from the CI run above (ff_hot taken to -40 C) and from `signoff sim` of the thd bench at ss_hot_rc_low with the drawn VDTAs at ed785d4. At ff, -40 C, 1.62 V with R and C low the part fails the THD limit, and THD and Q are both higher there than at 1.98 V, so the gated fast-cold point at 1.98 V is not the worst one. The input pairs run in weak inversion, so their linear range shrinks with the thermal voltage, and the cold points trim to code 1 with the highest Q of the spread. doc/crossings.md holds only the psrr and headroom benches at the ten crossings on this revision, and the other benches were not run there.

@@ -383,6 +383,8 @@ With the vbcn bypass drawn, THD taken to -40 C reads 1.019 % at ff_hot and 1.068
 
 With Rb at 250 kohm the CI run reads 1.004 % at ff_hot taken to -40 C, and `thd` at ss_hot_rc_low reads 1.052 % taken to -40 C (extracted, commit ed785d4).
 
+The fast-cold point was only ever run as the ff_hot corner taken to -40 C, which keeps vdd at 1.98 V, and the crossings run ff at -40 C only at 1.98 V too, so no run lowered the supply there. At ff, -40 C, 1.62 V with R and C low (code 1, extracted core) THD fails the limit of 1 %, and THD and Q are both higher than at 1.98 V. The cause is the one above: weak-inversion pairs at -40 C, the lowest trimmed current and the high-Q end of the spread. The claim that 1.98 V is the worst fast-cold point is withdrawn from the README and the sign-off configuration, and the point is listed in signoff/pending (thd_fast_cold_1v62) with the same attempts. No fix has been tried for it yet.
+
 ### Stability bench load
 
 The stability bench loads bp with its own copy of C1 and the Q lead. That copy still held the second revision's lead (W = 160 um, L = 4 um, gate diode W = 6 um), so the biquad loop was judged with a load that the filter no longer has. It now copies XMLEAD and XQL1 as they are in the top level. At tt the smallest phase margin stays 56.9 degrees on VDTA II, and the biquad loop reads 105.7 degrees (`stability`, extracted, commit ed785d4 with the bench edited).

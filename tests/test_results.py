@@ -23,7 +23,12 @@ def write_values(name, rows):
 
 
 def every_row(value=1.0):
-    return [(row, corner, value) for row, _, _, _ in results.ROWS for corner in results.CORNERS]
+    """Every row at every corner, with each row's place token where it has one."""
+    rows = []
+    for row, _, _, _, *token in results.ROWS:
+        for corner in results.CORNERS:
+            rows.append((row, f"{corner} temp=-40.0 {token[0]}" if token else corner, value))
+    return rows
 
 
 def test_startup_keeps_the_slowest_ramp_in_either_order():
@@ -76,3 +81,18 @@ def test_a_document_without_markers_fails():
     results.replace_block(path, "| table |")
     with open(path) as handle:
         assert handle.read() == f"before\n{results.BEGIN}\n| table |\n{results.END}\nafter\n"
+
+
+def test_fast_cold_thd_prints_each_supply_on_its_own_line():
+    rows = [row for row in every_row() if row[0] != "thd_fast_cold"]
+    rows += [("thd_fast_cold", "ff_hot temp=-40.0 vdd=1.62", 1.078),
+             ("thd_fast_cold", "ff_hot temp=-40.0 vdd=1.98", 1.004)]
+    text = results.table(results.read_values(write_values("results_fast_cold.txt", rows)))
+    assert "| THD at ff, -40 C, 1.62 V (%) | at most 1 |  |  |  | 1.08 |  |" in text
+    assert "| THD at ff, -40 C, 1.98 V (%) | at most 1 |  |  |  | 1.00 |  |" in text
+
+
+def test_a_missing_supply_point_fails():
+    rows = [row for row in every_row() if not (row[0] == "thd_fast_cold" and "vdd=1.62" in row[1])]
+    with pytest.raises(results.ResultsError):
+        results.table(results.read_values(write_values("results_no_low_supply.txt", rows)))

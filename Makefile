@@ -37,13 +37,26 @@ layout:
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_CELLS)
 
-# run every configuration and print its table
+# run every configuration and print its table. The drawn cells' configurations run beside the
+# filter's, which keeps every core busy, and their output is printed after it in order.
+MAIN_CONFIG := signoff/rufion.toml
+CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff:
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@status=0; mkdir -p build/logs; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.log build/logs/$$name.rc; \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	for config in $(MAIN_CONFIG) $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config; code=$$?; \
+	  if [ "$$config" = "$(MAIN_CONFIG)" ]; then \
+	    signoff run $$config; code=$$?; \
+	    wait; \
+	  else \
+	    cat build/logs/$$name.log; code=$$(cat build/logs/$$name.rc 2>/dev/null || echo 1); \
+	  fi; \
 	  if [ -f build/signoff/$$name/spec/table.md ]; then cat build/signoff/$$name/spec/table.md; fi; \
 	  if [ $$code -ne 0 ]; then status=$$code; fi; \
 	done; \

@@ -5,8 +5,9 @@ Rufion start-up: whole IP on a supply ramp, trim codes 0 and 7, reference curren
 * filter and the VDTAs behind it. The current read is VDTA II's bias current (ibk2), which is the
 * reference current after the pref filter and the bank's copy.
 
-* supply ramp with a real edge, length from the row
-vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+* supply ramp with a real edge, length from the row; the operating point takes the dc value, and
+* the transient starts from the ramp's 0 V at time 0
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * input held at mid-rail through 1 kohm, 2 pF on each output
 vin src 0 dc 0.9
@@ -17,27 +18,17 @@ xdut7 in7 out7 vdd vdd vdd vdd 0 rufion
 cload0 out0 0 2p
 cload7 out7 0 2p
 
-* Solve a second pair on a steady supply from a running nodeset. Its current is the final value, so
-* a reference that never starts is judged against the running current and not its own leakage.
-vsteady vdds 0 dc {vdd}
-rsrcf0 src inf0 1k
-rsrcf7 src inf7 1k
-xfin0 inf0 outf0 0 0 0 vdds 0 rufion
-xfin7 inf7 outf7 vdds vdds vdds vdds 0 rufion
-cloadf0 outf0 0 2p
-cloadf7 outf7 0 2p
-.nodeset v(xfin0.nref)=0.75 v(xfin0.pref)={vdd-1.0} v(xfin7.nref)=0.75 v(xfin7.pref)={vdd-1.0}
+* The operating point on the steady supply, solved from a running nodeset, gives the final value of
+* the same two copies, so a reference that never starts is judged against the running current and not
+* its own leakage.
+.nodeset v(xdut0.nref)=0.75 v(xdut0.pref)={vdd-1.0} v(xdut7.nref)=0.75 v(xdut7.pref)={vdd-1.0}
 
 * Sense ibk2 through a replica of VDTA II's NT diode on the same gate voltage. The drawn blocks are
 * extracted with renamed devices, so their currents cannot be read by name.
 esense0 sense0 0 xdut0.ibk2 0 1
 esense7 sense7 0 xdut7.ibk2 0 1
-efinal0 final0 0 xfin0.ibk2 0 1
-efinal7 final7 0 xfin7.ibk2 0 1
 xrep0 sense0 sense0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrep7 sense7 sense7 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrepf0 final0 final0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrepf7 final7 final7 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .tran 10n {ramp+40u} 0 {(ramp+40u)/4000}
 
@@ -46,10 +37,10 @@ set num_threads=1
 
 * final values from the running operating point
 echo "solving the running operating point at $temp C"
-save efinal0#branch efinal7#branch
+save esense0#branch esense7#branch
 op
-let final0 = efinal0#branch
-let final7 = efinal7#branch
+let final0 = esense0#branch
+let final7 = esense7#branch
 
 * ramp the supply
 echo "running the supply ramp"
@@ -57,6 +48,10 @@ save v(vdd) esense0#branch esense7#branch
 run
 let cur0 = esense0#branch
 let cur7 = esense7#branch
+if abs(v(vdd)[0]) gt 1e-6
+  echo "Error: the transient did not start from 0 V"
+  quit 1
+end
 
 * find the crossing of 1.62 V
 let above = v(vdd) ge 1.6199

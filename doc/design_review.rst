@@ -88,10 +88,10 @@ The plan was checked against the specification before any circuit was drawn. Eac
      - THD is run at ff, -40 C, 1.98 V and low R and C as a gated row. It reads 1.004 % there (CI run at fe8bdc3, extracted core), so the row stays in signoff/pending, with the attempts in the design notes. A larger input overdrive must be weighed against the headroom at ss_hot and the power.
      - ``thd_fast_cold`` (project row, ff_hot taken to -40 C)
    * - R3a
-     - The fast-cold point ran only at 1.98 V. At ff, -40 C, 1.62 V, low R and C, THD fails 1 % and Q is higher.
+     - THD and Q are higher at ff, -40 C, 1.62 V than at 1.98 V, the only supply run; THD fails 1 % there.
      - serious
-     - None yet, listed in signoff/pending.
-     - none; ``thd_fast_cold`` runs 1.98 V only
+     - Gated at both supplies, still listed.
+     - ``thd_fast_cold`` at 1.62 and 1.98 V
    * - R4
      - No run holds the filter rows on the extracted core, so 50 fF of extra layout load at each mirror gate can move Q from 2.75 to 2.96 unseen.
      - serious
@@ -227,3 +227,8 @@ The plan was checked against the specification before any circuit was drawn. Eac
      - serious
      - The pair cascodes and the vbcn bypass are the fix. VDTA III's own path reads -46.7 to -50.3 dB and vdd to out with vcm held quiet -43.7 to -44.6 dB over the five corners, ff_hot included (``psrr_split`` on the schematic, recorded in the design notes).
      - ``psrr`` at every corner, ``records/rufion_diagnostics.toml`` (outside CI)
+   * - R38a
+     - The datasheet put the lowest supply rejection near 100 kHz at ss_hot (second revision). This revision's lies at 8 to 20 MHz, lowest at ss_hot_rc_low.
+     - minor
+     - Datasheet corrected, plot tied to the second revision.
+     - ``psrr.rejection_db`` and ``supply_worst_mhz``, every corner

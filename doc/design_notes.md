@@ -383,7 +383,7 @@ With the vbcn bypass drawn, THD taken to -40 C reads 1.019 % at ff_hot and 1.068
 
 With Rb at 250 kohm the CI run reads 1.004 % at ff_hot taken to -40 C, and `thd` at ss_hot_rc_low reads 1.052 % taken to -40 C (extracted, commit ed785d4).
 
-The fast-cold point was only ever run as the ff_hot corner taken to -40 C, which keeps vdd at 1.98 V, and the crossings run ff at -40 C only at 1.98 V too, so no run lowered the supply there. At ff, -40 C, 1.62 V with R and C low (code 1, extracted core) THD fails the limit of 1 %, and THD and Q are both higher than at 1.98 V. The cause is the one above: weak-inversion pairs at -40 C, the lowest trimmed current and the high-Q end of the spread. The claim that 1.98 V is the worst fast-cold point is withdrawn from the README and the sign-off configuration, and the point is listed in signoff/pending (thd_fast_cold_1v62) with the same attempts. No fix has been tried for it yet.
+The fast-cold row first ran only as the ff_hot corner taken to -40 C, which keeps vdd at 1.98 V, and the crossings run ff at -40 C only at 1.98 V too, so no run lowered the supply there. At ff, -40 C, 1.62 V with R and C low THD reads 1.078 % on code 1, against 1.004 % at 1.98 V (CI run at 593d8b4, extracted core), and Q 2.787 against 2.636 (`ac` at 354490e and the same CI run). The cause is the one above: weak-inversion pairs at -40 C, the lowest trimmed current and the high-Q end of the spread, with Q higher still at the low supply. The THD row now runs at 1.62 and 1.98 V. The Q row stays at 1.98 V, because the error budget's cold points follow the Q rows and the budget was not made again. No fix has been tried for the 1.62 V point beyond the attempts above.
 
 ### Stability bench load
 
@@ -392,6 +392,10 @@ The stability bench loads bp with its own copy of C1 and the Q lead. That copy s
 ### Rb and the start-up of the input
 
 The function bench starts the whole IP from a supply ramp and reads the pilot's selection from 20 to 28 us. With Cc at six MIMs (11 pF) and Rb at 1 Mohm, inac followed vcm up with a time constant of about 11 us, so VDTA II saw most of vcm as an input error for about 25 us, and the selection read 11.2 dB at tt and -11.5 dB at ss_cold against 15 dB (`function`, CI run at 7a4f9ff). With Rb at 500 kohm it read 19.0 dB at tt but 12.7 dB at ss_cold. Rb is now one segment of 250 kohm (Rb Cc near 2.8 us), and the selection reads 18.8 to 22.1 dB over the five corners, while the supply rejection at tt, ss_hot and ss_hot_rc_low and the noise at ss_hot_rc_low moved by less than 0.1 dB and 0.2 uVrms (`function`, `psrr`, `noise`, extracted). The input's high-pass corner moves to about 58 kHz, well below the 1 MHz tone.
+
+### CI time
+
+The whole CI took 34 min 41 s and 30 min 54 s on fresh clones at 51e6e43 and 354490e (8 cores), over the 30 minutes that it aims at. From the times of the run folders of a whole `signoff run` at 354490e, the 15 start-up runs took 46 % of the CPU time, because each simulated a second pair of the whole IP on a steady supply only to read its operating point, so every transient carried four copies of the IP. The final value now comes from the operating point of the ramped pair itself: the supply source carries a dc value beside its ramp, the same nodesets hold, and the deck checks that the transient starts from 0 V. The 1 us ramp reads 9.625 us at ss_cold (9.620 us before) and 5.88 us at tt (unchanged). The drawn cells' configurations now run beside the filter's, and CI took 24 min 57 s at 593d8b4. A trim search with a coarse sweep and a fine sweep around the peak was tried and made the ac bench slower at tt (52 s against 30 s), because every sweep solves the operating point again with gmin stepping, so it was not kept.
 
 ## Second revision
 
